@@ -1,0 +1,58 @@
+priclasse envelope bench: VDD stepped 0.4 to 1.2 V, test mode on DETREF
+.include $ROOT/cells/priclasse.spice
+
+xdut rfin rfout vddpin vdrv vaux 0 ten tsel0 tsel1 vtest priclasse
+
+* drive from 50 ohm, 2.6 GHz trapezoid
+vrf rfsrc 0 pulse(-0.632 0.632 0 50p 50p 142.3p 384.615p)
+rrf rfsrc rfin 50
+
+* modulated drain supply
+vsupply vsupply 0 dc 1.2
+rsupply vsupply vddpin 0.5
+
+* rails
+vdrv vdrv 0 dc {vdd}
+vaux vaux 0 dc {vaux}
+
+* tester: TEN high, TSEL 01 holds the mux on DETREF
+vten tensrc 0 dc {vdd}
+rten tensrc ten 1k
+vtsel0 tsel0src 0 dc {vdd}
+rtsel0 tsel0src tsel0 1k
+vtsel1 tsel1src 0 dc 0
+rtsel1 tsel1src tsel1 1k
+rtester vtest 0 10meg
+ctester vtest 0 50p
+
+rload rfout 0 50
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set maxstep = 2p
+save v(rfout) v(rfsrc) v(vddpin) v(vdrv) i(vsupply) i(vaux) i(vdrv) v(xdut.det) v(xdut.detref) v(xdut.drain) v(xdut.mid) v(xdut.vg) v(xdut.gsw)
+
+* one operating point and 12 ns of carrier per level
+foreach level 0 1 2 3 4 5 6 7 8
+  let supply = 0.4 + 0.1 * $level
+  alter vsupply dc = $&supply
+  tran 1p 12n 0 $maxstep
+  let out = v(rfout)
+  let drive = v(rfsrc)
+  let vddpin = v(vddpin)
+  let vdrv = v(vdrv)
+  let idd = -i(vsupply)
+  let iaux = -i(vaux)
+  let idrv = -i(vdrv)
+  let detdiff = v(xdut.det) - v(xdut.detref)
+  let drain = v(xdut.drain)
+  let mid = v(xdut.mid)
+  let vg = v(xdut.vg)
+  let gsw = v(xdut.gsw)
+  write env_{$level}.raw out drive vddpin vdrv idd iaux idrv detdiff drain mid vg gsw
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,40 @@
+priclasse modulated bench: VDD swept 0.4 to 1.2 V and back in mission mode
+.include $ROOT/cells/priclasse.spice
+
+xdut rfin rfout vddpin vdrv vaux 0 ten tsel0 tsel1 vtest priclasse
+
+* drive from 50 ohm, 2.6 GHz trapezoid
+vrf rfsrc 0 pulse(-0.632 0.632 0 50p 50p 142.3p 384.615p)
+rrf rfsrc rfin 50
+
+* 20 ns settling at 0.4 V, then up and back down over 200 ns
+vsupply vsupply 0 pwl(0 0.4 20n 0.4 120n 1.2 220n 0.4)
+rsupply vsupply vddpin 0.5
+
+* rails
+vdrv vdrv 0 dc {vdd}
+vaux vaux 0 dc {vaux}
+
+* mission mode: TEN low, detector disabled but still on RFOUT
+vten tensrc 0 dc 0
+rten tensrc ten 1k
+vtsel0 tsel0src 0 dc 0
+rtsel0 tsel0src tsel0 1k
+vtsel1 tsel1src 0 dc 0
+rtsel1 tsel1src tsel1 1k
+rtester vtest 0 10meg
+ctester vtest 0 50p
+
+rload rfout 0 50
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(rfout) v(rfsrc)
+tran 1p 220n 0 2p
+let out = v(rfout)
+let drive = v(rfsrc)
+write mod.raw out drive
+.endc
+.end

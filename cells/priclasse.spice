@@ -1,0 +1,29 @@
+* priclasse top level
+.subckt priclasse RFIN RFOUT VDD VDRV VAUX VSS TEN TSEL0 TSEL1 VTEST
+
+* RF path
+xdrv RFIN GSW VDRV VSS rf_driver
+xsw GSW VG MID DRAIN VSS switch_pair
+xnet DRAIN VDD RFOUT VSS output_network
+
+* gate-bias tracking
+xgc VDD VG VREP VAUX VSS gate_control
+
+* test path
+xdec TEN TSEL0 TSEL1 CH0 CH1 CH2 CH3 DETEN VDRV VSS test_decoder
+xls0 CH0 C0 C0B VDRV VAUX VSS level_shifter
+xls1 CH1 C1 C1B VDRV VAUX VSS level_shifter
+xls2 CH2 C2 C2B VDRV VAUX VSS level_shifter
+xls3 CH3 C3 C3B VDRV VAUX VSS level_shifter
+xls4 DETEN ENH ENHB VDRV VAUX VSS level_shifter
+xdet RFOUT ENH DET DETREF VAUX VSS peak_detector
+xmux DET DETREF VG VREP C0 C1 C2 C3 C0B C1B C2B C3B VTEST VAUX VSS test_mux
+
+* wire loads, estimated from the floorplan
+xwgsw GSW VSS cparasitic c=15f
+xwdrain DRAIN VSS cparasitic c=25f
+xwvg VG VSS cparasitic c=10f
+xwrfout RFOUT VSS cparasitic c=30f
+xwvdd VDD VSS cparasitic c=40f
+xwvtest VTEST VSS cparasitic c=20f
+.ends priclasse

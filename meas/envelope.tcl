@@ -1,0 +1,110 @@
+#!/usr/bin/env tclsh
+# envelope bench figures from env_<level>.raw
+
+source [file join [file dirname [info script]] figures.tcl]
+
+namespace eval envelope {}
+
+# Reads every level and returns the bench's figures, plus the output phase
+# against the drive at each level under the key phases.
+proc envelope::measure {options} {
+    set directory [dict get $options dir]
+    set gain [dict get $options det-gain]
+    if {![string is double -strict $gain] || $gain <= 0} {
+        error "the detector's nominal gain must be given (--det-gain)"
+    }
+    set levels [dict get $options levels]
+    set load [dict get $options load]
+    set period [expr {1.0 / $figures::carrier}]
+
+    set supplies {}
+    set amplitudes {}
+    set output_phases {}
+    set drive_phases {}
+    set readings {}
+    set raw_readings {}
+    set peaks [dict create drain_peak_v -Inf mid_peak_v -Inf m2_vdg_peak_v -Inf]
+
+    for {set level 0} {$level < $levels} {incr level} {
+        set plot [raw::read [file join $directory env_$level.raw]]
+        set times [raw::vector $plot time]
+        set stop [lindex $times end]
+        set start [expr {$stop - [dict get $options periods] * $period}]
+
+        # fundamentals against the drive
+        lassign [rf::fundamental $times [raw::vector $plot out] $figures::carrier $start $stop] amplitude output_phase
+        lassign [rf::fundamental $times [raw::vector $plot drive] $figures::carrier $start $stop] drive_amplitude drive_phase
+        lappend supplies [rf::mean $times [raw::vector $plot vddpin] $start $stop]
+        lappend amplitudes $amplitude
+        lappend output_phases $output_phase
+        lappend drive_phases $drive_phase
+
+        # detector reading, held DC on DET and DETREF
+        set difference [rf::mean $times [raw::vector $plot detdiff] $start $stop]
+        lappend raw_readings $difference
+        lappend readings [expr {$difference / $gain}]
+
+        # device stress over the whole level
+        set first [lindex $times 0]
+        set drain [raw::vector $plot drain]
+        set vdg {}
+        foreach d $drain g [raw::vector $plot vg] {
+            lappend vdg [expr {$d - $g}]
+        }
+        foreach {name values} [list drain_peak_v $drain mid_peak_v [raw::vector $plot mid] m2_vdg_peak_v $vdg] {
+            set peak [rf::peak $times $values $first $stop]
+            if {$peak > [dict get $peaks $name]} {
+                dict set peaks $name $peak
+            }
+        }
+
+        # full-scale level: power, efficiency, rails, driver edges
+        if {$level == $levels - 1} {
+            set pdc [rf::mean $times [rf::product [raw::vector $plot vddpin] [raw::vector $plot idd]] $start $stop]
+            if {$pdc <= 0} {
+                error "VDD delivers no power at the last level"
+            }
+            set pout [expr {$amplitude * $amplitude / (2.0 * $load)}]
+            set pout_dbm [rf::dbm $amplitude $load]
+            set efficiency [expr {100.0 * $pout / $pdc}]
+            set iaux [rf::mean $times [raw::vector $plot iaux] $start $stop]
+            set idrv [rf::mean $times [raw::vector $plot idrv] $start $stop]
+            set vdrv [rf::mean $times [raw::vector $plot vdrv] $start $stop]
+            lassign [rf::edges $times [raw::vector $plot gsw] 0.0 $vdrv $start $stop] rise fall duty
+        }
+    }
+    if {[lindex $supplies end] != [lindex [lsort -real $supplies] end]} {
+        error "the last level must be the highest VDD"
+    }
+
+    set relative {}
+    foreach out $output_phases drive $drive_phases {
+        lappend relative [rf::wrap [expr {$out - $drive}]]
+    }
+    set figures [dict create \
+        ampm_deg [rf::ampm $output_phases $drive_phases] \
+        amam_pct [rf::amam_pct $supplies $amplitudes] \
+        pout_dbm $pout_dbm \
+        drain_eff_pct $efficiency \
+        iaux_ma [expr {1e3 * $iaux}] \
+        idrv_ma [expr {1e3 * $idrv}] \
+        det_error_pct [rf::detector_error_pct $supplies $readings $amplitudes] \
+        det_step_min_mv [expr {1e3 * [rf::smallest_step $supplies $raw_readings]}]]
+    dict for {name value} $peaks {
+        dict set figures $name $value
+    }
+    dict set figures gsw_rise_ps [expr {1e12 * $rise}]
+    dict set figures gsw_fall_ps [expr {1e12 * $fall}]
+    dict set figures gsw_duty_pct $duty
+    return [dict create figures $figures phases [rf::unwrap $relative] supplies $supplies]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    figures::run {
+        set options [figures::options $argv {dir . levels 9 det-gain 0 periods 10 load 50}]
+        set result [envelope::measure $options]
+        dict for {name value} [dict get $result figures] {
+            figures::print $name $value
+        }
+    }
+}

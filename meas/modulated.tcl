@@ -1,0 +1,36 @@
+#!/usr/bin/env tclsh
+# modulated bench figures from mod.raw
+
+source [file join [file dirname [info script]] figures.tcl]
+
+namespace eval modulated {}
+
+# AM-PM over a continuous sweep: one-period sliding DFT of output and drive.
+proc modulated::measure {options} {
+    set plot [raw::read [file join [dict get $options dir] mod.raw]]
+    set times [raw::vector $plot time]
+    set start [dict get $options start]
+    set stop [dict get $options stop]
+
+    set output [rf::sliding $times [raw::vector $plot out] $figures::carrier $start $stop]
+    set drive [rf::sliding $times [raw::vector $plot drive] $figures::carrier $start $stop]
+    set output_phases {}
+    set drive_phases {}
+    set amplitudes {}
+    foreach window $output reference $drive {
+        lappend amplitudes [lindex $window 1]
+        lappend output_phases [lindex $window 2]
+        lappend drive_phases [lindex $reference 2]
+    }
+    return [dict create ampm_deg [rf::ampm $output_phases $drive_phases] \
+        amplitude_min_v [lindex [lsort -real $amplitudes] 0] amplitude_max_v [lindex [lsort -real $amplitudes] end]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    figures::run {
+        set options [figures::options $argv {dir . start 20e-9 stop 220e-9}]
+        dict for {name value} [modulated::measure $options] {
+            figures::print $name $value
+        }
+    }
+}

@@ -1,0 +1,156 @@
+# synthetic raw files for the measurement tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $::root meas envelope.tcl]
+source [file join $::root meas modulated.tcl]
+source [file join $::root meas halving.tcl]
+
+set ::pi [expr {acos(-1.0)}]
+
+# scratch files go to a private folder, never into the work tree
+set ::scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] priclasse-tests-[pid]]
+file mkdir $::scratch_root
+configure -tmpdir $::scratch_root
+
+proc case {name} {
+    set channel [open [file join $::root tests cases $name]]
+    set text [read $channel]
+    close $channel
+    return [dict create {*}$text]
+}
+
+# Uneven time grid from 0 to stop, steps drawn between step_min and step_max.
+proc uneven_times {stop step_min step_max seed} {
+    expr {srand($seed)}
+    set times {0.0}
+    set time 0.0
+    while {$time < $stop} {
+        set time [expr {min($stop, $time + $step_min + rand() * ($step_max - $step_min))}]
+        lappend times $time
+    }
+    return $times
+}
+
+proc sine {times amplitude frequency phase_deg {offset 0.0}} {
+    set values {}
+    set phase [expr {$phase_deg * $::pi / 180.0}]
+    foreach time $times {
+        lappend values [expr {$offset + $amplitude * cos(2.0 * $::pi * $frequency * $time + $phase)}]
+    }
+    return $values
+}
+
+# Periodic trapezoid between 0 and high: rising edge at 0, 10-90 times given.
+proc trapezoid {times high period rise fall high_fraction} {
+    set ramp_up [expr {$rise / 0.8}]
+    set ramp_down [expr {$fall / 0.8}]
+    set top [expr {$high_fraction * $period - $ramp_up / 2.0 - $ramp_down / 2.0}]
+    set values {}
+    foreach time $times {
+        set t [expr {fmod($time, $period)}]
+        if {$t < $ramp_up} {
+            set v [expr {$high * $t / $ramp_up}]
+        } elseif {$t < $ramp_up + $top} {
+            set v $high
+        } elseif {$t < $ramp_up + $top + $ramp_down} {
+            set v [expr {$high * (1.0 - ($t - $ramp_up - $top) / $ramp_down)}]
+        } else {
+            set v 0.0
+        }
+        lappend values $v
+    }
+    return $values
+}
+
+proc constant {times value} {
+    return [lrepeat [llength $times] $value]
+}
+
+# Writes an ngspice-style binary raw file; vectors is a list of name values.
+proc write_raw {path vectors} {
+    set names [dict keys $vectors]
+    set points [llength [dict get $vectors [lindex $names 0]]]
+    set header "Title: synthetic\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+    append header "No. Variables: [llength $names]\nNo. Points: $points\nVariables:\n"
+    set index 0
+    foreach name $names {
+        set kind [expr {$name eq "time" ? "time" : "voltage"}]
+        append header "\t$index\t$name\t$kind\n"
+        incr index
+    }
+    append header "Binary:\n"
+    set rows {}
+    for {set point 0} {$point < $points} {incr point} {
+        foreach name $names {
+            lappend rows [lindex [dict get $vectors $name] $point]
+        }
+    }
+    set channel [open $path wb]
+    puts -nonewline $channel [encoding convertto ascii $header]
+    puts -nonewline $channel [binary format q* $rows]
+    close $channel
+}
+
+# Nine envelope levels as the bench writes them, from envelope_levels.txt.
+proc write_envelope {directory {overrides {}}} {
+    set spec [dict merge [case envelope_levels.txt] $overrides]
+    set frequency 2.6e9
+    set period [expr {1.0 / $frequency}]
+    set level 0
+    foreach supply [dict get $spec supplies] phase [dict get $spec phases_deg] \
+            excess [dict get $spec detector_excess] {
+        set times [uneven_times 4e-9 0.5e-12 3e-12 [expr {11 + $level}]]
+        set amplitude [expr {[dict get $spec amplitude_per_volt] * $supply}]
+        set reading [expr {[dict get $spec detector_gain] * $amplitude * (1.0 + $excess)}]
+        set gate [expr {$supply + [dict get $spec gate_base]}]
+        set vectors [dict create \
+            time $times \
+            v(out) [sine $times $amplitude $frequency $phase] \
+            v(drive) [sine $times 0.632 $frequency [dict get $spec drive_phase_deg]] \
+            v(vddpin) [constant $times $supply] \
+            v(vdrv) [constant $times 1.2] \
+            i(idd) [constant $times [dict get $spec supply_current]] \
+            i(iaux) [constant $times [dict get $spec aux_current]] \
+            i(idrv) [constant $times [dict get $spec driver_current]] \
+            v(detdiff) [constant $times $reading] \
+            v(drain) [sine $times [expr {[dict get $spec drain_peak] * $supply / 1.2 / 2.0}] $frequency 0.0 [expr {[dict get $spec drain_peak] * $supply / 1.2 / 2.0}]] \
+            v(mid) [sine $times [expr {[dict get $spec mid_peak] / 2.0}] $frequency 0.0 [expr {[dict get $spec mid_peak] / 2.0}]] \
+            v(vg) [constant $times $gate] \
+            v(gsw) [trapezoid $times 1.2 $period [dict get $spec gsw_rise] [dict get $spec gsw_fall] [dict get $spec gsw_high]]]
+        write_raw [file join $directory env_$level.raw] $vectors
+        incr level
+    }
+    return $spec
+}
+
+proc scratch {name} {
+    set directory [file join [temporaryDirectory] $name]
+    file delete -force $directory
+    file mkdir $directory
+    return $directory
+}
+
+# Runs a post script as the bench does; returns {exit_code output}.
+proc run_post {script args} {
+    set code [catch {exec [info nameofexecutable] [file join $::root meas $script] {*}$args 2>@1} output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 2]
+        if {$status eq ""} { set status 1 }
+        return [list $status $output]
+    }
+    return [list 0 $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "figure $name not printed"
+    }
+    return $value
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}

@@ -1,0 +1,219 @@
+# measurement code: raw reader, DFT, figures and post scripts
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# fundamental
+
+test fundamental-known-sine {a known sine on uneven steps reads its amplitude and phase} -body {
+    set spec [case known_sine.txt]
+    set times [uneven_times [dict get $spec stop] [dict get $spec step_min] [dict get $spec step_max] [dict get $spec seed]]
+    set values [sine $times [dict get $spec amplitude] [dict get $spec frequency] [dict get $spec phase_deg]]
+    lassign [rf::fundamental $times $values [dict get $spec frequency] 0.0 [expr {10 / [dict get $spec frequency]}]] amplitude phase
+    list [near $amplitude 0.8 1e-3] [near $phase 30.0 0.05]
+} -result {1 1}
+
+test fundamental-flipped-sign {the same sine with the phase sign flipped reads the opposite phase} -body {
+    set spec [case known_sine.txt]
+    set times [uneven_times [dict get $spec stop] [dict get $spec step_min] [dict get $spec step_max] [dict get $spec seed]]
+    set values [sine $times [dict get $spec amplitude] [dict get $spec frequency] [expr {-[dict get $spec phase_deg]}]]
+    lassign [rf::fundamental $times $values [dict get $spec frequency] 0.0 [expr {10 / [dict get $spec frequency]}]] amplitude phase
+    list [near $phase -30.0 0.05] [near $phase 30.0 1.0]
+} -result {1 0}
+
+test fundamental-delay-lags {a quarter-period delay reads 90 degrees of lag} -body {
+    set times [uneven_times 4e-9 0.5e-12 3e-12 3]
+    set values {}
+    foreach time $times {
+        lappend values [expr {cos(2.0 * $::pi * 2.6e9 * ($time - 0.25 / 2.6e9))}]
+    }
+    lassign [rf::fundamental $times $values 2.6e9 0.0 [expr {10 / 2.6e9}]] amplitude phase
+    near $phase -90.0 0.05
+} -result 1
+
+test fundamental-factor-two {twice the amplitude reads 6.02 dB more and fails a tight check} -body {
+    set times [uneven_times 4e-9 0.5e-12 3e-12 5]
+    lassign [rf::fundamental $times [sine $times 0.8 2.6e9 0.0] 2.6e9 0.0 [expr {10 / 2.6e9}]] single
+    lassign [rf::fundamental $times [sine $times 1.6 2.6e9 0.0] 2.6e9 0.0 [expr {10 / 2.6e9}]] double
+    set step [expr {[rf::dbm $double 50] - [rf::dbm $single 50]}]
+    list [near $step 6.0206 0.01] [near [rf::dbm $double 50] [rf::dbm 0.8 50] 0.1]
+} -result {1 0}
+
+test fundamental-outside-data {a window outside the samples fails} -body {
+    rf::fundamental {0 1e-9} {0 1} 2.6e9 0.0 2e-9
+} -returnCodes error -match glob -result {*outside the data*}
+
+# worst and range, in both orders
+
+test ampm-range-both-orders {AM-PM is the phase range whatever the level order} -body {
+    set out {10.0 13.0 8.0 11.0}
+    set drive {0.0 0.0 0.0 0.0}
+    list [rf::ampm $out $drive] [rf::ampm [lreverse $out] $drive]
+} -result {5.0 5.0}
+
+test ampm-against-drive {AM-PM takes the output phase against the drive phase} -body {
+    rf::ampm {10.0 10.0 10.0} {0.0 -2.0 1.0}
+} -result 3.0
+
+test ampm-across-wrap {phases either side of 180 degrees give their true spread} -body {
+    format %.3f [rf::ampm {179.0 -178.0 178.0} {0.0 0.0 0.0}]
+} -result 4.000
+
+test amam-both-orders {one amplitude off a straight line, in either order} -body {
+    set supplies {0.4 0.6 0.8 1.0 1.2}
+    set amplitudes {0.8 1.2 1.7 2.0 2.4}
+    list [format %.4f [rf::amam_pct $supplies $amplitudes]] \
+        [format %.4f [rf::amam_pct [lreverse $supplies] [lreverse $amplitudes]]]
+} -result {3.3333 3.3333}
+
+test smallest-step-both-orders {the smallest detector rise is found whatever the order} -body {
+    set supplies {0.4 0.5 0.6 0.7}
+    set readings {0.10 0.15 0.30 0.32}
+    list [format %.3f [rf::smallest_step $supplies $readings]] \
+        [format %.3f [rf::smallest_step [lreverse $supplies] [lreverse $readings]]]
+} -result {0.020 0.020}
+
+test smallest-step-falling {a falling reading gives a negative step} -body {
+    format %.3f [rf::smallest_step {0.4 0.5 0.6} {0.10 0.30 0.25}]
+} -result -0.050
+
+test detector-error-both-orders {the largest detector error in either order} -body {
+    set supplies {0.4 0.8 1.2}
+    set readings {0.80 1.70 2.40}
+    set amplitudes {0.80 1.60 2.40}
+    list [format %.3f [rf::detector_error_pct $supplies $readings $amplitudes]] \
+        [format %.3f [rf::detector_error_pct [lreverse $supplies] [lreverse $readings] [lreverse $amplitudes]]]
+} -result {4.167 4.167}
+
+test halving-both-orders {the largest phase change between two runs, either way round} -body {
+    list [format %.3f [halving::compare {1.0 2.0 3.0} {1.1 2.0 2.95}]] \
+        [format %.3f [halving::compare {1.1 2.0 2.95} {1.0 2.0 3.0}]]
+} -result {0.100 0.100}
+
+# edges
+
+test edges-known {rise, fall and duty of a known trapezoid} -body {
+    set period [expr {1 / 2.6e9}]
+    set times [uneven_times 4e-9 0.2e-12 1e-12 9]
+    set values [trapezoid $times 1.2 $period 30e-12 40e-12 0.45]
+    lassign [rf::edges $times $values 0.0 1.2 0.0 4e-9] rise fall duty
+    list [near $rise 30e-12 0.5e-12] [near $fall 40e-12 0.5e-12] [near $duty 45.0 0.2]
+} -result {1 1 1}
+
+test edges-swapped {swapped edge times read swapped} -body {
+    set period [expr {1 / 2.6e9}]
+    set times [uneven_times 4e-9 0.2e-12 1e-12 9]
+    set values [trapezoid $times 1.2 $period 40e-12 30e-12 0.45]
+    lassign [rf::edges $times $values 0.0 1.2 0.0 4e-9] rise fall
+    list [near $rise 40e-12 0.5e-12] [near $fall 30e-12 0.5e-12]
+} -result {1 1}
+
+# sliding DFT
+
+test sliding-phase-step {the sliding DFT follows a phase step between windows} -body {
+    set period [expr {1 / 2.6e9}]
+    set times [uneven_times [expr {20 * $period}] 0.5e-12 3e-12 4]
+    set values {}
+    foreach time $times {
+        set phase [expr {$time < 10 * $period ? 0.0 : 6.0}]
+        lappend values [expr {cos(2.0 * $::pi * 2.6e9 * $time + $phase * $::pi / 180.0)}]
+    }
+    set windows [rf::sliding $times $values 2.6e9 0.0 [expr {20 * $period}]]
+    list [llength $windows] [near [lindex $windows 2 2] 0.0 0.05] [near [lindex $windows 15 2] 6.0 0.05]
+} -result {20 1 1}
+
+# raw reader
+
+test raw-roundtrip {a written raw file reads back} -body {
+    set directory [scratch roundtrip]
+    write_raw [file join $directory a.raw] {time {0.0 1.0 2.0} v(out) {0.5 -0.5 0.25}}
+    set plot [raw::read [file join $directory a.raw]]
+    list [dict get $plot points] [raw::vector $plot out]
+} -result {3 {0.5 -0.5 0.25}}
+
+test raw-missing {a missing raw file fails} -body {
+    raw::read [file join [temporaryDirectory] no_such_run env_0.raw]
+} -returnCodes error -match glob -result {*does not exist*}
+
+test raw-garbled {a raw file whose body is text fails} -body {
+    raw::read [file join $::root tests cases garbled.raw]
+} -returnCodes error -match glob -result {*truncated*}
+
+test raw-truncated {a raw file cut short fails} -body {
+    set directory [scratch truncated]
+    write_raw [file join $directory a.raw] {time {0.0 1.0 2.0} v(out) {0.5 -0.5 0.25}}
+    set channel [open [file join $directory a.raw] rb]
+    set data [read $channel]
+    close $channel
+    set channel [open [file join $directory b.raw] wb]
+    puts -nonewline $channel [string range $data 0 end-8]
+    close $channel
+    raw::read [file join $directory b.raw]
+} -returnCodes error -match glob -result {*truncated*}
+
+test raw-missing-vector {asking for a vector the bench did not save fails} -body {
+    set directory [scratch vector]
+    write_raw [file join $directory a.raw] {time {0.0 1.0} v(out) {0.0 1.0}}
+    raw::vector [raw::read [file join $directory a.raw]] drain
+} -returnCodes error -match glob -result {*not in the raw file*}
+
+# post scripts end to end
+
+test envelope-post-known {the envelope script reads known levels} -body {
+    set directory [scratch envelope]
+    write_envelope $directory
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+    list $code \
+        [near [figure $output ampm_deg] 4.0 0.02] \
+        [near [figure $output amam_pct] 0.0 0.05] \
+        [near [figure $output pout_dbm] 17.604 0.01] \
+        [near [figure $output drain_eff_pct] 48.0 0.1] \
+        [near [figure $output iaux_ma] 1.2 1e-6] \
+        [near [figure $output idrv_ma] 12.0 1e-6] \
+        [near [figure $output det_error_pct] 1.75 0.01] \
+        [near [figure $output det_step_min_mv] 79.0 0.01] \
+        [near [figure $output drain_peak_v] 3.9 0.01] \
+        [near [figure $output mid_peak_v] 1.1 0.01] \
+        [near [figure $output m2_vdg_peak_v] 2.0 0.01] \
+        [near [figure $output gsw_rise_ps] 30.0 1.0] \
+        [near [figure $output gsw_fall_ps] 40.0 1.0] \
+        [near [figure $output gsw_duty_pct] 45.0 0.3]
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test envelope-post-garbled {a garbled level fails with no figure} -body {
+    set directory [scratch envelope_garbled]
+    write_envelope $directory
+    file copy -force [file join $::root tests cases garbled.raw] [file join $directory env_4.raw]
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+    list $code [regexp -line {^\w+ = } $output] [string match "*measurement failed*" $output]
+} -result {1 0 1}
+
+test envelope-post-missing {a missing level fails with no figure} -body {
+    set directory [scratch envelope_missing]
+    write_envelope $directory
+    file delete [file join $directory env_8.raw]
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+    list $code [regexp -line {^\w+ = } $output]
+} -result {1 0}
+
+test envelope-post-no-gain {the envelope script needs the detector gain} -body {
+    set directory [scratch envelope_gain]
+    write_envelope $directory
+    lindex [run_post envelope.tcl --dir $directory] 0
+} -result 1
+
+test modulated-post-known {the modulated script reads a phase drift across the sweep} -body {
+    set directory [scratch modulated]
+    set period [expr {1 / 2.6e9}]
+    set times [uneven_times [expr {40 * $period}] 0.5e-12 3e-12 8]
+    set out {}
+    foreach time $times {
+        set phase [expr {6.0 * $time / (40 * $period)}]
+        lappend out [expr {(0.5 + 2e7 * $time) * cos(2.0 * $::pi * 2.6e9 * $time + $phase * $::pi / 180.0)}]
+    }
+    write_raw [file join $directory mod.raw] [dict create time $times v(out) $out v(drive) [sine $times 0.632 2.6e9 0.0]]
+    lassign [run_post modulated.tcl --dir $directory --start 0 --stop [expr {40 * $period}]] code output
+    list $code [near [figure $output ampm_deg] 5.85 0.05]
+} -result {0 1}
+
+file delete -force $::scratch_root
+cleanupTests
