@@ -101,7 +101,7 @@ proc envelope::measure {options} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     figures::run {
-        set options [figures::options $argv {dir . levels 9 det-gain 0 periods 10 load 50}]
+        set options [figures::options $argv [list dir [figures::run_folder] levels 9 det-gain 0 periods 10 load 50]]
         set result [envelope::measure $options]
         dict for {name value} [dict get $result figures] {
             figures::print $name $value

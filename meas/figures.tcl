@@ -23,6 +23,14 @@ proc figures::options {arguments defaults} {
     return $options
 }
 
+# The run folder that signoff gives a post script, else the current one.
+proc figures::run_folder {} {
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return $::env(SIGNOFF_DIR)
+    }
+    return .
+}
+
 proc figures::print {name value} {
     if {![string is double -strict $value]} {
         error "figure $name is not a number: $value"

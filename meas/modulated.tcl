@@ -28,7 +28,7 @@ proc modulated::measure {options} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     figures::run {
-        set options [figures::options $argv {dir . start 20e-9 stop 220e-9}]
+        set options [figures::options $argv [list dir [figures::run_folder] start 20e-9 stop 220e-9]]
         dict for {name value} [modulated::measure $options] {
             figures::print $name $value
         }

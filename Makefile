@@ -1,0 +1,32 @@
+# priclasse: benches, tests and sign-off
+CONFIG := signoff/priclasse.toml
+CORNER ?= tt
+BENCH ?= envelope
+
+.PHONY: setup envelope sim test signoff step-halving ci clean
+
+setup:
+	.ci/setup
+
+# main job: the envelope bench at typical
+envelope: setup
+	signoff sim $(CONFIG) envelope --corner $(CORNER)
+
+sim: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: setup
+	tclsh tests/all.tcl
+
+signoff: setup
+	signoff run $(CONFIG)
+
+# envelope at 2 ps and 1 ps maximum step, typical
+step-halving: setup
+	tclsh scripts/step_halving.tcl --config $(CONFIG) --corner $(CORNER)
+
+ci:
+	.ci/run
+
+clean:
+	rm -rf build

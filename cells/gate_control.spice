@@ -1,0 +1,63 @@
+* cascode gate control, VG = VDD + VREP
+
+.subckt gate_control_core VDD VG VREP VAUX VSS FB TAP
+
+* bias reference
+* The reference current is VGS(xref1)/rref. VGS rises when slow and cold,
+* so the current holds at ss_cold where a resistor-only bias would sag.
+xref1 nb na VSS VSS sg13_hv_nmos w=10u l=0.6u ng=1 ; 0.75 V of VGS at 25 uA
+xref2 pb nb na VSS sg13_hv_nmos w=10u l=0.6u ng=1 ; matches xref1
+xrref na VSS VSS rppd w=1u l=118u ; 30 kohm, rppd for its small spread and TC
+xrefp1 pb pb VAUX VAUX sg13_hv_pmos w=10u l=0.5u ng=2 ; two 5 um mirror units, 25 uA
+xrefp2 nb pb VAUX VAUX sg13_hv_pmos w=10u l=0.5u ng=2 ; two units
+xcpb VAUX pb cap_cmim w=30u l=30u ; 1.35 pF holds the bias line when the output slews
+
+* start-up
+* su stays high until the reference runs, and xsu3 then pulls the bias line
+* through 10 um of length, which limits the kick to about 20 uA.
+xsu1 su VSS VAUX VAUX sg13_hv_pmos w=0.5u l=40u ng=1 ; pull-up, 2 uA at most
+xsu2 su na VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 ; overpowers xsu1 once na reaches VGS
+xsu3 pb su VSS VSS sg13_hv_nmos w=1u l=10u ng=1 ; weak, off in normal operation
+
+* threshold replica
+xrepp VREP pb VAUX VAUX sg13_hv_pmos w=25u l=0.5u ng=5 ; five units, 64 uA
+xrep VREP VREP VSS VSS sg13_hv_nmos w=37.5u l=0.45u ng=4 ; four of M2's 9.375 um fingers, 1.7 uA/um near threshold, gm 1 mS
+xcrep1 VREP VSS cap_cmim w=62u l=62u ; four of 5.8 pF, 23 pF (21 pF at bcs)
+xcrep2 VREP VSS cap_cmim w=62u l=62u
+xcrep3 VREP VSS cap_cmim w=62u l=62u
+xcrep4 VREP VSS cap_cmim w=62u l=62u
+
+* adder, plus input
+xrsum1 VDD plus VSS rhigh w=1u l=212u ; 310 kohm, 1.3 uA of replica load change over the envelope
+xrsum2 VREP plus VSS rhigh w=1u l=212u ; equal to xrsum1
+xcsum1 VDD plus cap_cmim w=18u l=18u ; 0.49 pF, several times the input gate, ratio held above 1 MHz
+xcsum2 VREP plus cap_cmim w=18u l=18u ; equal to xcsum1
+
+* feedback divider
+xrfb1 out TAP VSS rhigh w=1u l=212u ; same as the adder, so the gain is exactly 2
+xrfb2 TAP VSS VSS rhigh w=1u l=212u
+xcfb1 out TAP cap_cmim w=18u l=18u ; same as the adder
+xcfb2 TAP VSS cap_cmim w=18u l=18u
+
+* first stage
+xtail tail pb VAUX VAUX sg13_hv_pmos w=60u l=0.5u ng=12 ; twelve units, 150 uA
+xin1 d1 FB tail tail sg13_hv_pmos w=80u l=0.5u ng=8 ; gm 0.76 mS, body on tail for headroom at 1 V common mode
+xin2 o1 plus tail tail sg13_hv_pmos w=80u l=0.5u ng=8 ; matches xin1
+xld1 d1 d1 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2 ; same current density as xout
+xld2 o1 d1 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2
+
+* second stage
+xout out o1 VSS VSS sg13_hv_nmos w=200u l=0.6u ng=20 ; ten times xld2, gm 7 mS into 12 pF
+xoutp out pb VAUX VAUX sg13_hv_pmos w=300u l=0.5u ng=60 ; sixty units, 0.79 mA of pull-up slew current
+xrz o1 cz VSS rppd w=1u l=1.4u ; 430 ohm, above 1/gm of xout, zero in the left half plane
+xcc cz out cap_cmim w=28u l=28u ; 1.18 pF, loop crossover 36 MHz at tt
+
+* isolation and RF bypass
+xriso out VG VSS rppd w=8u l=1.75u ; 66 ohm (72 at wcs), pole with Cbyp near 180 MHz
+xcbyp1 VG VSS cap_cmim w=58u l=58u ; two of 5 pF, 10 pF
+xcbyp2 VG VSS cap_cmim w=58u l=58u
+.ends gate_control_core
+
+.subckt gate_control VDD VG VREP VAUX VSS
+xcore VDD VG VREP VAUX VSS tap tap gate_control_core
+.ends gate_control

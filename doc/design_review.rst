@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by working concrete cases
+through it at the worst corner with real loads. Every fault that could be
+shown is listed below with its fix and the run that covers it. Severity is
+blocker (the amplifier cannot work), major (a specification row fails) or
+minor (a rating or margin is lost).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With no RF drive, a self-biased first inverter rests at its trip
+       point, so the chain's gain decides GSW. If GSW rests high at VDD
+       1.2 V, Lck, M2 and M1 carry about 175 mA.
+     - blocker
+     - The first inverter's feedback is pulled slightly off its trip
+       point, so GSW rests low. The duty cost with the real drive is
+       printed.
+     - startup: ``idle_supply_current`` (under 1 mA) and
+       ``idle_switch_gate`` (GSW under 100 mV) at every corner
+   * - 2
+     - A 2 mm cascode loads the drain with about 2 pF, so zero-voltage
+       switching needs about 95 mW and the strap rating is exceeded.
+     - major
+     - The switch pair is sized from the drain capacitance that a 60 ohm
+       Class E load allows (M1 about 0.5 mm, M2 about 0.6 mm).
+     - envelope: ``pout``, ``drain_eff``, ``drain_peak``, ``mid_peak``
+   * - 3
+     - A coil modelled as a series R of omega L over Q puts 4.9 ohm in the
+       3 nH feed, and the best network reaches only 11.9 dBm at ss_hot.
+     - blocker
+     - Each coil is an inductor with half its 2.6 GHz loss in series (its
+       DC resistance) and a parallel resistor that sets Q to exactly 10 at
+       2.6 GHz. Coil loss is budgeted at 60% of Pout.
+     - coil: ``coil_q_feed``, ``coil_q_series``; envelope: ``pout`` at
+       ss_hot
+   * - 4
+     - A taper of 3 gives 63 ps edges at tt and 110 ps at ss_hot, raising
+       switching loss from 6% to 14%.
+     - major
+     - The last driver stage is sized at ss_hot for edges under 55 ps, and
+       the driver rail is budgeted at 30 mA.
+     - envelope: ``gsw_rise_ps``, ``gsw_fall_ps``, ``gsw_duty_pct``,
+       ``idrv_ma`` printed at every corner
+   * - 5
+     - Riso and Cbyp form a pole outside the loop, so a broken-loop
+       crossover overstates the tracking bandwidth (30 MHz read where the
+       gate tracks 17 to 19 MHz at ss_cold).
+     - major
+     - Tracking is measured closed loop from the VDD pin to the M2 gate,
+       Riso is 75 ohm or less, and the bias holds its current at ss_cold.
+     - loop: ``loop_bw`` and ``loop_pm`` at every corner
+   * - 6
+     - 20 kohm summing resistors swing the replica current from 2.5 to
+       22.5 uA, so VREP moves about 75 mV over the envelope.
+     - major
+     - Summing resistors of 150 kohm or more and 20 pF or more on VREP.
+     - loop: ``vrep_excursion`` (under 5 mV), ``gate_tracking_error``
+   * - 7
+     - A tester's 50 pF on the detector's hold node reads 26 to 45% of the
+       final value within a 12 ns level.
+     - blocker
+     - The hold node stays off the tester. The RF benches hold the mux on
+       DETREF and read DET minus DETREF at the detector, and the DC path of
+       every channel is shown with RF off.
+     - envelope: ``det_error``, ``det_monotonic``; testpath:
+       ``testpath_dc_error``
+   * - 8
+     - Switching the mux from VG to VREP onto a pin at 2.15 V drives VREP
+       to about 1.55 V, and raising TEN onto a pin at 0 V cuts M2 off for
+       1.4 us.
+     - major
+     - 20 kohm or more in series with the VG and VREP channels, break
+       before make, level shifter outputs low while VDRV is absent or TEN
+       is low.
+     - testpath: ``testpath_gate_disturbance``,
+       ``testpath_gate_recovery``, with the pin precharged to 0 V and to
+       VAUX
+   * - 9
+     - At VAUX 3.63 V every thick-oxide gate that swings rail to rail holds
+       3.63 V, above the 3.3 V stated for the rated lengths.
+     - major
+     - Such devices are drawn at the rated lengths (nmos 0.6 um, pmos
+       0.5 um). The kit characterises its own thick-oxide I/O cells at
+       3.6 V.
+     - envelope: ``drain_peak``, ``mid_peak``, ``cascode_gate_drain_peak``
+       at every corner; testpath prints ``hv_gate_peak_v``
+   * - 10
+     - The bench run times exceed the CI budget, and an extracted core
+       with a device per finger multiplies the longest run.
+     - major
+     - A 2 ps maximum step, justified by halving it; mismatch at tt only;
+       few wide fingers.
+     - ``make step-halving`` (recorded in the step-halving note); CI wall
+       time in the README
+   * - 11
+     - Narrow Metal1 strips are rated at 0.36 mA, and shared drain strips
+       carry 0.6 to 0.8 mA each.
+     - minor
+     - Metal2 and Metal3 over every contacted strip, straps sized for
+       150 mA peak.
+     - core layout (not drawn yet, on the pending list)
+   * - 12
+     - Every RF figure is taken in test mode (TEN high keeps the detector
+       biased). In mission mode the detector is off but still coupled to
+       RFOUT. If its follower gate fell to VSS, negative RFOUT peaks at
+       high VDD would forward-bias a junction there and load RFOUT
+       differently across the envelope, adding up to 2 degrees of AM-PM
+       that no bench would see.
+     - major
+     - The modulated bench runs in mission mode (TEN low), so the function
+       rows judge the product's own state. Disabling the detector only
+       switches its current sources off. The follower gate keeps its
+       resistive bias, so no junction is forward-biased.
+     - modulated: ``function_tt`` and ``function`` with TEN low; envelope
+       stays in test mode for the detector rows
