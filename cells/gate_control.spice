@@ -21,7 +21,7 @@ xsu3 pb su VSS VSS sg13_hv_nmos w=1u l=10u ng=1 ; weak, off in normal operation
 
 * threshold replica
 xrepp VREP pb VAUX VAUX sg13_hv_pmos w=25u l=0.5u ng=5 ; five units, 64 uA
-xrep VREP VREP VSS VSS sg13_hv_nmos w=37.5u l=0.45u ng=4 ; four of M2's 9.375 um fingers, 1.7 uA/um near threshold, gm 1 mS
+xrep VREP VREP VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; four of M2's 10 um fingers at M2's L, 1.6 uA/um near threshold
 xcrep1 VREP VSS cap_cmim w=62u l=62u ; four of 5.8 pF, 23 pF (21 pF at bcs)
 xcrep2 VREP VSS cap_cmim w=62u l=62u
 xcrep3 VREP VSS cap_cmim w=62u l=62u

@@ -1,0 +1,21 @@
+* Class E load network
+.subckt output_network DRAIN VDD RFOUT VSS
+
+* Lck 3 nH and L0 2 nH
+xcoil VDD DRAIN series RFOUT coil
+
+* C0 8 pF, leaves L0 about 10 ohm of excess reactance
+xc0 DRAIN series cap_cmim w=73u l=73u
+
+* 0.3 pF of linear shunt C, dilutes the switch's nonlinear capacitance for AM-PM
+xcshunt DRAIN VSS cap_cmim w=14.1u l=14.1u
+
+* 1.4 pF at the load, takes 50 ohm down to about 30 ohm at the drain with L0
+xcmatch RFOUT VSS cap_cmim w=30.5u l=30.5u
+
+* VDD decoupling, 50 pF
+xcdec1 VDD VSS cap_cmim w=91u l=91u
+xcdec2 VDD VSS cap_cmim w=91u l=91u
+xcdec3 VDD VSS cap_cmim w=91u l=91u
+xcdec4 VDD VSS cap_cmim w=91u l=91u
+.ends output_network
