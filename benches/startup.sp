@@ -1,4 +1,4 @@
-priclasse start-up from VAUX, RF off, at VDD 0.4 and 1.2 V
+priclasse start-up from VAUX, RF off, then a burst of drive removed, at VDD 0.4 and 1.2 V
 
 .include $ROOT/cells/priclasse.spice
 
@@ -11,8 +11,8 @@ rsupply supply vdd 0.5
 vdrv vdrv 0 dc {vdd}
 vaux vaux 0 pwl(0 0 {ramp} {vaux})
 
-* RF off, test path idle
-vrf rfsrc 0 dc -0.632
+* RF off until a 100-period burst at 20 us, then the drive is removed
+vrf rfsrc 0 pulse(-0.632 0.632 20u 50p 50p 142.3p 384.615p 100)
 rrf rfsrc rfin 50
 rload rfout 0 50
 rten ten 0 1k
@@ -55,7 +55,9 @@ foreach level 0.4 1.2
     let last_excursion = -1
     let error_end = 1
     meas tran aux_ready when v(vaux)=aux_level rise=1
-    meas tran last_excursion when error=0.02 cross=last
+    * the burst at 20 us moves VG on purpose, so settling is judged before it
+    let error_before = error*(time < 19.9u)
+    meas tran last_excursion when error_before=0.02 cross=last
     meas tran error_end avg error from=24u to=25u
     meas tran vg_peak max v(xdut.vg)
     if vg_peak > vg_worst

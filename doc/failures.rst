@@ -1,0 +1,60 @@
+Design failures
+===============
+
+Each failure met while the first cut was designed, with its cause and fix.
+Figures are from schematic runs at the corner named.
+
+RF path
+-------
+
+GSW edges of 85 ps and a duty cycle of 45 to 61%
+   The front inverters were too small for the 0.6 V peak-to-peak input, so
+   every stage was slew limited. The chain now has five stages with a wide
+   first inverter and a stronger last stage.
+
+GSW resting high with no drive, about 88 mA through Lck (tt)
+   After resizing, the first inverter's resting output sat at the second
+   inverter's trip point, which is the case of review finding 1 again. A
+   40 kohm pull toward VDRV now holds the first output about 0.1 V low, and
+   the second inverter has a strong pull-up that raises its trip point.
+   GSW rests low with no drive at all four corners.
+
+Pout near 10 dBm, half the DC power in the switch, MID peaking at 2 to 4 V
+   The kit's thick-oxide model adds its gate resistance once per instance,
+   whatever ng is, so one 600 um M2 of 64 fingers needed 60 to 90 ps to
+   follow its gate. M2 is now split as m=100 instances of two fingers, which
+   settle in about 10 ps, and MID peaks at 1.27 to 1.39 V.
+
+14 dBm out of reach with a 0.5 mm and 0.6 mm switch into 50 ohm
+   With coils of Q 10 even an ideal 1 ohm switch gave 13.5 dBm into the
+   plain 50 ohm load, and the planned pair (about 5 ohm) gave about 11 dBm.
+   The switch pair is now 0.8 mm (M1) and 2 mm (M2), about 2 ohm together,
+   and 1.4 pF at RFOUT brings the load at the drain to about 30 ohm.
+
+GSW duty 44% at ss_hot once the rest offset was added
+   The offset shortens the first inverter's high time. The fourth inverter
+   has a low trip point and the last stage a wider pull-up, which bring the
+   duty back to 48.5% at ss_hot.
+
+Gate control
+------------
+
+Start-up pull too strong
+   The start-up device held the bias line near 0.2 V while VAUX rose
+   through 1 to 2 V, which drove VG to VAUX, and the ff_cold run stopped on
+   a time step too small when the reference caught. The start-up pull-down
+   is now 1 um by 10 um, which limits its kick to about 20 uA.
+
+Tracking bandwidth of 27.7 MHz at ss_hot
+   A 1.54 pF Miller capacitor placed the crossover too low for the Riso and
+   Cbyp pole outside the loop. With 1.18 pF the loop tracks 32.7 MHz at
+   ss_hot with 68 degrees of phase margin.
+
+Loop bench losing its DC values
+   Values taken at the operating point were gone once the AC analysis ran.
+   Each level's DC figures are now printed straight after its operating
+   point, and every measure starts from a value that marks it as failed.
+
+Start-up bench reading a stopped run as valid
+   An aborted transient gave an average of zero over an empty window. The
+   bench now checks that the run reached its end before printing a figure.
