@@ -56,7 +56,7 @@ foreach level 0.4 1.2
     let error_end = 1
     meas tran aux_ready when v(vaux)=aux_level rise=1
     * the burst at 20 us moves VG on purpose, so settling is judged before it
-    let error_before = error*(time < 19.9u)
+    let error_before = error*(time lt 19.9u)
     meas tran last_excursion when error_before=0.02 cross=last
     meas tran error_end avg error from=24u to=25u
     meas tran vg_peak max v(xdut.vg)

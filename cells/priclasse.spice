@@ -16,7 +16,7 @@ xls1 CH1 C1 C1B VDRV VAUX VSS level_shifter
 xls2 CH2 C2 C2B VDRV VAUX VSS level_shifter
 xls3 CH3 C3 C3B VDRV VAUX VSS level_shifter
 xls4 DETEN ENH ENHB VDRV VAUX VSS level_shifter
-xdet RFOUT ENH DET DETREF VAUX VSS peak_detector
+xdet RFOUT ENHB DET DETREF VAUX VSS peak_detector
 xmux DET DETREF VG VREP C0 C1 C2 C3 C0B C1B C2B C3B VTEST VAUX VSS test_mux
 
 * wire loads, estimated from the floorplan

@@ -58,3 +58,42 @@ Loop bench losing its DC values
 Start-up bench reading a stopped run as valid
    An aborted transient gave an average of zero over an empty window. The
    bench now checks that the run reached its end before printing a figure.
+
+Test path
+---------
+
+Detector reading 30% low 5 ns after the drive started
+   A 4 um follower charging a 1.5 pF hold capacitor through its peaks, with a
+   0.6 Mohm gate bias resistor, took tens of nanoseconds to settle: the
+   follower gate's mean drifted with a 90 ns time constant as its
+   capacitance changed over the cycle. The gate resistor is now 30 kohm, the
+   follower 32 um, the hold capacitor 1 pF and the sink 44 uA, and DET is
+   within 3% of its final value 5 ns after the drive starts (scratch
+   detector run at tt, a 2.6 GHz sine from 25 ohm).
+
+Detector offset of 0.1 V
+   The RF follower delivers its mean current only at its peaks, so it needs
+   more gate-source voltage there than the reference follower at the same
+   DC current, and the reading fell short by about 0.1 V at every level,
+   which alone would leave 7% of full-scale error at the low end. The
+   reference follower's sink is now three units, so its VGS matches the RF
+   follower's at its peaks, and the remaining offset is under 0.04 V.
+
+Operating point of the whole amplifier not converging
+   With the detector enabled, the operating point failed at one or two of
+   the nine envelope levels (a different one with a node set), and each
+   took about 10 s. An inverter inside the detector, driven from the level
+   shifter's latch, made the trouble; with the detector disabled it did not
+   occur. The detector now takes the level shifter's complementary output
+   ENB, and every level converges in about 4 s.
+
+Tester relay switch stopping the transient's operating point
+   The test path bench first used an ngspice voltage-controlled switch for
+   the tester's precharge relay, and the transient's operating point failed
+   on it. The relay is now a behavioural conductance of 100 ohm scaled by the
+   relay's control voltage, part of the tester and outside the macro.
+
+Comparisons read as redirections
+   In ngspice control blocks, `<` and `>` redirect input and output, so a
+   window written as `time < 19.9u` produced no vector and the crossing
+   measure failed. The start-up and test path benches now use `lt` and `gt`.
