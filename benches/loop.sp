@@ -54,10 +54,10 @@ foreach level 0.4 0.8 1.2
   if $level = 1.2
     let vrep_high = vrep
   end
-  if error > error_worst
+  if error gt error_worst
     let error_worst = error
   end
-  if iaux > iaux_worst
+  if iaux gt iaux_worst
     let iaux_worst = iaux
   end
 
@@ -76,19 +76,19 @@ foreach level 0.4 0.8 1.2
   meas ac track_low_db find track_db at=100k
   let track_level = track_low_db - 3
   meas ac track_corner_hz when track_db=track_level fall=1
-  if crossover_hz < 0 | crossover_phase_deg < -900 | track_corner_hz < 0
+  if crossover_hz lt 0 | crossover_phase_deg lt -900 | track_corner_hz lt 0
     let complete = 0
     echo "VDD $level V: a loop measurement failed"
   else
     let margin = 180 + crossover_phase_deg
     echo "VDD $level V: phase margin $&margin deg, crossover $&crossover_hz Hz, tracking $&track_corner_hz Hz"
-    if margin < margin_worst
+    if margin lt margin_worst
       let margin_worst = margin
     end
-    if crossover_hz < crossover_worst
+    if crossover_hz lt crossover_worst
       let crossover_worst = crossover_hz
     end
-    if track_corner_hz < track_worst
+    if track_corner_hz lt track_worst
       let track_worst = track_corner_hz
     end
   end

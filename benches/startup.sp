@@ -11,8 +11,9 @@ rsupply supply vdd 0.5
 vdrv vdrv 0 dc {vdd}
 vaux vaux 0 pwl(0 0 {ramp} {vaux})
 
-* RF off until a 100-period burst at 20 us, then the drive is removed
-vrf rfsrc 0 pulse(-0.632 0.632 20u 50p 50p 142.3p 384.615p 100)
+* RF off until a 30-period burst at 20 us (the driver bias settles in about
+* 5 ns), then the drive is removed
+vrf rfsrc 0 pulse(-0.632 0.632 20u 50p 50p 142.3p 384.615p 30)
 rrf rfsrc rfin 50
 rload rfout 0 50
 rten ten 0 1k
@@ -41,7 +42,7 @@ foreach level 0.4 1.2
     alterparam ramp = $ramp
     reset
     tran 10n 25u 0 20n
-    let finished = time[length(time) - 1] > 24.99u
+    let finished = time[length(time) - 1] gt 24.99u
     if finished = 0
       let complete = 0
       echo "VDD $level V, VAUX ramp $ramp: the transient stopped early"
@@ -60,19 +61,19 @@ foreach level 0.4 1.2
     meas tran last_excursion when error_before=0.02 cross=last
     meas tran error_end avg error from=24u to=25u
     meas tran vg_peak max v(xdut.vg)
-    if vg_peak > vg_worst
+    if vg_peak gt vg_worst
       let vg_worst = vg_peak
     end
-    if finished = 0 | aux_ready < 0 | last_excursion < 0 | error_end > 0.02
+    if finished = 0 | aux_ready lt 0 | last_excursion lt 0 | error_end gt 0.02
       let complete = 0
       echo "VDD $level V, VAUX ramp $ramp: VG never settled"
     else
       let settle = (last_excursion - aux_ready)*1e6
-      if settle < 0
+      if settle lt 0
         let settle = 0
       end
       echo "VDD $level V, VAUX ramp $ramp: settled $&settle us after VAUX reached 90 %"
-      if settle > settle_worst
+      if settle gt settle_worst
         let settle_worst = settle
       end
     end
@@ -87,13 +88,13 @@ foreach level 0.4 1.2
     meas tran idrv_idle avg idrv from=24u to=25u
     meas tran gsw_idle max v(xdut.gsw) from=24u to=25u
     echo "VDD $level V, VAUX ramp $ramp: idle VDD $&idd_idle A, VDRV $&idrv_idle A, GSW $&gsw_idle V"
-    if idd_idle > idd_worst
+    if idd_idle gt idd_worst
       let idd_worst = idd_idle
     end
-    if idrv_idle > idrv_worst
+    if idrv_idle gt idrv_worst
       let idrv_worst = idrv_idle
     end
-    if gsw_idle > gsw_worst
+    if gsw_idle gt gsw_worst
       let gsw_worst = gsw_idle
     end
     destroy all

@@ -46,12 +46,14 @@ xdut rfin rfout vdd vdrv vaux 0 ten tsel0 tsel1 vtest priclasse
 .control
 set num_threads=1
 save v(vtest) v(vdd) v(xdut.det) v(xdut.detref) v(xdut.vg) v(xdut.vrep) vaux#branch
+save v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c0b) v(xdut.c1b) v(xdut.c2b) v(xdut.c3b) v(xdut.enh) v(xdut.enhb)
 let complete = 1
 let error_worst = 0
 let settle_worst = 0
 let disturb_worst = 0
 let recover_worst = 0
 let iaux_off_worst = 0
+let hv_gate_worst = 0
 
 foreach level 0.4 1.2
   foreach pre 0 1
@@ -59,7 +61,7 @@ foreach level 0.4 1.2
       * the channel under test, then the next one at 12 us
       let ch = $channel
       let next = ch + 1
-      if next > 3
+      if next gt 3
         let next = 0
       end
       let a0 = ch - 2*floor(ch/2)
@@ -74,7 +76,7 @@ foreach level 0.4 1.2
       alterparam prek = $pre
       reset
       tran 5n 18u 0 20n
-      let finished = time[length(time) - 1] > 17.99u
+      let finished = time[length(time) - 1] gt 17.99u
       if finished = 0
         let complete = 0
         echo "VDD $level V, precharge $pre, channel $channel: the transient stopped early"
@@ -99,23 +101,23 @@ foreach level 0.4 1.2
       let target = 0
       meas tran reading avg v(vtest) from=11.8u to=11.99u
       meas tran target avg node from=11.8u to=11.99u
-      if target < 0.1
+      if target lt 0.1
         let complete = 0
         echo "VDD $level V, precharge $pre, channel $channel: the channel reads $&target V, too low to judge"
       else
         let error = 100*abs(reading - target)/target
-        if error > error_worst
+        if error gt error_worst
           let error_worst = error
         end
         * settling: the last time before 12 us that VTEST was 0.5 % off its reading
         let vt_dev = abs(v(vtest) - reading)/reading*(time gt 2u)*(time lt 11.99u)
         let settle = 0
-        if vecmax(vt_dev) > 0.005
+        if vecmax(vt_dev) gt 0.005
           let last_off = -1
           meas tran last_off when vt_dev=0.005 cross=last
           let settle = (last_off - 2u)*1e6
         end
-        if settle > settle_worst
+        if settle gt settle_worst
           let settle_worst = settle
         end
         echo "VDD $level V, precharge $pre, channel $channel: reads $&reading V of $&target V, error $&error %, settled $&settle us"
@@ -127,7 +129,7 @@ foreach level 0.4 1.2
       let vg_off = abs(v(xdut.vg) - vg_rest)
       let disturb = 0
       meas tran disturb max vg_off from=2u to=18u
-      if disturb > disturb_worst
+      if disturb gt disturb_worst
         let disturb_worst = disturb
       end
       * recovery after each toggle: the last 20 mV crossing before the next one
@@ -144,27 +146,35 @@ foreach level 0.4 1.2
           let w_stop = 18u
         end
         let vg_win = vg_off*(time gt w_start)*(time lt w_stop - 10n)
-        if vecmax(vg_win) > 0.02
+        if vecmax(vg_win) gt 0.02
           let last_out = -1
           meas tran last_out when vg_win=0.02 cross=last
           let recover = (last_out - w_start)*1e6
         end
-        if recover > recover_worst
+        if recover gt recover_worst
           let recover_worst = recover
         end
       end
       let vg_stop = 1
       meas tran vg_stop max vg_off from=17.5u to=18u
-      if vg_stop > 0.02
+      if vg_stop gt 0.02
         let complete = 0
         echo "VDD $level V, precharge $pre, channel $channel: VG is still $&vg_stop V off at the end"
+      end
+
+      * largest swing on the thick-oxide gates that the level shifters drive
+      foreach gate c0 c1 c2 c3 c0b c1b c2b c3b enh enhb
+        let gate_peak = vecmax(v(xdut.$gate))
+        if gate_peak gt hv_gate_worst
+          let hv_gate_worst = gate_peak
+        end
       end
 
       * VAUX with TEN low again, detector disabled
       let iaux_off = 1
       let iaux = -vaux#branch
       meas tran iaux_off avg iaux from=17.5u to=18u
-      if iaux_off > iaux_off_worst
+      if iaux_off gt iaux_off_worst
         let iaux_off_worst = iaux_off
       end
       echo "VDD $level V, precharge $pre, channel $channel: VG moved $&disturb V at most, VAUX draws $&iaux_off A with TEN low"
@@ -181,6 +191,7 @@ if complete = 1
   echo "vg_disturb_mv = $&vg_disturb_mv"
   echo "vg_recover_us = $&recover_worst"
   echo "iaux_ten_low_ua = $&iaux_ten_low_ua"
+  echo "hv_gate_peak_v = $&hv_gate_worst"
 end
 .endc
 .end

@@ -20,8 +20,8 @@ xsu2 su na VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 ; overpowers xsu1 once na reach
 xsu3 pb su VSS VSS sg13_hv_nmos w=1u l=10u ng=1 ; weak, off in normal operation
 
 * threshold replica
-xrepp VREP pb VAUX VAUX sg13_hv_pmos w=25u l=0.5u ng=5 ; five units, 64 uA
-xrep VREP VREP VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; four of M2's 10 um fingers at M2's L, 1.6 uA/um near threshold
+xrepp VREP pb VAUX VAUX sg13_hv_pmos w=75u l=0.5u ng=15 ; fifteen units, 190 uA: a tester pin on VREP then moves it under 40 mV
+xrep VREP VREP VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12 ; twelve of M2's 10 um fingers at M2's L, 1.6 uA/um near threshold, about 0.5 kohm
 xcrep1 VREP VSS cap_cmim w=62u l=62u ; four of 5.8 pF, 23 pF (21 pF at bcs)
 xcrep2 VREP VSS cap_cmim w=62u l=62u
 xcrep3 VREP VSS cap_cmim w=62u l=62u

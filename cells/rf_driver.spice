@@ -5,11 +5,13 @@
 xrterm RFIN VSS VSS rppd w=20u l=3.6u
 xcin RFIN in cap_cmim w=26u l=26u
 
-* Self-bias with 10 kohm around the first inverter. The 40 kohm pull toward VDRV lifts the
+* Self-bias with 2.5 kohm around the first inverter. The 10 kohm pull toward VDRV lifts the
 * input above the trip point, so with no drive in1 rests about 0.1 V low and GSW stays low,
 * which keeps M1 off. The duty cost is about 2% and the later stages take it back.
-xrfb in1 in VSS rppd w=0.5u l=19u
-xroff in VDRV VSS rhigh w=0.5u l=14.7u
+* The two resistors and the 1 pF coupling set how fast the bias finds its level
+* once the drive starts: about 0.8 ns here (3 ns with 10 and 40 kohm).
+xrfb in1 in VSS rppd w=2u l=19u ; four of the 0.5 um strips in parallel, 2.5 kohm
+xroff in VDRV VSS rhigh w=2u l=14.7u ; four strips, 10 kohm, same ratio to xrfb
 
 * input inverter, wide p for equal edges from the 0.6 V input swing
 xp1 in1 in VDRV VDRV sg13_lv_pmos w=72u l=0.13u ng=9

@@ -36,6 +36,18 @@ GSW duty 44% at ss_hot once the rest offset was added
    has a low trip point and the last stage a wider pull-up, which bring the
    duty back to 48.5% at ss_hot.
 
+Envelope levels read before the driver had settled
+   Each envelope level starts from an operating point with no drive, and
+   the driver's self-bias (10 kohm and 40 kohm around 1 pF) then took about
+   30 ns to find its level, so the window at 8 to 12 ns read the output
+   phase about 1.5 deg short of its settled value, and the modulated bench,
+   which starts after 20 ns, read its first windows on a still-moving
+   drive (scratch run at tt with VDD held at 0.4 V for 80 ns). The
+   resistors are now 2.5 kohm and 10 kohm, in the same ratio, so the bias
+   settles within about 5 ns, and the envelope bench prints
+   ``phase_settle_deg``, the phase change between the ten periods before
+   each window and the window.
+
 Gate control
 ------------
 
@@ -54,6 +66,12 @@ Loop bench losing its DC values
    Values taken at the operating point were gone once the AC analysis ran.
    Each level's DC figures are now printed straight after its operating
    point, and every measure starts from a value that marks it as failed.
+
+Operating points failing in two of six mismatch samples
+   With mismatch, the operating point of one envelope level failed in
+   samples 3 and 6 at tt, after gmin and source stepping. A 1 Tohm shunt
+   from every node to ground (the rshunt option, 3 pA at VAUX) lets every
+   level of every sample converge; more iterations or source steps did not.
 
 Start-up bench reading a stopped run as valid
    An aborted transient gave an average of zero over an empty window. The
@@ -96,4 +114,17 @@ Tester relay switch stopping the transient's operating point
 Comparisons read as redirections
    In ngspice control blocks, `<` and `>` redirect input and output, so a
    window written as `time < 19.9u` produced no vector and the crossing
-   measure failed. The start-up and test path benches now use `lt` and `gt`.
+   measure failed. Later the check that a run reached its end,
+   ``let finished = ... > 17.99u``, was found to write a file named 17.99u
+   and never to flag a stopped run. Every comparison in the benches' control
+   blocks now uses `lt` and `gt`.
+
+Tester pin on VREP held VG off for 2 us
+   With VREP channel selected onto a pin precharged to VAUX, about 130 uA
+   flowed into VREP through the 20 kohm channel resistor, and the replica
+   diode (40 um at 64 uA, about 1.5 kohm) moved VREP, and with it VG, by
+   70 mV. The current decays with the tester's 50 pF through the resistor,
+   so VG took 2.02 us to return within 20 mV (testpath at tt, limit 2 us).
+   The replica is now three times wider at three times the current, the
+   same current density and so the same VREP: VG moves 29 mV and returns
+   within 0.56 us.

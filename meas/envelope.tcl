@@ -23,6 +23,7 @@ proc envelope::measure {options} {
     set drive_phases {}
     set readings {}
     set raw_readings {}
+    set settle 0.0
     set peaks [dict create drain_peak_v -Inf mid_peak_v -Inf m2_vdg_peak_v -Inf]
 
     for {set level 0} {$level < $levels} {incr level} {
@@ -34,6 +35,14 @@ proc envelope::measure {options} {
         # fundamentals against the drive
         lassign [rf::fundamental $times [raw::vector $plot out] $figures::carrier $start $stop] amplitude output_phase
         lassign [rf::fundamental $times [raw::vector $plot drive] $figures::carrier $start $stop] drive_amplitude drive_phase
+        # the same over the ten periods before: a level that has not settled moves
+        set earlier [expr {$start - [dict get $options periods] * $period}]
+        lassign [rf::fundamental $times [raw::vector $plot out] $figures::carrier $earlier $start] - earlier_output
+        lassign [rf::fundamental $times [raw::vector $plot drive] $figures::carrier $earlier $start] - earlier_drive
+        set drift [expr {abs([rf::wrap [expr {($output_phase - $drive_phase) - ($earlier_output - $earlier_drive)}]])}]
+        if {$drift > $settle} {
+            set settle $drift
+        }
         lappend supplies [rf::mean $times [raw::vector $plot vddpin] $start $stop]
         lappend amplitudes $amplitude
         lappend output_phases $output_phase
@@ -96,6 +105,7 @@ proc envelope::measure {options} {
     dict set figures gsw_rise_ps [expr {1e12 * $rise}]
     dict set figures gsw_fall_ps [expr {1e12 * $fall}]
     dict set figures gsw_duty_pct $duty
+    dict set figures phase_settle_deg $settle
     return [dict create figures $figures phases [rf::unwrap $relative] supplies $supplies]
 }
 

@@ -7,10 +7,11 @@ cd $root
 source [file join $root meas figures.tcl]
 
 figures::run {
-    set options [figures::options $argv {config signoff/priclasse.toml corner tt det-gain 0.5}]
+    set options [figures::options $argv {config signoff/priclasse.toml corner tt det-gain 0.583}]
     set corner [dict get $options corner]
 
-    # the fine deck differs from the bench in its step alone
+    # two copies of the bench that differ in their step alone; copies, so that
+    # signoff runs them at the corner only, with no mismatch samples
     file mkdir build/halving build/cfg
     set channel [open benches/envelope.sp]
     set deck [read $channel]
@@ -18,25 +19,28 @@ figures::run {
     if {[regsub -line {^set maxstep = 2p$} $deck {set maxstep = 1p} fine] != 1} {
         error "benches/envelope.sp has no 'set maxstep = 2p' line"
     }
-    set channel [open build/halving/envelope_fine.sp w]
-    puts -nonewline $channel $fine
-    close $channel
+    foreach {bench text} [list envelope_coarse $deck envelope_fine $fine] {
+        set channel [open build/halving/$bench.sp w]
+        puts -nonewline $channel $text
+        close $channel
+    }
 
     set channel [open build/cfg/halving.toml w]
     puts $channel "include = \"[dict get $options config]\""
-    puts $channel "\[\[bench\]\]\nname = \"envelope_fine\"\ndeck = \"build/halving/envelope_fine.sp\""
+    foreach bench {envelope_coarse envelope_fine} {
+        puts $channel "\[\[bench\]\]\nname = \"$bench\"\ndeck = \"build/halving/$bench.sp\""
+    }
     close $channel
 
-    foreach bench {envelope envelope_fine} {
-        exec signoff sim build/cfg/halving.toml $bench --corner $corner >@ stdout 2>@ stderr
-    }
     set folders {}
-    foreach bench {envelope envelope_fine} {
-        set found [glob -nocomplain -type d build/signoff/halving.sim.$bench/spec/$bench/$corner]
-        if {[llength $found] != 1} {
+    foreach bench {envelope_coarse envelope_fine} {
+        file delete -force build/halving/$bench
+        exec signoff sim build/cfg/halving.toml $bench --corner $corner --out build/halving/$bench >@ stdout 2>@ stderr
+        set folder build/halving/$bench/spec/$bench/$corner
+        if {![file isdirectory $folder]} {
             error "no run folder for $bench at $corner"
         }
-        lappend folders [lindex $found 0]
+        lappend folders $folder
     }
     exec tclsh meas/halving.tcl --coarse [lindex $folders 0] --fine [lindex $folders 1] \
         --det-gain [dict get $options det-gain] >@ stdout 2>@ stderr

@@ -34,6 +34,16 @@ proc uneven_times {stop step_min step_max seed} {
     return $times
 }
 
+# A sine whose phase moves by drift degrees per nanosecond.
+proc drifting_sine {times amplitude frequency phase_deg drift} {
+    set values {}
+    foreach time $times {
+        set phase [expr {($phase_deg + $drift * $time * 1e9) * $::pi / 180.0}]
+        lappend values [expr {$amplitude * cos(2.0 * $::pi * $frequency * $time + $phase)}]
+    }
+    return $values
+}
+
 proc sine {times amplitude frequency phase_deg {offset 0.0}} {
     set values {}
     set phase [expr {$phase_deg * $::pi / 180.0}]
@@ -101,14 +111,14 @@ proc write_envelope {directory {overrides {}}} {
     set period [expr {1.0 / $frequency}]
     set level 0
     foreach supply [dict get $spec supplies] phase [dict get $spec phases_deg] \
-            excess [dict get $spec detector_excess] {
-        set times [uneven_times 4e-9 0.5e-12 3e-12 [expr {11 + $level}]]
+            excess [dict get $spec detector_excess] drift [dict get $spec drift_deg_per_ns] {
+        set times [uneven_times 8e-9 0.5e-12 3e-12 [expr {11 + $level}]]
         set amplitude [expr {[dict get $spec amplitude_per_volt] * $supply}]
         set reading [expr {[dict get $spec detector_gain] * $amplitude * (1.0 + $excess)}]
         set gate [expr {$supply + [dict get $spec gate_base]}]
         set vectors [dict create \
             time $times \
-            v(out) [sine $times $amplitude $frequency $phase] \
+            v(out) [drifting_sine $times $amplitude $frequency $phase $drift] \
             v(drive) [sine $times 0.632 $frequency [dict get $spec drive_phase_deg]] \
             v(vddpin) [constant $times $supply] \
             v(vdrv) [constant $times 1.2] \

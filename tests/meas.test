@@ -176,8 +176,23 @@ test envelope-post-known {the envelope script reads known levels} -body {
         [near [figure $output m2_vdg_peak_v] 2.0 0.01] \
         [near [figure $output gsw_rise_ps] 30.0 1.0] \
         [near [figure $output gsw_fall_ps] 40.0 1.0] \
-        [near [figure $output gsw_duty_pct] 45.0 0.3]
-} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+        [near [figure $output gsw_duty_pct] 45.0 0.3] \
+        [near [figure $output phase_settle_deg] 0.0 0.01]
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+# One level's phase still moving: 0.2 deg/ns reads 0.77 deg between the ten
+# periods before the window and the window; the same drift at another level,
+# with a smaller one elsewhere, in either order, gives the same worst.
+test envelope-post-drift-both-orders {a level that has not settled reads its phase drift} -body {
+    set results {}
+    foreach drifts {{0 0.2 0 0 0 0 -0.05 0 0} {0 0.05 0 0 0 0 -0.2 0 0}} {
+        set directory [scratch envelope_drift]
+        write_envelope $directory [dict create drift_deg_per_ns $drifts]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output phase_settle_deg] [expr {0.2 * 10 / 2.6}] 0.01]
+    }
+    set results
+} -result {0 1 0 1}
 
 test envelope-post-garbled {a garbled level fails with no figure} -body {
     set directory [scratch envelope_garbled]
