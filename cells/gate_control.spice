@@ -20,8 +20,15 @@ xsu2 su na VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 ; overpowers xsu1 once na reach
 xsu3 pb su VSS VSS sg13_hv_nmos w=1u l=10u ng=1 ; weak, off in normal operation
 
 * threshold replica
-xrepp VREP pb VAUX VAUX sg13_hv_pmos w=75u l=0.5u ng=15 ; fifteen units, 190 uA: a tester pin on VREP then moves it under 40 mV
-xrep VREP VREP VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12 ; twelve of M2's 10 um fingers at M2's L, 1.6 uA/um near threshold, about 0.5 kohm
+* VREP is the replica's VGS near threshold plus 0.15 V across xrdrop. The drop is
+* the bias current, VGS(xref1)/rref mirrored, times an rppd of the rref type, so it
+* is a fixed fraction of a VGS at every corner. The 0.15 V gives M2 more overdrive
+* at low VDD, where the output phase is steepest (ideal-gate scratch runs at tt:
+* AM-PM 7.0 deg at VG = VDD + 0.71 V, 6.7 at +0.1 V, 5.1 at +0.2 V, with MID rising
+* 0.09 V per 0.1 V).
+xrepp VREP pb VAUX VAUX sg13_hv_pmos w=150u l=0.5u ng=30 ; thirty units, 375 uA: a tester pin on VREP then moves it under 40 mV
+xrdrop VREP rd VSS rppd w=4u l=5.9u ; 400 ohm, 0.15 V at 375 uA, 0.2 of VGS(xref1) at every corner
+xrep rd rd VSS VSS sg13_hv_nmos w=240u l=0.45u ng=24 ; twenty-four of M2's 10 um fingers at M2's L, 1.6 uA/um near threshold
 xcrep1 VREP VSS cap_cmim w=62u l=62u ; four of 5.8 pF, 23 pF (21 pF at bcs)
 xcrep2 VREP VSS cap_cmim w=62u l=62u
 xcrep3 VREP VSS cap_cmim w=62u l=62u
