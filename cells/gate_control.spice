@@ -20,14 +20,15 @@ xsu2 su na VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 ; overpowers xsu1 once na reach
 xsu3 pb su VSS VSS sg13_hv_nmos w=1u l=10u ng=1 ; weak, off in normal operation
 
 * threshold replica
-* VREP is the replica's VGS near threshold plus 0.15 V across xrdrop. The drop is
+* VREP is the replica's VGS near threshold plus 0.09 V across xrdrop. The drop is
 * the bias current, VGS(xref1)/rref mirrored, times an rppd of the rref type, so it
-* is a fixed fraction of a VGS at every corner. The 0.15 V gives M2 more overdrive
-* at low VDD, where the output phase is steepest (ideal-gate scratch runs at tt:
-* AM-PM 7.0 deg at VG = VDD + 0.71 V, 6.7 at +0.1 V, 5.1 at +0.2 V, with MID rising
-* 0.09 V per 0.1 V).
+* is a fixed fraction of a VGS at every corner. The extra overdrive lowers the
+* output phase most at high VDD and flattens AM-PM (ideal-gate scratch runs at tt:
+* AM-PM 7.0 deg at VG = VDD + 0.71 V, 6.7 at +0.1 V, 5.1 at +0.2 V), but MID's peak
+* rises about 0.93 V per volt of it: 0.15 V gave 1.54 V at ff_cold, over the 1.5 V
+* rating, so 0.09 V is the most that keeps MID near 1.48 V there.
 xrepp VREP pb VAUX VAUX sg13_hv_pmos w=150u l=0.5u ng=30 ; thirty units, 375 uA: a tester pin on VREP then moves it under 40 mV
-xrdrop VREP rd VSS rppd w=4u l=5.9u ; 400 ohm, 0.15 V at 375 uA, 0.2 of VGS(xref1) at every corner
+xrdrop VREP rd VSS rppd w=4u l=3.42u ; 240 ohm, 0.09 V at 375 uA, 0.12 of VGS(xref1) at every corner
 xrep rd rd VSS VSS sg13_hv_nmos w=240u l=0.45u ng=24 ; twenty-four of M2's 10 um fingers at M2's L, 1.6 uA/um near threshold
 xcrep1 VREP VSS cap_cmim w=62u l=62u ; four of 5.8 pF, 23 pF (21 pF at bcs)
 xcrep2 VREP VSS cap_cmim w=62u l=62u

@@ -119,6 +119,54 @@ minor (a rating or margin is lost).
      - The modulated bench runs in mission mode (TEN low), so the function
        rows judge the product's own state. Disabling the detector only
        switches its current sources off. The follower gate keeps its
-       resistive bias, so no junction is forward-biased.
+       resistive bias, so no junction is forward-biased. A scratch copy
+       of the envelope bench with TEN low, at tt before the driver and
+       replica changes, read every level's phase within 0.05 deg of
+       test mode (AM-PM 7.04 against 7.09 deg).
      - modulated: ``function_tt`` and ``function`` with TEN low; envelope
        stays in test mode for the detector rows
+
+Departures from the plan
+------------------------
+
+Each departure below was made while the first cut was designed. The run
+named is the one that showed the need; doc/failures.rst, the design
+failures note, gives the failures themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Plan
+     - Built
+     - Reason
+   * - Switch pair of about 0.5 mm (M1) and 0.6 mm (M2)
+     - M1 0.8 mm, M2 2 mm as 100 instances of two 10 um fingers, 1.4 pF
+       at RFOUT
+     - With coils of Q 10 the planned pair gave about 11 dBm; the kit's
+       thick-oxide model adds its gate resistance once per instance, so M2
+       is split into many instances (design failures note, RF path)
+   * - Peak detector enabled by EN
+     - Enabled by ENB, the level shifter's complementary output
+     - An inverter inside the detector kept the whole amplifier's
+       operating point from converging (design failures note, test path)
+   * - VG = VDD + VREP, VREP a replica threshold
+     - VREP is the replica's VGS near threshold plus 0.09 V, the drop of
+       the replica's own VGS-referenced bias current across an rppd of
+       the reference resistor's type
+     - The modulated bench at tt read 8.25 deg of AM-PM with the plain
+       threshold. The extra overdrive flattens the phase (6.58 deg with
+       0.15 V), but MID's peak rises with it (1.54 V at ff_cold with
+       0.15 V); 0.09 V is the compromise, and ``mid_peak`` holds MID at
+       every corner
+   * - Replica of about 40 um at 64 uA
+     - 240 um at 375 uA, the same current density
+     - A tester pin on VREP held VG off for 2.02 us; now 1.28 us
+       (testpath at tt)
+   * - Envelope levels of 12 ns
+     - 20 ns, figures from the last ten periods, with
+       ``envelope_settled`` on the phase change from the ten periods
+       before
+     - The gate loop recovers from the carrier's start within about
+       10 ns at tt; at 12 ns the window was still moving by 0.34 deg at
+       tt, and at 16 ns by 0.25 deg at ff_cold
