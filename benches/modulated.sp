@@ -27,7 +27,9 @@ ctester vtest 0 50p
 
 rload rfout 0 50
 
-.options method=gear reltol=1e-4
+* rshunt: 1 Tohm from every node to ground (3 pA at VAUX), so that the operating
+* point converges at the cold corners
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

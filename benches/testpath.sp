@@ -41,7 +41,9 @@ vhold hold 0 pwl(0 1 1.999u 1 2u 0)
 
 xdut rfin rfout vdd vdrv vaux 0 ten tsel0 tsel1 vtest priclasse
 
-.options method=gear reltol=1e-4
+* rshunt: 1 Tohm from every node to ground (3 pA at VAUX), so that the operating
+* point converges at the cold corners
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

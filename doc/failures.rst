@@ -46,10 +46,31 @@ Envelope levels read before the driver had settled
    resistors are now 2.5 kohm and 10 kohm, in the same ratio, so the bias
    settles within about 5 ns, and the envelope bench prints
    ``phase_settle_deg``, the phase change between the ten periods before
-   each window and the window.
+   each window and the window. The gate loop's recovery from the
+   carrier's start still moved the phase by 0.34 deg at tt with 12 ns
+   levels and 0.25 deg at ff_cold with 16 ns, so each level now runs
+   20 ns.
 
 Gate control
 ------------
+
+AM-PM of 8.07 and 8.25 deg during the modulated sweep at tt
+   The stepped envelope read 6.7 to 7.1 deg, but the continuous sweep
+   (0.8 V in 100 ns) adds hysteresis: on the way up VG lags VDD by about
+   30 mV and on the way down leads it, and the output phase moves about
+   20 deg per volt of VG. A scratch copy with an ideal VG = VDD + 0.71 V
+   read 7.11 deg, and scratch envelope runs with ideal VG offsets read
+   7.0, 6.7 and 5.1 deg at +0, +0.1 and +0.2 V, with MID's peak rising by
+   about 0.09 V per 0.1 V. VREP now carries 0.09 V above the replica's
+   VGS, the drop of its VGS-referenced bias current across an rppd, and
+   the modulated bench reads 7.67 deg at tt. At ss_hot it reads 8.92 deg,
+   still over the limit (pending).
+
+MID peak of 1.54 V at ff_cold
+   The first offset, 0.15 V, gave 6.58 deg in the modulated bench at tt
+   but lifted MID's peak to 1.46 V at tt and 1.54 V at ff_cold, over the
+   1.5 V rating of the thin-oxide switch. With 0.09 V MID peaks at 1.47 V
+   at ff_cold (envelope at ff_cold).
 
 Start-up pull too strong
    The start-up device held the bias line near 0.2 V while VAUX rose

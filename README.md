@@ -71,4 +71,19 @@ make test
 | meas | Tcl measurement code that the benches' post scripts call |
 | tests | tcltest cases for the measurement code, inputs in tests/cases |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, design failures and run records |
+| doc | design review, design failures, step-halving record |
+| scripts | Tcl helpers: the step-halving run and the README's results table |
+
+## What is not done yet
+
+signoff/pending lists every row that is not met, with its best figure, and
+every part not built yet: the drawn and extracted core, the envelope
+model, the test decoder's RTL and flow, the four planted faults and the
+datasheet. CI prints it at the end of each run.
+
+## Continuous integration
+
+`.ci/run` installs what it needs, runs `make test` (the README's test
+command), then `signoff run` whole on each configuration in signoff/, and
+prints signoff/pending. It fails on SIGNOFF FAIL or on a failed test that
+tests/misses does not list. CI_WALL_TIME
