@@ -149,3 +149,12 @@ Tester pin on VREP held VG off for 2 us
    The replica is now three times wider at three times the current, the
    same current density and so the same VREP: VG moves 29 mV and returns
    within 0.56 us.
+
+Test path reading still settling at ss_cold (open)
+   At ss_cold the VG and VREP channels read 0.45 to 0.71% off at 12 us,
+   low from a pin precharged to 0 V and high from one precharged to VAUX,
+   so the tester's 50 pF is still charging through the channel's
+   resistance 10 us after TEN rises; at tt the same channels read 0.29%.
+   The row stays on the pending list with 0.71%; a longer reading time in
+   the bench or a smaller channel resistor, weighed against the VG
+   disturbance, is the next attempt.
