@@ -41,9 +41,10 @@ vhold hold 0 pwl(0 1 1.999u 1 2u 0)
 
 xdut rfin rfout vdd vdrv vaux 0 ten tsel0 tsel1 vtest priclasse
 
-* rshunt: 1 Tohm from every node to ground (3 pA at VAUX), so that the operating
-* point converges at the cold corners
-.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt: 100 Gohm from every node to ground (33 pA at VAUX, against the tester's
+* 330 nA), so that the operating point converges at every corner: with none the
+* cold corners failed, with 1 Tohm four of the sixteen runs at tt
+.options method=gear reltol=1e-4 rshunt=1e11
 
 .control
 set num_threads=1

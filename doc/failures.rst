@@ -88,6 +88,16 @@ Loop bench losing its DC values
    Each level's DC figures are now printed straight after its operating
    point, and every measure starts from a value that marks it as failed.
 
+Operating points failing at the cold corners
+   The whole run of 2026-12-22 lost the modulated, start-up and test path
+   figures at ss_cold (and the test path's at ff_cold) to operating points
+   that failed after gmin and source stepping. The 1 Tohm shunt brought
+   those benches through, but the clean-clone CI run then lost four of
+   the test path's sixteen runs at tt. The test path bench now uses
+   100 Gohm (33 pA at VAUX, against 330 nA into the tester), with which all
+   sixteen runs converge at all four corners (testpath bench at each
+   corner, scratch copy of the deck).
+
 Operating points failing in two of six mismatch samples
    With mismatch, the operating point of one envelope level failed in
    samples 3 and 6 at tt, after gmin and source stepping. A 1 Tohm shunt
