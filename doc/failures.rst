@@ -23,7 +23,8 @@ Pout near 10 dBm, half the DC power in the switch, MID peaking at 2 to 4 V
    The kit's thick-oxide model adds its gate resistance once per instance,
    whatever ng is, so one 600 um M2 of 64 fingers needed 60 to 90 ps to
    follow its gate. M2 is now split as m=100 instances of two fingers, which
-   settle in about 10 ps, and MID peaks at 1.27 to 1.39 V.
+   settle in about 10 ps, and MID peaks at 1.27 to 1.39 V. The instances
+   are now written out one by one rather than with m=100.
 
 14 dBm out of reach with a 0.5 mm and 0.6 mm switch into 50 ohm
    With coils of Q 10 even an ideal 1 ohm switch gave 13.5 dBm into the

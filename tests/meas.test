@@ -135,7 +135,7 @@ test raw-missing {a missing raw file fails} -body {
 } -returnCodes error -match glob -result {*does not exist*}
 
 test raw-garbled {a raw file whose body is text fails} -body {
-    raw::read [file join $::root tests cases garbled.raw]
+    raw::read [file join $::root tests cases garbled_raw.txt]
 } -returnCodes error -match glob -result {*truncated*}
 
 test raw-truncated {a raw file cut short fails} -body {
@@ -197,7 +197,7 @@ test envelope-post-drift-both-orders {a level that has not settled reads its pha
 test envelope-post-garbled {a garbled level fails with no figure} -body {
     set directory [scratch envelope_garbled]
     write_envelope $directory
-    file copy -force [file join $::root tests cases garbled.raw] [file join $directory env_4.raw]
+    file copy -force [file join $::root tests cases garbled_raw.txt] [file join $directory env_4.raw]
     lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
     list $code [regexp -line {^\w+ = } $output] [string match "*measurement failed*" $output]
 } -result {1 0 1}
