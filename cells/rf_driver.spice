@@ -9,7 +9,8 @@ xcin RFIN in cap_cmim w=26u l=26u
 * input above the trip point, so with no drive in1 rests about 0.1 V low and GSW stays low,
 * which keeps M1 off. The duty cost is about 2% and the later stages take it back.
 * The two resistors and the 1 pF coupling set how fast the bias finds its level
-* once the drive starts: about 0.8 ns here (3 ns with 10 and 40 kohm).
+* once the drive starts: it settles within about 5 ns here, against about 30 ns with
+* 10 and 40 kohm (scratch runs at tt, VDD held at 0.4 V).
 xrfb in1 in VSS rppd w=2u l=19u ; four of the 0.5 um strips in parallel, 2.5 kohm
 xroff in VDRV VSS rhigh w=2u l=14.7u ; four strips, 10 kohm, same ratio to xrfb
 
