@@ -48,7 +48,7 @@ xdut rfin rfout vdd vdrv vaux 0 ten tsel0 tsel1 vtest priclasse
 
 .control
 set num_threads=1
-save v(vtest) v(vdd) v(xdut.det) v(xdut.detref) v(xdut.vg) v(xdut.vrep) vaux#branch
+save v(vtest) v(vdd) v(vaux) v(xdut.det) v(xdut.detref) v(xdut.vg) v(xdut.vrep) vaux#branch
 save v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c0b) v(xdut.c1b) v(xdut.c2b) v(xdut.c3b) v(xdut.enh) v(xdut.enhb)
 let complete = 1
 let error_worst = 0
@@ -57,6 +57,7 @@ let disturb_worst = 0
 let recover_worst = 0
 let iaux_off_worst = 0
 let hv_gate_worst = 0
+let gap_worst = 1
 
 foreach level 0.4 1.2
   foreach pre 0 1
@@ -165,6 +166,56 @@ foreach level 0.4 1.2
         echo "VDD $level V, precharge $pre, channel $channel: VG is still $&vg_stop V off at the end"
       end
 
+      * break before make at the 12 us toggle: the old channel's switches are
+      * off once its NMOS gate is under 0.6 V and its PMOS gate within 0.6 V of
+      * VAUX, and the new channel starts to conduct when either gate passes them
+      set nextch = 1
+      set oldbar = c0b
+      set nextbar = c1b
+      if $channel = 1
+        set nextch = 2
+        set oldbar = c1b
+        set nextbar = c2b
+      end
+      if $channel = 2
+        set nextch = 3
+        set oldbar = c2b
+        set nextbar = c3b
+      end
+      if $channel = 3
+        set nextch = 0
+        set oldbar = c3b
+        set nextbar = c0b
+      end
+      let old_p_gate = v(vaux) - v(xdut.$oldbar)
+      let new_p_gate = v(vaux) - v(xdut.$nextbar)
+      let old_n_off = -1
+      let old_p_off = -1
+      let new_n_on = -1
+      let new_p_on = -1
+      meas tran old_n_off when v(xdut.c$channel)=0.6 fall=1 from=12u to=13u
+      meas tran old_p_off when old_p_gate=0.6 fall=1 from=12u to=13u
+      meas tran new_n_on when v(xdut.c$nextch)=0.6 rise=1 from=12u to=13u
+      meas tran new_p_on when new_p_gate=0.6 rise=1 from=12u to=13u
+      if old_n_off lt 0 | old_p_off lt 0 | new_n_on lt 0 | new_p_on lt 0
+        let complete = 0
+        echo "VDD $level V, precharge $pre, channel $channel: a switch edge at the toggle was not found"
+      else
+        let off_last = old_n_off
+        if old_p_off gt off_last
+          let off_last = old_p_off
+        end
+        let on_first = new_n_on
+        if new_p_on lt on_first
+          let on_first = new_p_on
+        end
+        let gap = (on_first - off_last)*1e9
+        echo "VDD $level V, precharge $pre, channel $channel: channel $nextch starts $&gap ns after channel $channel is off"
+        if gap lt gap_worst
+          let gap_worst = gap
+        end
+      end
+
       * largest swing on the thick-oxide gates that the level shifters drive
       foreach gate c0 c1 c2 c3 c0b c1b c2b c3b enh enhb
         let gate_peak = vecmax(v(xdut.$gate))
@@ -195,6 +246,7 @@ if complete = 1
   echo "vg_recover_us = $&recover_worst"
   echo "iaux_ten_low_ua = $&iaux_ten_low_ua"
   echo "hv_gate_peak_v = $&hv_gate_worst"
+  echo "break_gap_ns = $&gap_worst"
 end
 .endc
 .end

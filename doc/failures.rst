@@ -52,6 +52,15 @@ Envelope levels read before the driver had settled
    levels and 0.25 deg at ff_cold with 16 ns, so each level now runs
    20 ns.
 
+M2 as fewer instances, for simulation cost
+   Each M2 instance costs about as much per time point as any other
+   device, and 100 of them took about 40% of a single-level run at tt. With
+   the kit's fixed gate resistance per instance, fewer instances give M2
+   a slower gate: 50 instances of four fingers read AM-PM 7.18 deg and
+   20 instances of ten fingers 7.49 deg, against 6.62 deg with 100
+   (envelope at tt, scratch copies, MID's peak 4 and 7 mV higher). M2
+   stays at 100 instances of two fingers.
+
 Gate control
 ------------
 
@@ -111,6 +120,21 @@ Start-up bench reading a stopped run as valid
 
 Test path
 ---------
+
+Decoder loop slowing every operating point and every time point
+   The first decoder made each channel wait for the delayed outputs of
+   the other three, so its DC state ran through a loop. At every envelope
+   level dynamic and true gmin stepping failed and source stepping took
+   about 3 s, and the decoder's 178 transistors took about 45% of each
+   time point's device evaluation (single-level runs at tt). The decoder
+   now delays TSEL instead of the channels, and each channel is on only
+   while TSEL and its delayed copy both name it. The path has no
+   feedback, dynamic gmin stepping converges at once, and the cell has
+   110 transistors. A scratch bench of the decoder, level shifters and
+   mux walking through every channel change found the new channel
+   starting 0.37 ns (ff_cold) to 0.94 ns (ss_cold) after the old one was
+   off, where two delay cells instead of three overlapped at ss_hot. The
+   testpath bench now prints that gap as ``break_gap_ns``.
 
 Detector reading 30% low 5 ns after the drive started
    A 4 um follower charging a 1.5 pF hold capacitor through its peaks, with a
