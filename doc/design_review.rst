@@ -83,7 +83,7 @@ minor (a rating or margin is lost).
        is low.
      - testpath: ``testpath_gate_disturbance``,
        ``testpath_gate_recovery``, with the pin precharged to 0 V and to
-       VAUX
+       VAUX; ``testpath_break_before_make`` at every channel change
    * - 9
      - At VAUX 3.63 V every thick-oxide gate that swings rail to rail holds
        3.63 V, above the 3.3 V stated for the rated lengths.
