@@ -5,8 +5,9 @@ priclasse test path: each channel into a precharged tester pin, RF off
 * under test; at 12 us TSEL moves to the next channel (VG to VREP among them,
 * with the pin still holding VG); at 15 us TEN falls. Runs at VDD 0.4 and 1.2 V.
 * Figures: the worst channel's DC error at 12 us, the settling time to 0.5 %,
-* the largest VG excursion from its value before the first toggle, and the
-* time VG takes after each toggle to stay within 20 mV of that value.
+* the largest VG excursion from its value before the first toggle, the
+* time VG takes after each toggle to stay within 20 mV of that value, and
+* the gap between the old channel turning off and the new one on at 12 us.
 
 .include $ROOT/cells/priclasse.spice
 
@@ -57,7 +58,7 @@ let disturb_worst = 0
 let recover_worst = 0
 let iaux_off_worst = 0
 let hv_gate_worst = 0
-let gap_worst = 1
+let gap_worst = 1e3
 
 foreach level 0.4 1.2
   foreach pre 0 1
