@@ -123,14 +123,16 @@ Test path
 
 Decoder loop slowing every operating point and every time point
    The first decoder made each channel wait for the delayed outputs of
-   the other three, so its DC state ran through a loop. At every envelope
-   level dynamic and true gmin stepping failed and source stepping took
-   about 3 s, and the decoder's 178 transistors took about 45% of each
-   time point's device evaluation (single-level runs at tt). The decoder
+   the other three, so its DC state ran through a loop. In a single-level
+   envelope run at tt, VDD 1.2 V, dynamic and true gmin stepping failed
+   and source stepping took about 3 s, and the decoder's 178 transistors
+   took about 45% of each time point's device evaluation. The decoder
    now delays TSEL instead of the channels, and each channel is on only
    while TSEL and its delayed copy both name it. The path has no
-   feedback, dynamic gmin stepping converges at once, and the cell has
-   110 transistors. A scratch bench of the decoder, level shifters and
+   feedback, the same run converges by dynamic gmin stepping, and the
+   cell has 110 transistors. The envelope bench at ss_cold still reaches
+   one operating point only by ngspice's transient fallback (clean-clone
+   CI runs of 2026-12-23), so the decoder was not the only cause there. A scratch bench of the decoder, level shifters and
    mux walking through every channel change found the new channel
    starting 0.37 ns (ff_cold) to 0.94 ns (ss_cold) after the old one was
    off, where two delay cells instead of three overlapped at ss_hot. The
