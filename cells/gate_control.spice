@@ -56,7 +56,9 @@ xld2 o1 d1 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2
 
 * second stage
 xout out o1 VSS VSS sg13_hv_nmos w=200u l=0.6u ng=20 ; ten times xld2, gm 7 mS into 12 pF
-xoutp out pb VAUX VAUX sg13_hv_pmos w=300u l=0.5u ng=60 ; sixty units, 0.79 mA of pull-up slew current
+xoutp out pg VAUX VAUX sg13_hv_pmos w=300u l=0.5u ng=60 ; sixty units, 0.79 mA at rest
+xcab o1 pg cap_cmim w=36u l=36u ; 2 pF couples the first stage onto the pull-up, class AB when slewing
+xrab pg pb VSS rhigh w=1u l=212u ; 310 kohm holds the pull-up's rest current, 0.7 us with xcab
 xrz o1 cz VSS rppd w=1u l=1.4u ; 430 ohm, above 1/gm of xout, zero in the left half plane
 xcc cz out cap_cmim w=28u l=28u ; 1.18 pF, loop crossover 36 MHz at tt
 
