@@ -93,6 +93,24 @@ Tracking bandwidth of 27.7 MHz at ss_hot
    Cbyp pole outside the loop. With 1.18 pF the loop tracks 32.7 MHz at
    ss_hot with 68 degrees of phase margin.
 
+VG slew limited by the pull-up current
+   The output stage pulled VG up only through its 0.79 mA current source.
+   With the loop bench driving a full-scale 20 MHz sine (0.4 V amplitude)
+   onto the VDD node, VG rose at 31.7 V/us with 15 pF of Cbyp and 19.6 V/us
+   with 30 pF at ss_hot, and tracked -0.93 and -4.7 dB (loop at ss_hot,
+   scratch copies). A 2 pF cmim now couples the first stage's output onto
+   the pull-up's gate, which a 310 kohm rhigh holds at the bias line at
+   rest, so the pull-up conducts more while VG slews up. The same runs read
+   46 and 48 V/us and -0.41 and +0.32 dB, the rest current is unchanged and
+   the phase margin rose by about 4 degrees.
+
+Loop bench away from its named levels
+   The loop bench held M1 on with 2 ohm to VDD, so about 214 mA through the
+   0.5 ohm source put its 1.2 V level at 1.093 V. The drain now draws about
+   the RF path's average current through 20 ohm, each source is trimmed
+   after a first operating point, and the bench prints the largest offset
+   of the VDD node from its level (0.6 mV at every corner).
+
 Loop bench losing its DC values
    Values taken at the operating point were gone once the AC analysis ran.
    Each level's DC figures are now printed straight after its operating
