@@ -3,7 +3,7 @@ CONFIG := signoff/priclasse.toml
 CORNER ?= tt
 BENCH ?= envelope
 
-.PHONY: setup envelope sim test signoff step-halving ci clean
+.PHONY: setup envelope sim test signoff step-halving crossings ci clean
 
 setup:
 	.ci/setup
@@ -24,6 +24,11 @@ signoff: setup
 # envelope at 2 ps and 1 ps maximum step, typical
 step-halving: setup
 	tclsh scripts/step_halving.tcl --config $(CONFIG) --corner $(CORNER)
+
+# the crossings outside the sign-off corners, once, outside CI
+crossings: setup
+	tclsh scripts/crossings.tcl --config $(CONFIG) \
+	    --run "run of $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"
 
 ci:
 	.ci/run
