@@ -3,7 +3,7 @@ CONFIG := signoff/priclasse.toml
 CORNER ?= tt
 BENCH ?= envelope
 
-.PHONY: setup envelope sim test signoff step-halving ci clean
+.PHONY: setup envelope sim test signoff step-halving layout ci clean
 
 setup:
 	.ci/setup
@@ -24,6 +24,15 @@ signoff: setup
 # envelope at 2 ps and 1 ps maximum step, typical
 step-halving: setup
 	tclsh scripts/step_halving.tcl --config $(CONFIG) --corner $(CORNER)
+
+# drawn core, into build/layout (.mag) and build/gds
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout build/gds && mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+	test -s build/gds/switch_pair.gds
 
 ci:
 	.ci/run
