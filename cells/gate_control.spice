@@ -29,11 +29,26 @@ xsu3 pb su VSS VSS sg13_hv_nmos w=1u l=10u ng=1 ; weak, off in normal operation
 * rating, so 0.09 V is the most that keeps MID near 1.48 V there.
 xrepp VREP pb VAUX VAUX sg13_hv_pmos w=150u l=0.5u ng=30 ; thirty units, 375 uA: a tester pin on VREP then moves it under 40 mV
 xrdrop VREP rd VSS rppd w=4u l=3.42u ; 240 ohm, 0.09 V at 375 uA, 0.12 of VGS(xref1) at every corner
-xrep rd rd VSS VSS sg13_hv_nmos w=240u l=0.45u ng=24 ; twenty-four of M2's 10 um fingers at M2's L, 1.6 uA/um near threshold
-xcrep1 VREP VSS cap_cmim w=62u l=62u ; four of 5.8 pF, 23 pF (21 pF at bcs)
-xcrep2 VREP VSS cap_cmim w=62u l=62u
-xcrep3 VREP VSS cap_cmim w=62u l=62u
-xcrep4 VREP VSS cap_cmim w=62u l=62u
+xrep rd rd VSS VSS sg13_hv_nmos w=240u l=0.45u ng=12 ; twelve of M2's 20 um fingers at M2's L, 1.6 uA/um near threshold
+* VREP decoupling, eighteen 30 um units (the kit's largest), 24.7 pF (22 pF at bcs)
+xcrep1 VREP VSS cap_cmim w=30u l=30u
+xcrep2 VREP VSS cap_cmim w=30u l=30u
+xcrep3 VREP VSS cap_cmim w=30u l=30u
+xcrep4 VREP VSS cap_cmim w=30u l=30u
+xcrep5 VREP VSS cap_cmim w=30u l=30u
+xcrep6 VREP VSS cap_cmim w=30u l=30u
+xcrep7 VREP VSS cap_cmim w=30u l=30u
+xcrep8 VREP VSS cap_cmim w=30u l=30u
+xcrep9 VREP VSS cap_cmim w=30u l=30u
+xcrep10 VREP VSS cap_cmim w=30u l=30u
+xcrep11 VREP VSS cap_cmim w=30u l=30u
+xcrep12 VREP VSS cap_cmim w=30u l=30u
+xcrep13 VREP VSS cap_cmim w=30u l=30u
+xcrep14 VREP VSS cap_cmim w=30u l=30u
+xcrep15 VREP VSS cap_cmim w=30u l=30u
+xcrep16 VREP VSS cap_cmim w=30u l=30u
+xcrep17 VREP VSS cap_cmim w=30u l=30u
+xcrep18 VREP VSS cap_cmim w=30u l=30u
 
 * adder, plus input
 xrsum1 VDD plus VSS rhigh w=1u l=212u ; 310 kohm, 1.3 uA of replica load change over the envelope
@@ -62,8 +77,15 @@ xcc cz out cap_cmim w=28u l=28u ; 1.18 pF, loop crossover 36 MHz at tt
 
 * isolation and RF bypass
 xriso out VG VSS rppd w=8u l=1.75u ; 66 ohm (72 at wcs), pole with Cbyp near 180 MHz
-xcbyp1 VG VSS cap_cmim w=58u l=58u ; two of 5 pF, 10 pF
-xcbyp2 VG VSS cap_cmim w=58u l=58u
+* eight 29 um units, 10.3 pF
+xcbyp1 VG VSS cap_cmim w=29u l=29u
+xcbyp2 VG VSS cap_cmim w=29u l=29u
+xcbyp3 VG VSS cap_cmim w=29u l=29u
+xcbyp4 VG VSS cap_cmim w=29u l=29u
+xcbyp5 VG VSS cap_cmim w=29u l=29u
+xcbyp6 VG VSS cap_cmim w=29u l=29u
+xcbyp7 VG VSS cap_cmim w=29u l=29u
+xcbyp8 VG VSS cap_cmim w=29u l=29u
 .ends gate_control_core
 
 .subckt gate_control VDD VG VREP VAUX VSS
