@@ -32,7 +32,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	rm -rf build/layout build/gds && mkdir -p build/layout build/gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
-	test -s build/gds/switch_pair.gds
+	tclsh layout/resistor_layers.tcl build/gds/gate_control_core.gds
+	test -s build/gds/switch_pair.gds && test -s build/gds/gate_control_core.gds
 
 ci:
 	.ci/run

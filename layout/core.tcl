@@ -9,6 +9,19 @@ set bus_height 10
 set gate_strap 1.5
 set spine_width 4
 
+# gate control sizes (um): finger width and count, resistor segments, capacitor units
+set mirror_finger 10
+set pair_finger 20
+set load_finger 20
+set replica_fingers 12
+set rhigh_segment 106
+set rref_segment 59
+set cap_unit 30
+set vrep_cap_grid {3 3}
+set vrep_cap_arrays 2
+set bypass_unit 29
+set bypass_grid {4 2}
+
 # generator pitches and offsets (um), read from the kit's drawn fingers
 set pitch(lv) 0.51
 set pitch(hv) 0.83
@@ -197,6 +210,281 @@ port_label DRAIN metal6 $bus_label_x1 [expr {[lindex $bus_drain 0] + 1}] $bus_la
 port_label VSS metal6 $bus_label_x1 [expr {[lindex $bus_vss_low 0] + 1}] $bus_label_x2 [expr {[lindex $bus_vss_low 1] - 1}] 5
 
 select top cell
-writeall force
 gds write ../gds/switch_pair.gds
+
+# gate_control_core
+load gate_control_core
+box values 0 0 0 0
+
+# Every terminal rises to a Metal4 track of its net in one channel between the
+# transistor row below and the resistor and capacitor row above. Risers from
+# below are Metal3 and risers from above Metal5, so the two rows never collide.
+set risers {}
+
+proc riser {net x y from} {
+    global risers
+    lappend risers [list $net $x $y $from]
+}
+
+proc via_stack {layers x1 y1 x2 y2} {
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
+# One transistor with its gate plate on top, even strips strapped below,
+# odd strips above, the gate pad on the left and the ring tap on the right
+proc mos {name device length finger fingers x_left bottom top gate body} {
+    set pitch [expr {$length + 0.38}]
+    set half_width [expr {$fingers * $pitch / 2.0 + 0.51}]
+    set cx [expr {$x_left + 1.6 + $half_width}]
+    set half_finger [expr {$finger / 2.0}]
+    box values [expr {$cx - $half_width}] [expr {-$half_finger - 0.59}] \
+        [expr {$cx - $half_width}] [expr {-$half_finger - 0.59}]
+    magic::gencell sg13g2::$device $name w $finger l $length nf $fingers \
+        conn_gates 1 viagate 0 guard 1 botc 1 gtc 0 full_metal 0
+
+    set bar_low [expr {-$half_finger - 1.5}]
+    set bar_high [expr {$half_finger + 1.6}]
+    set even {}
+    set odd {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$cx + ($k - $fingers / 2.0) * $pitch}]
+        if {$k % 2} {
+            lappend odd $x
+            rect metal2 [expr {$x - 0.12}] [expr {$half_finger - 0.1}] [expr {$x + 0.12}] $bar_high
+        } else {
+            lappend even $x
+            rect metal2 [expr {$x - 0.12}] [expr {$bar_low + 0.5}] [expr {$x + 0.12}] [expr {-$half_finger + 0.1}]
+        }
+    }
+
+    # source and drain bars
+    rect metal2 [expr {[lindex $even 0] - 0.15}] $bar_low [expr {[lindex $even end] + 0.15}] [expr {$bar_low + 0.5}]
+    rect metal2 [expr {[lindex $odd 0] - 0.15}] $bar_high [expr {[lindex $odd end] + 0.15}] [expr {$bar_high + 0.5}]
+    set x [lindex $even 0]
+    rect m3c [expr {$x - 0.15}] $bar_low [expr {$x + 0.15}] [expr {$bar_low + 0.5}]
+    riser $bottom $x $bar_low below
+    set x [lindex $odd end]
+    rect m3c [expr {$x - 0.15}] $bar_high [expr {$x + 0.15}] [expr {$bar_high + 0.5}]
+    riser $top $x $bar_high below
+
+    # gate plate, strap and pad
+    set first [lindex $even 0]
+    set last [expr {max([lindex $even end], [lindex $odd end])}]
+    rect metal1 $first [expr {$half_finger + 0.14}] $last [expr {$half_finger + 1.3}]
+    set pad [expr {$cx - $half_width - 1.0}]
+    rect metal1 [expr {$pad - 0.3}] [expr {$half_finger + 0.75}] $first [expr {$half_finger + 1.3}]
+    via_stack {m2c m3c} [expr {$pad - 0.3}] [expr {$half_finger + 0.7}] [expr {$pad + 0.3}] [expr {$half_finger + 1.3}]
+    riser $gate $pad [expr {$half_finger + 0.7}] below
+
+    # ring tap, a narrow stub because of M1.e beside the ring
+    set ring [expr {$cx + $half_width}]
+    rect metal1 $ring -0.1 [expr {$ring + 0.7}] 0.1
+    via_stack {metal1 m2c m3c} [expr {$ring + 0.7}] -0.3 [expr {$ring + 1.3}] 0.3
+    riser $body [expr {$ring + 1.0}] -0.3 below
+
+    return [expr {$cx + $half_width + 1.6 + 1.5}]
+}
+
+# Places a generated cell with its lower left corner at x y and returns its box
+proc place {x y} {
+    move to $x $y
+    return [box values]
+}
+
+# Resistor segment: the lower terminal lands below it. The upper one either
+# lands above it (jumper), or turns right and drops beside the body (riser).
+proc resistor {name device width length x y low high way} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$device $name w $width l $length bar 0 guard 0
+    select cell $name
+    lassign [place $x $y] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    rect metal2 [expr {$cx - 0.3}] [expr {$y1 - 1.0}] [expr {$cx + 0.3}] [expr {$y1 + 0.3}]
+    via_stack {m3c via3 via4} [expr {$cx - 0.3}] [expr {$y1 - 1.0}] [expr {$cx + 0.3}] [expr {$y1 - 0.4}]
+    riser $low $cx [expr {$y1 - 1.0}] above
+    if {$way eq "riser"} {
+        set side [expr {$x2 + 0.5}]
+        rect metal2 [expr {$cx - 0.3}] [expr {$y2 - 0.3}] [expr {$cx + 0.3}] [expr {$y2 + 1.0}]
+        rect metal2 [expr {$cx - 0.3}] [expr {$y2 + 0.4}] [expr {$side + 0.3}] [expr {$y2 + 1.0}]
+        via_stack {m3c via3 via4} [expr {$side - 0.3}] [expr {$y2 + 0.4}] [expr {$side + 0.3}] [expr {$y2 + 1.0}]
+        rect metal5 [expr {$side - 0.15}] [expr {$y1 - 1.0}] [expr {$side + 0.15}] [expr {$y2 + 0.4}]
+        riser $high $side [expr {$y1 - 1.0}] above
+    }
+    return [list $cx $y2]
+}
+
+# MIM capacitor or array: TopMetal1 plate brought out below to a Metal5
+# island, bottom plate reached from its lower edge
+proc capacitor {name size grid x y top bottom} {
+    lassign $grid columns rows
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $size l $size nx $columns ny $rows
+    select cell $name
+    lassign [place $x $y] x1 y1 x2 y2
+    set cx [expr {$x1 + ($size + 1.2) / 2.0}]
+
+    # The generator leaves the units of an array apart, so both plates are joined here
+    if {$columns * $rows > 1} {
+        set pitch [expr {$size + 1.8}]
+        set cy [expr {$y1 + 0.3 + ($size + 1.2) / 2.0}]
+        set cx_last [expr {$cx + ($columns - 1) * $pitch}]
+        set cy_last [expr {$cy + ($rows - 1) * $pitch}]
+        rect metal5 $x1 [expr {$y1 + 0.3}] $x2 [expr {$y2 - 0.3}]
+        for {set j 0} {$j < $rows} {incr j} {
+            set y [expr {$cy + $j * $pitch}]
+            rect metal6 $cx [expr {$y - 1.0}] $cx_last [expr {$y + 1.0}]
+        }
+        for {set i 0} {$i < $columns} {incr i} {
+            set x [expr {$cx + $i * $pitch}]
+            rect metal6 [expr {$x - 1.0}] $cy [expr {$x + 1.0}] $cy_last
+        }
+    }
+
+    rect metal6 [expr {$cx - 1.0}] [expr {$y1 - 3.0}] [expr {$cx + 1.0}] [expr {$y1 + 2.0}]
+    rect via5 [expr {$cx - 0.6}] [expr {$y1 - 2.6}] [expr {$cx + 0.6}] [expr {$y1 - 1.6}]
+    riser $top $cx [expr {$y1 - 2.6}] above
+    set tab [expr {$x2 - 1.5}]
+    rect metal5 [expr {$tab - 0.15}] [expr {$y1 - 0.5}] [expr {$tab + 0.15}] [expr {$y1 + 0.5}]
+    riser $bottom $tab [expr {$y1 - 0.5}] above
+    return $x2
+}
+
+# transistor row: start-up, bias, first stage, output stage, replica at the
+# right edge that faces the switch pair
+set x 0
+set x [mos xsu1 sg13_hv_pmos 40 0.5 1 $x su VAUX VSS VAUX]
+set x [mos xsu2 sg13_hv_nmos 0.6 2 1 $x su VSS na VSS]
+set x [mos xsu3 sg13_hv_nmos 10 1 1 $x pb VSS su VSS]
+set x [mos xref1 sg13_hv_nmos 0.6 10 1 $x nb VSS na VSS]
+set x [mos xref2 sg13_hv_nmos 0.6 10 1 $x pb na nb VSS]
+set x [mos xrefp1 sg13_hv_pmos 0.5 $mirror_finger 1 $x pb VAUX pb VAUX]
+set x [mos xrefp2 sg13_hv_pmos 0.5 $mirror_finger 1 $x nb VAUX pb VAUX]
+set x [mos xtail sg13_hv_pmos 0.5 $mirror_finger [expr {60 / $mirror_finger}] $x VAUX tail pb VAUX]
+
+# input pair, common centroid
+set pair_units [expr {40 / $pair_finger}]
+set x [mos xin1a sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail d1 FB tail]
+set x [mos xin2a sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail o1 plus tail]
+set x [mos xin2b sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail o1 plus tail]
+set x [mos xin1b sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail d1 FB tail]
+
+set x [mos xld1 sg13_hv_nmos 0.6 $load_finger [expr {20 / $load_finger}] $x d1 VSS d1 VSS]
+set x [mos xld2 sg13_hv_nmos 0.6 $load_finger [expr {20 / $load_finger}] $x o1 VSS d1 VSS]
+set x [mos xout sg13_hv_nmos 0.6 $load_finger [expr {200 / $load_finger}] $x VSS out o1 VSS]
+set x [mos xoutp sg13_hv_pmos 0.5 $mirror_finger [expr {300 / $mirror_finger}] $x VAUX out pb VAUX]
+set x [mos xrepp sg13_hv_pmos 0.5 $mirror_finger [expr {150 / $mirror_finger}] $x VAUX VREP pb VAUX]
+
+# replica in M2's finger, with a dummy finger on each side
+set x [mos xrepdummy1 sg13_hv_nmos 0.45 $m2_finger 1 $x VSS VSS VSS VSS]
+set x [mos xrep sg13_hv_nmos 0.45 $m2_finger $replica_fingers $x VSS rd rd VSS]
+set x [mos xrepdummy2 sg13_hv_nmos 0.45 $m2_finger 1 $x VSS VSS VSS VSS]
+set row_right $x
+
+# channel tracks, bottom up
+set tracks {
+    VSS 1.5 VAUX 1.5 pb 0.4 nb 0.4 na 0.4 su 0.4 rd 0.4 VREP 0.8 tail 0.4
+    d1 0.4 o1 0.4 FB 0.4 plus 0.4 TAP 0.4 out 0.4 cz 0.4 VG 0.8 VDD 0.4
+}
+set y [expr {max($m2_finger, 2 * $pair_finger) / 2.0 + 3.0}]
+foreach {net width} $tracks {
+    set track($net) [list $y [expr {$y + $width}]]
+    set y [expr {$y + $width + 0.5}]
+}
+set row_low [expr {$y + 5.0}]
+
+# resistor row
+set x 2
+set x [expr {[capacitor xcpb $cap_unit {1 1} $x $row_low VAUX pb] + 3}]
+
+set rref_left [resistor xrref1 rppd 1 $rref_segment $x $row_low na {} jumper]
+set rref_right [resistor xrref2 rppd 1 $rref_segment [expr {$x + 2.5}] $row_low VSS {} jumper]
+set x [expr {$x + 6}]
+
+# Adder and feedback dividers, two segments each, mirrored about the centre
+# (A B C D D C B A) between dummies; the upper ends meet in nested jumpers
+resistor xrdummy1 rhigh 1 $rhigh_segment $x $row_low VSS VSS riser
+set x [expr {$x + 2.5}]
+set order {
+    xrsum1a VDD xrsum2a VREP xrfb1a out xrfb2a TAP
+    xrfb2b VSS xrfb1b TAP xrsum2b plus xrsum1b plus
+}
+set top_ends {}
+foreach {name low_net} $order {
+    lappend top_ends [resistor $name rhigh 1 $rhigh_segment $x $row_low $low_net {} jumper]
+    set x [expr {$x + 2.5}]
+}
+resistor xrdummy2 rhigh 1 $rhigh_segment $x $row_low VSS VSS riser
+set x [expr {$x + 4}]
+
+proc jumper {left right level} {
+    lassign $left x1 y
+    lassign $right x2
+    set y1 [expr {$y - 0.3}]
+    set y2 [expr {$y + 0.8 * $level + 0.8}]
+    rect metal2 [expr {$x1 - 0.15}] $y1 [expr {$x1 + 0.15}] [expr {$y2 + 0.4}]
+    rect metal2 [expr {$x2 - 0.15}] $y1 [expr {$x2 + 0.15}] [expr {$y2 + 0.4}]
+    rect metal2 [expr {$x1 - 0.15}] $y2 [expr {$x2 + 0.15}] [expr {$y2 + 0.4}]
+}
+for {set k 0} {$k < 4} {incr k} {
+    jumper [lindex $top_ends $k] [lindex $top_ends [expr {7 - $k}]] [expr {3 - $k}]
+}
+jumper $rref_left $rref_right 0
+
+# divider capacitors, output stage compensation, replica drop
+set x [expr {[capacitor xcsum1 18 {1 1} $x $row_low VDD plus] + 3}]
+set x [expr {[capacitor xcsum2 18 {1 1} $x $row_low VREP plus] + 3}]
+set x [expr {[capacitor xcfb1 18 {1 1} $x $row_low out TAP] + 3}]
+set x [expr {[capacitor xcfb2 18 {1 1} $x $row_low TAP VSS] + 3}]
+resistor xrz rppd 1 1.4 $x $row_low o1 cz riser
+set x [expr {$x + 4}]
+set x [expr {[capacitor xcc 28 {1 1} $x $row_low cz out] + 3}]
+resistor xrdrop rppd 4 3.42 $x $row_low rd VREP riser
+set x [expr {$x + 7}]
+for {set k 1} {$k <= $vrep_cap_arrays} {incr k} {
+    set x [expr {[capacitor xcrep$k $cap_unit $vrep_cap_grid $x $row_low VREP VSS] + 3}]
+}
+
+# isolation resistor with the bypass capacitor beside it
+resistor xriso rppd 8 1.75 $x $row_low out VG riser
+set x [expr {$x + 11}]
+set x [capacitor xcbyp $bypass_unit $bypass_grid $x $row_low VG VSS]
+set cell_right [expr {max($x, $row_right)}]
+
+# risers and tracks
+foreach {net width} $tracks {
+    set low($net) 1e9
+    set high($net) -1e9
+}
+foreach entry $risers {
+    lassign $entry net x y from
+    lassign $track($net) y1 y2
+    if {$from eq "below"} {
+        rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $y2
+        rect via3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    } else {
+        rect metal5 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y
+        rect via4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    }
+    set low($net) [expr {min($low($net), $x)}]
+    set high($net) [expr {max($high($net), $x)}]
+}
+set index 1
+foreach net {VDD VG VREP VAUX VSS FB TAP} {
+    lassign $track($net) y1 y2
+    set x1 [expr {min($low($net) - 0.5, -1.0)}]
+    rect metal4 $x1 $y1 [expr {$high($net) + 0.5}] $y2
+    port_label $net metal4 $x1 $y1 [expr {$x1 + 0.8}] $y2 $index
+    incr index
+}
+foreach {net width} $tracks {
+    lassign $track($net) y1 y2
+    rect metal4 [expr {$low($net) - 0.5}] $y1 [expr {$high($net) + 0.5}] $y2
+}
+
+select top cell
+gds write ../gds/gate_control_core.gds
+
+writeall force
 quit -noprompt
