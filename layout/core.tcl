@@ -9,24 +9,32 @@ set bus_height 10
 set gate_strap 1.5
 set spine_width 4
 
-# gate control sizes (um): finger width and count, resistor segments, capacitor units
+# gate control sizes (um): total widths, and one finger width for each matched group
+array set total {xtail 60 xin 80 xld 20 xout 200 xoutp 300 xrepp 150 xrep 240}
 set mirror_finger 10
 set pair_finger 20
 set load_finger 20
-set replica_fingers 12
-set rhigh_segment 106
-set rref_segment 59
+set rhigh_length 212
+set rref_length 118
 set cap_unit 30
 set vrep_cap_grid {3 3}
 set vrep_cap_arrays 2
 set bypass_unit 29
 set bypass_grid {4 2}
 
-# generator pitches and offsets (um), read from the kit's drawn fingers
-set pitch(lv) 0.51
-set pitch(hv) 0.83
-set strip_width(lv) 0.30
-set strip_width(hv) 0.38
+# Metal2 and Metal3 width over a strip: the lv pitch leaves 0.21 um between
+# strips, and the hv one stays under the 0.39 um of the wide-metal rule (M2.e)
+set strip_width(0.13) 0.30
+set strip_width(0.45) 0.38
+
+# metals over each strip above Metal1; metal4 and metal5 may be added
+set strip_metals(0.13) {metal2 metal3}
+set strip_metals(0.45) {metal2 metal3}
+
+# The kit's generator puts fingers at L + 0.38 um
+proc pitch {length} {
+    return [expr {$length + 0.38}]
+}
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -42,9 +50,8 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 # One finger row centred on x = 0 with its gate bar at the top. The ring is
 # left open at the top (gtc 0, full_metal 0) so that the Metal1 gate plate can
 # leave the row there; a closed ring would trap the gate bar.
-proc finger_row {name device flavour finger fingers length cy} {
-    global pitch
-    set half_width [expr {$fingers / 2 * $pitch($flavour) + 0.51}]
+proc finger_row {name device finger fingers length cy} {
+    set half_width [expr {$fingers * [pitch $length] / 2.0 + 0.51}]
     set half_height [expr {$finger / 2.0 + 0.59}]
     box values [expr {-$half_width}] [expr {$cy - $half_height}] \
         [expr {-$half_width}] [expr {$cy - $half_height}]
@@ -52,16 +59,16 @@ proc finger_row {name device flavour finger fingers length cy} {
         conn_gates 1 viagate 0 guard 1 botc 1 gtc 0 full_metal 0
     set strips {}
     for {set k 0} {$k <= $fingers} {incr k} {
-        lappend strips [expr {($k - $fingers / 2.0) * $pitch($flavour)}]
+        lappend strips [expr {($k - $fingers / 2.0) * [pitch $length]}]
     }
     return $strips
 }
 
-# Metal2 and Metal3 over every contacted strip, stretched to the bus above
+# Upper metals over every contacted strip, stretched to the bus above
 # (up) or below (down). Even strips are the outer ones.
-proc strips {flavour strips finger cy even_to odd_to bus_below bus_above} {
-    global strip_width
-    set half [expr {$strip_width($flavour) / 2.0}]
+proc strips {length strips finger cy even_to odd_to bus_below bus_above} {
+    global strip_width strip_metals
+    set half [expr {$strip_width($length) / 2.0}]
     set bottom [expr {$cy - $finger / 2.0 + 0.07}]
     set top [expr {$cy + $finger / 2.0 - 0.07}]
     set k 0
@@ -69,13 +76,17 @@ proc strips {flavour strips finger cy even_to odd_to bus_below bus_above} {
         set way [expr {$k % 2 ? $odd_to : $even_to}]
         set x1 [expr {$x - $half}]
         set x2 [expr {$x + $half}]
-        rect m3c $x1 [expr {$bottom + 0.05}] $x2 [expr {$top - 0.05}]
-        if {$way eq "up"} {
-            rect metal2 $x1 $bottom $x2 $bus_above
-            rect metal3 $x1 $bottom $x2 $bus_above
-        } else {
-            rect metal2 $x1 $bus_below $x2 $top
-            rect metal3 $x1 $bus_below $x2 $top
+        foreach layer $strip_metals($length) {
+            if {$way eq "up"} {
+                rect $layer $x1 $bottom $x2 $bus_above
+            } else {
+                rect $layer $x1 $bus_below $x2 $top
+            }
+        }
+        foreach via {m3c via3 via4} layer {metal3 metal4 metal5} {
+            if {$layer in $strip_metals($length)} {
+                rect $via $x1 [expr {$bottom + 0.05}] $x2 [expr {$top - 0.05}]
+            }
         }
         incr k
     }
@@ -114,12 +125,10 @@ load switch_pair
 cellname delete (UNNAMED)
 box values 0 0 0 0
 
-set row_height(lv) [expr {$m1_finger + 0.7 + $gate_strap + 1.2}]
-set row_height(hv) [expr {$m2_finger + 0.7 + $gate_strap + 1.2}]
 set m1_row_fingers [expr {$m1_fingers / 2}]
 set m2_row_fingers [expr {$m2_fingers / 2}]
-set m1_half [expr {$m1_row_fingers / 2 * $pitch(lv)}]
-set m2_half [expr {$m2_row_fingers / 2 * $pitch(hv)}]
+set m1_half [expr {$m1_row_fingers * [pitch 0.13] / 2.0}]
+set m2_half [expr {$m2_row_fingers * [pitch 0.45] / 2.0}]
 set half_span [expr {max($m1_half, $m2_half) + 1.0}]
 set spine_gap 1.0
 set left_spine [expr {-$half_span - $spine_gap - $spine_width}]
@@ -146,17 +155,17 @@ set y [expr {$y + $m1_finger / 2.0 + 0.70 + $gate_strap + 0.5}]
 set bus_vss_high [list $y [expr {$y + $bus_height}]]
 
 # M1 rows, sources on the outer strips
-set strips_a [finger_row m1_low sg13_lv_nmos lv $m1_finger $m1_row_fingers 0.13 $cy(a)]
-set strips_d [finger_row m1_high sg13_lv_nmos lv $m1_finger $m1_row_fingers 0.13 $cy(d)]
+set strips_a [finger_row m1_low sg13_lv_nmos $m1_finger $m1_row_fingers 0.13 $cy(a)]
+set strips_d [finger_row m1_high sg13_lv_nmos $m1_finger $m1_row_fingers 0.13 $cy(d)]
 
 # M2 rows, drains on the inner strips
-set strips_b [finger_row m2_low sg13_hv_nmos hv $m2_finger $m2_row_fingers 0.45 $cy(b)]
-set strips_c [finger_row m2_high sg13_hv_nmos hv $m2_finger $m2_row_fingers 0.45 $cy(c)]
+set strips_b [finger_row m2_low sg13_hv_nmos $m2_finger $m2_row_fingers 0.45 $cy(b)]
+set strips_c [finger_row m2_high sg13_hv_nmos $m2_finger $m2_row_fingers 0.45 $cy(c)]
 
-strips lv $strips_a $m1_finger $cy(a) down up [lindex $bus_vss_low 1] [lindex $bus_mid_low 0]
-strips hv $strips_b $m2_finger $cy(b) down up [lindex $bus_mid_low 1] [lindex $bus_drain 0]
-strips hv $strips_c $m2_finger $cy(c) up down [lindex $bus_drain 1] [lindex $bus_mid_high 0]
-strips lv $strips_d $m1_finger $cy(d) up down [lindex $bus_mid_high 1] [lindex $bus_vss_high 0]
+strips 0.13 $strips_a $m1_finger $cy(a) down up [lindex $bus_vss_low 1] [lindex $bus_mid_low 0]
+strips 0.45 $strips_b $m2_finger $cy(b) down up [lindex $bus_mid_low 1] [lindex $bus_drain 0]
+strips 0.45 $strips_c $m2_finger $cy(c) up down [lindex $bus_drain 1] [lindex $bus_mid_high 0]
+strips 0.13 $strips_d $m1_finger $cy(d) up down [lindex $bus_mid_high 1] [lindex $bus_vss_high 0]
 
 # buses
 foreach span [list $bus_vss_low $bus_mid_low $bus_drain $bus_mid_high $bus_vss_high] {
@@ -235,7 +244,7 @@ proc via_stack {layers x1 y1 x2 y2} {
 # One transistor with its gate plate on top, even strips strapped below,
 # odd strips above, the gate pad on the left and the ring tap on the right
 proc mos {name device length finger fingers x_left bottom top gate body} {
-    set pitch [expr {$length + 0.38}]
+    set pitch [pitch $length]
     set half_width [expr {$fingers * $pitch / 2.0 + 0.51}]
     set cx [expr {$x_left + 1.6 + $half_width}]
     set half_finger [expr {$finger / 2.0}]
@@ -361,25 +370,21 @@ set x [mos xref1 sg13_hv_nmos 0.6 10 1 $x nb VSS na VSS]
 set x [mos xref2 sg13_hv_nmos 0.6 10 1 $x pb na nb VSS]
 set x [mos xrefp1 sg13_hv_pmos 0.5 $mirror_finger 1 $x pb VAUX pb VAUX]
 set x [mos xrefp2 sg13_hv_pmos 0.5 $mirror_finger 1 $x nb VAUX pb VAUX]
-set x [mos xtail sg13_hv_pmos 0.5 $mirror_finger [expr {60 / $mirror_finger}] $x VAUX tail pb VAUX]
+set x [mos xtail sg13_hv_pmos 0.5 $mirror_finger [expr {$total(xtail) / $mirror_finger}] $x VAUX tail pb VAUX]
 
 # input pair, common centroid
-set pair_units [expr {40 / $pair_finger}]
+set pair_units [expr {$total(xin) / 2 / $pair_finger}]
 set x [mos xin1a sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail d1 FB tail]
 set x [mos xin2a sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail o1 plus tail]
 set x [mos xin2b sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail o1 plus tail]
 set x [mos xin1b sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail d1 FB tail]
 
-set x [mos xld1 sg13_hv_nmos 0.6 $load_finger [expr {20 / $load_finger}] $x d1 VSS d1 VSS]
-set x [mos xld2 sg13_hv_nmos 0.6 $load_finger [expr {20 / $load_finger}] $x o1 VSS d1 VSS]
-set x [mos xout sg13_hv_nmos 0.6 $load_finger [expr {200 / $load_finger}] $x VSS out o1 VSS]
-set x [mos xoutp sg13_hv_pmos 0.5 $mirror_finger [expr {300 / $mirror_finger}] $x VAUX out pb VAUX]
-set x [mos xrepp sg13_hv_pmos 0.5 $mirror_finger [expr {150 / $mirror_finger}] $x VAUX VREP pb VAUX]
+set x [mos xld1 sg13_hv_nmos 0.6 $load_finger [expr {$total(xld) / $load_finger}] $x d1 VSS d1 VSS]
+set x [mos xld2 sg13_hv_nmos 0.6 $load_finger [expr {$total(xld) / $load_finger}] $x o1 VSS d1 VSS]
+set x [mos xout sg13_hv_nmos 0.6 $load_finger [expr {$total(xout) / $load_finger}] $x VSS out o1 VSS]
+set x [mos xoutp sg13_hv_pmos 0.5 $mirror_finger [expr {$total(xoutp) / $mirror_finger}] $x VAUX out pb VAUX]
+set x [mos xrepp sg13_hv_pmos 0.5 $mirror_finger [expr {$total(xrepp) / $mirror_finger}] $x VAUX VREP pb VAUX]
 
-# replica in M2's finger, with a dummy finger on each side
-set x [mos xrepdummy1 sg13_hv_nmos 0.45 $m2_finger 1 $x VSS VSS VSS VSS]
-set x [mos xrep sg13_hv_nmos 0.45 $m2_finger $replica_fingers $x VSS rd rd VSS]
-set x [mos xrepdummy2 sg13_hv_nmos 0.45 $m2_finger 1 $x VSS VSS VSS VSS]
 set row_right $x
 
 # channel tracks, bottom up
@@ -387,7 +392,7 @@ set tracks {
     VSS 1.5 VAUX 1.5 pb 0.4 nb 0.4 na 0.4 su 0.4 rd 0.4 VREP 0.8 tail 0.4
     d1 0.4 o1 0.4 FB 0.4 plus 0.4 TAP 0.4 out 0.4 cz 0.4 VG 0.8 VDD 0.4
 }
-set y [expr {max($m2_finger, 2 * $pair_finger) / 2.0 + 3.0}]
+set y [expr {max($m2_finger, $pair_finger, $load_finger, $mirror_finger, 10) / 2.0 + 3.0}]
 foreach {net width} $tracks {
     set track($net) [list $y [expr {$y + $width}]]
     set y [expr {$y + $width + 0.5}]
@@ -398,13 +403,13 @@ set row_low [expr {$y + 5.0}]
 set x 2
 set x [expr {[capacitor xcpb $cap_unit {1 1} $x $row_low VAUX pb] + 3}]
 
-set rref_left [resistor xrref1 rppd 1 $rref_segment $x $row_low na {} jumper]
-set rref_right [resistor xrref2 rppd 1 $rref_segment [expr {$x + 2.5}] $row_low VSS {} jumper]
+set rref_left [resistor xrref1 rppd 1 [expr {$rref_length / 2.0}] $x $row_low na {} jumper]
+set rref_right [resistor xrref2 rppd 1 [expr {$rref_length / 2.0}] [expr {$x + 2.5}] $row_low VSS {} jumper]
 set x [expr {$x + 6}]
 
 # Adder and feedback dividers, two segments each, mirrored about the centre
 # (A B C D D C B A) between dummies; the upper ends meet in nested jumpers
-resistor xrdummy1 rhigh 1 $rhigh_segment $x $row_low VSS VSS riser
+resistor xrdummy1 rhigh 1 [expr {$rhigh_length / 2.0}] $x $row_low VSS VSS riser
 set x [expr {$x + 2.5}]
 set order {
     xrsum1a VDD xrsum2a VREP xrfb1a out xrfb2a TAP
@@ -412,10 +417,10 @@ set order {
 }
 set top_ends {}
 foreach {name low_net} $order {
-    lappend top_ends [resistor $name rhigh 1 $rhigh_segment $x $row_low $low_net {} jumper]
+    lappend top_ends [resistor $name rhigh 1 [expr {$rhigh_length / 2.0}] $x $row_low $low_net {} jumper]
     set x [expr {$x + 2.5}]
 }
-resistor xrdummy2 rhigh 1 $rhigh_segment $x $row_low VSS VSS riser
+resistor xrdummy2 rhigh 1 [expr {$rhigh_length / 2.0}] $x $row_low VSS VSS riser
 set x [expr {$x + 4}]
 
 proc jumper {left right level} {
@@ -450,7 +455,15 @@ for {set k 1} {$k <= $vrep_cap_arrays} {incr k} {
 resistor xriso rppd 8 1.75 $x $row_low out VG riser
 set x [expr {$x + 11}]
 set x [capacitor xcbyp $bypass_unit $bypass_grid $x $row_low VG VSS]
-set cell_right [expr {max($x, $row_right)}]
+
+# Replica in M2's finger with a dummy finger on each side, pushed to the
+# right edge under Cbyp, which is the edge that faces the switch pair
+set replica_fingers [expr {$total(xrep) / $m2_finger}]
+set replica_span [expr {($replica_fingers + 2) * [pitch 0.45] + 6 * (0.51 + 1.6) + 3 * 1.5}]
+set x [expr {max($x, $row_right + $replica_span) - $replica_span + 1.5}]
+set x [mos xrepdummy1 sg13_hv_nmos 0.45 $m2_finger 1 $x VSS VSS VSS VSS]
+set x [mos xrep sg13_hv_nmos 0.45 $m2_finger $replica_fingers $x VSS rd rd VSS]
+set x [mos xrepdummy2 sg13_hv_nmos 0.45 $m2_finger 1 $x VSS VSS VSS VSS]
 
 # risers and tracks
 foreach {net width} $tracks {

@@ -103,6 +103,9 @@ make test
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner,
 `make signoff` runs every row at every corner, and `.ci/run` is the CI job.
 `make step-halving` reruns the envelope bench at half the time step.
+`make layout` draws the core into build/gds, and `signoff run
+signoff/switch_pair.toml` and `signoff run signoff/gate_control.toml`
+check it (doc/layout.rst).
 
 ## Layout of the project
 
@@ -112,21 +115,22 @@ make test
 | benches | ngspice testbenches that signoff runs at every corner |
 | meas | Tcl measurement code that the benches' post scripts call |
 | tests | tcltest cases for the measurement code, inputs in tests/cases |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, design failures, step-halving record |
+| layout | the Magic script of the drawn core and its GDS resistor-layer step |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| doc | design review, design failures, step-halving record, drawn core |
 | scripts | Tcl helpers: the step-halving run and the README's results table |
 
 ## What is not done yet
 
 signoff/pending lists every row that is not met, with its best figure, and
-every part not built yet: the drawn and extracted core, the envelope
+every part not built yet: the extracted core in the top-level runs, the envelope
 model, the test decoder's RTL and flow, the four planted faults and the
 datasheet. CI prints it at the end of each run.
 
 ## Continuous integration
 
 `.ci/run` installs what it needs, runs `make test` (the README's test
-command), then `signoff run` whole on each configuration in signoff/, and
+command) and `make layout`, then `signoff run` whole on each configuration in signoff/, and
 prints signoff/pending. It fails on SIGNOFF FAIL or on a failed test that
 tests/misses does not list.
 
