@@ -31,8 +31,9 @@ along its whole length, and runs up or down into its bus. A bus is a
 so TopMetal1 alone carries 150 mA. The two VSS buses and the two MID buses
 are joined by TopMetal2 straps that cross the DRAIN bus. GSW reaches the M1
 rows from a Metal1 to Metal3 spine on the left and VG reaches the M2 rows
-from one on the right. The lower M1 ring is tied to the VSS bus through
-0.2 um stubs.
+from one on the right. Every ring is tied to VSS by metal, the lower M1
+ring through 0.2 um stubs into its bus and the others through a via stack
+beside the row up to the TopMetal2 VSS strap.
 
 With 20 um fingers, each M1 strip carries about 2.6 mA on average at VDD
 1.2 V (about 52 mA of drain current over 20 strips). Metal1, Metal2 and
@@ -113,7 +114,7 @@ netlist.
 ================= ========= ===== ========= =============== ================
 Cell              DRC       LVS   Devices   Wiring          Bench row
 ================= ========= ===== ========= =============== ================
-switch_pair       0 errors  match 100       1131 fF         on-resistance
+switch_pair       0 errors  match 100       1134 fF         on-resistance
 gate_control_core 0 errors  match 139       1075 fF         VG DC error
 ================= ========= ===== ========= =============== ================
 
@@ -122,7 +123,7 @@ run signoff/gate_control.toml``. ``signoff extract CONFIG CELL`` writes
 the extracted netlist to build/extracted.
 
 The switch pair's largest coupling is 305 fF between DRAIN and MID, which
-comes from the M2 strips side by side, and 553 fF between MID and VSS from
+comes from the M2 strips side by side, and 554 fF between MID and VSS from
 the M1 strips. The on-resistance at GSW on the driver rail and VG 1.9 V is
 2.58 ohm at tt and 3.58 ohm at ss_hot against the budget of 2 ohm, with
 the provisional 1.2 mm M2. The gate control's VG error at VDD 1.2 V is

@@ -41,6 +41,12 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc via_stack {layers x1 y1 x2 y2} {
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
 proc port_label {name layer x1 y1 x2 y2 index} {
     box values $x1 $y1 $x2 $y2
     label $name c $layer
@@ -130,9 +136,8 @@ set m2_row_fingers [expr {$m2_fingers / 2}]
 set m1_half [expr {$m1_row_fingers * [pitch 0.13] / 2.0}]
 set m2_half [expr {$m2_row_fingers * [pitch 0.45] / 2.0}]
 set half_span [expr {max($m1_half, $m2_half) + 1.0}]
-set spine_gap 1.0
-set left_spine [expr {-$half_span - $spine_gap - $spine_width}]
-set right_spine [expr {$half_span + $spine_gap + $spine_width}]
+set left_spine [expr {-$half_span - 3.0 - $spine_width}]
+set right_spine [expr {$half_span + 1.0 + $spine_width}]
 
 # rows and buses from the bottom
 set y 0
@@ -195,7 +200,7 @@ proc top_strap {x1 y1 x2 y2 joins} {
             [expr {$x2 - 0.5}] [expr {[lindex $span 1] - 0.5}]
     }
 }
-top_strap [expr {-$half_span}] [lindex $bus_vss_low 0] [expr {-$half_span + 6}] [lindex $bus_vss_high 1] \
+top_strap [expr {-$half_span - 2.6}] [lindex $bus_vss_low 0] [expr {-$m1_half - 0.8}] [lindex $bus_vss_high 1] \
     [list $bus_vss_low $bus_vss_high]
 top_strap [expr {$half_span - 4}] [lindex $bus_mid_low 0] $half_span [lindex $bus_mid_high 1] \
     [list $bus_mid_low $bus_mid_high]
@@ -208,6 +213,22 @@ rect m2c [expr {-$m1_half}] [expr {$bus_top - 0.8}] $m1_half [expr {$bus_top - 0
 for {set x [expr {-$m1_half + 0.2}]} {$x + 0.3 <= $m1_half} {set x [expr {$x + 2.0}]} {
     rect metal1 $x [expr {$bus_top - 0.3}] [expr {$x + 0.2}] $ring_y
 }
+
+# The other rings reach the VSS strap through a via stack beside the row, so
+# that M2's substrate is tied by metal and not only through the substrate.
+proc ring_tie {ring_x cy} {
+    set x2 [expr {$ring_x - 0.6}]
+    set x1 [expr {$x2 - 2.4}]
+    set y1 [expr {$cy - 1.2}]
+    set y2 [expr {$cy + 1.2}]
+    rect metal1 $x2 [expr {$cy - 0.1}] $ring_x [expr {$cy + 0.1}]
+    via_stack {metal1 m2c m3c via3 via4 metal6} $x1 $y1 $x2 $y2
+    rect via5 [expr {$x1 + 0.35}] [expr {$y1 + 0.35}] [expr {$x2 - 0.35}] [expr {$y2 - 0.35}]
+    rect via6 [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
+}
+ring_tie [expr {[lindex $strips_b 0] - 0.51}] $cy(b)
+ring_tie [expr {[lindex $strips_c 0] - 0.51}] $cy(c)
+ring_tie [expr {[lindex $strips_d 0] - 0.51}] $cy(d)
 
 # ports
 set bus_label_x1 [expr {-$half_span + 1}]
@@ -233,12 +254,6 @@ set risers {}
 proc riser {net x y from} {
     global risers
     lappend risers [list $net $x $y $from]
-}
-
-proc via_stack {layers x1 y1 x2 y2} {
-    foreach layer $layers {
-        rect $layer $x1 $y1 $x2 $y2
-    }
 }
 
 # One transistor with its gate plate on top, even strips strapped below,
