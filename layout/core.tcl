@@ -375,8 +375,7 @@ proc capacitor {name size grid x y top bottom} {
     return $x2
 }
 
-# transistor row: start-up, bias, first stage, output stage, replica at the
-# right edge that faces the switch pair
+# transistor row: start-up, bias, first stage, output stage
 set x 0
 set x [mos xsu1 sg13_hv_pmos 40 0.5 1 $x su VAUX VSS VAUX]
 set x [mos xsu2 sg13_hv_nmos 0.6 2 1 $x su VSS na VSS]
