@@ -3,7 +3,7 @@ CONFIG := signoff/priclasse.toml
 CORNER ?= tt
 BENCH ?= envelope
 
-.PHONY: setup envelope sim test signoff step-halving crossings ci clean
+.PHONY: setup envelope sim test signoff step-halving crossings layout ci clean
 
 setup:
 	.ci/setup
@@ -29,6 +29,16 @@ step-halving: setup
 crossings: setup
 	tclsh scripts/crossings.tcl --config $(CONFIG) \
 	    --run "run of $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"
+
+# drawn core, into build/layout (.mag) and build/gds
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout build/gds && mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+	tclsh layout/resistor_layers.tcl build/gds/gate_control_core.gds
+	test -s build/gds/switch_pair.gds && test -s build/gds/gate_control_core.gds
 
 ci:
 	.ci/run

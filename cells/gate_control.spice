@@ -80,8 +80,15 @@ xcc cz out cap_cmim w=28u l=28u ; 1.18 pF, loop crossover 36 MHz at tt
 
 * isolation and RF bypass
 xriso out VG VSS rppd w=8u l=1.75u ; 66 ohm (72 at wcs), pole with Cbyp near 180 MHz
-xcbyp1 VG VSS cap_cmim w=58u l=58u ; two of 5 pF, 10 pF
-xcbyp2 VG VSS cap_cmim w=58u l=58u
+* eight 29 um units, 10.3 pF
+xcbyp1 VG VSS cap_cmim w=29u l=29u
+xcbyp2 VG VSS cap_cmim w=29u l=29u
+xcbyp3 VG VSS cap_cmim w=29u l=29u
+xcbyp4 VG VSS cap_cmim w=29u l=29u
+xcbyp5 VG VSS cap_cmim w=29u l=29u
+xcbyp6 VG VSS cap_cmim w=29u l=29u
+xcbyp7 VG VSS cap_cmim w=29u l=29u
+xcbyp8 VG VSS cap_cmim w=29u l=29u
 .ends gate_control_core
 
 .subckt gate_control VDD VG VREP VAUX VSS

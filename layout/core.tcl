@@ -1,0 +1,517 @@
+# Drawn core of priclasse: switch_pair and gate_control_core
+
+# switch pair sizes (um)
+set m1_finger 20
+set m1_fingers 40
+set m2_finger 20
+set m2_fingers 60
+set bus_height 10
+set gate_strap 1.5
+set spine_width 4
+
+# gate control sizes (um): total widths, and one finger width for each matched group
+array set total {xtail 60 xin 80 xld 20 xout 200 xoutp 300 xrepp 150 xrep 240}
+set mirror_finger 10
+set pair_finger 20
+set load_finger 20
+set rhigh_length 212
+set rref_length 118
+set cap_unit 30
+set vrep_cap_grid {3 3}
+set vrep_cap_arrays 2
+set bypass_unit 29
+set bypass_grid {4 2}
+
+# Metal2 and Metal3 width over a strip: the lv pitch leaves 0.21 um between
+# strips, and the hv one stays under the 0.39 um of the wide-metal rule (M2.e)
+set strip_width(0.13) 0.30
+set strip_width(0.45) 0.38
+
+# metals over each strip above Metal1; metal4 and metal5 may be added
+set strip_metals(0.13) {metal2 metal3}
+set strip_metals(0.45) {metal2 metal3}
+
+# The kit's generator puts fingers at L + 0.38 um
+proc pitch {length} {
+    return [expr {$length + 0.38}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via_stack {layers x1 y1 x2 y2} {
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# One finger row centred on x = 0 with its gate bar at the top. The ring is
+# left open at the top (gtc 0, full_metal 0) so that the Metal1 gate plate can
+# leave the row there; a closed ring would trap the gate bar.
+proc finger_row {name device finger fingers length cy} {
+    set half_width [expr {$fingers * [pitch $length] / 2.0 + 0.51}]
+    set half_height [expr {$finger / 2.0 + 0.59}]
+    box values [expr {-$half_width}] [expr {$cy - $half_height}] \
+        [expr {-$half_width}] [expr {$cy - $half_height}]
+    magic::gencell sg13g2::$device $name w $finger l $length nf $fingers \
+        conn_gates 1 viagate 0 guard 1 botc 1 gtc 0 full_metal 0
+    set strips {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend strips [expr {($k - $fingers / 2.0) * [pitch $length]}]
+    }
+    return $strips
+}
+
+# Upper metals over every contacted strip, stretched to the bus above
+# (up) or below (down). Even strips are the outer ones.
+proc strips {length strips finger cy even_to odd_to bus_below bus_above} {
+    global strip_width strip_metals
+    set half [expr {$strip_width($length) / 2.0}]
+    set bottom [expr {$cy - $finger / 2.0 + 0.07}]
+    set top [expr {$cy + $finger / 2.0 - 0.07}]
+    set k 0
+    foreach x $strips {
+        set way [expr {$k % 2 ? $odd_to : $even_to}]
+        set x1 [expr {$x - $half}]
+        set x2 [expr {$x + $half}]
+        foreach layer $strip_metals($length) {
+            if {$way eq "up"} {
+                rect $layer $x1 $bottom $x2 $bus_above
+            } else {
+                rect $layer $x1 $bus_below $x2 $top
+            }
+        }
+        foreach via {m3c via3 via4} layer {metal3 metal4 metal5} {
+            if {$layer in $strip_metals($length)} {
+                rect $via $x1 [expr {$bottom + 0.05}] $x2 [expr {$top - 0.05}]
+            }
+        }
+        incr k
+    }
+}
+
+# Gate plate over the top gate bar, then a strap out to one side
+proc gate_strap {strips finger cy side spine_x} {
+    global gate_strap
+    set first [lindex $strips 0]
+    set last [lindex $strips end]
+    set y1 [expr {$cy + $finger / 2.0 + 0.14}]
+    set y2 [expr {$cy + $finger / 2.0 + 0.70 + $gate_strap}]
+    rect metal1 $first $y1 $last $y2
+    if {$side eq "left"} {
+        rect metal1 $spine_x [expr {$cy + $finger / 2.0 + 0.70}] $first $y2
+    } else {
+        rect metal1 $last [expr {$cy + $finger / 2.0 + 0.70}] $spine_x $y2
+    }
+}
+
+# Bus: Metal2 to TopMetal1 with stacked vias over its whole area
+proc bus {x1 y1 x2 y2} {
+    foreach layer {metal2 metal3 metal4 metal5 metal6} {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    rect m3c $x1 $y1 $x2 $y2
+    rect via3 $x1 $y1 $x2 $y2
+    rect via4 $x1 $y1 $x2 $y2
+
+    # TopMetal1 must enclose TopVia1 by 0.42 um (TV1.d), the generated border is only 0.1 um
+    rect via5 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+}
+
+# switch_pair
+load switch_pair
+cellname delete (UNNAMED)
+box values 0 0 0 0
+
+set m1_row_fingers [expr {$m1_fingers / 2}]
+set m2_row_fingers [expr {$m2_fingers / 2}]
+set m1_half [expr {$m1_row_fingers * [pitch 0.13] / 2.0}]
+set m2_half [expr {$m2_row_fingers * [pitch 0.45] / 2.0}]
+set half_span [expr {max($m1_half, $m2_half) + 1.0}]
+set left_spine [expr {-$half_span - 3.0 - $spine_width}]
+set right_spine [expr {$half_span + 1.0 + $spine_width}]
+
+# rows and buses from the bottom
+set y 0
+set bus_vss_low [list $y [expr {$y + $bus_height}]]
+set y [expr {$y + $bus_height + 1.2 + $m1_finger / 2.0}]
+set cy(a) $y
+set y [expr {$y + $m1_finger / 2.0 + 0.70 + $gate_strap + 0.5}]
+set bus_mid_low [list $y [expr {$y + $bus_height}]]
+set y [expr {$y + $bus_height + 1.2 + $m2_finger / 2.0}]
+set cy(b) $y
+set y [expr {$y + $m2_finger / 2.0 + 0.70 + $gate_strap + 0.5}]
+set bus_drain [list $y [expr {$y + $bus_height}]]
+set y [expr {$y + $bus_height + 1.2 + $m2_finger / 2.0}]
+set cy(c) $y
+set y [expr {$y + $m2_finger / 2.0 + 0.70 + $gate_strap + 0.5}]
+set bus_mid_high [list $y [expr {$y + $bus_height}]]
+set y [expr {$y + $bus_height + 1.2 + $m1_finger / 2.0}]
+set cy(d) $y
+set y [expr {$y + $m1_finger / 2.0 + 0.70 + $gate_strap + 0.5}]
+set bus_vss_high [list $y [expr {$y + $bus_height}]]
+
+# M1 rows, sources on the outer strips
+set strips_a [finger_row m1_low sg13_lv_nmos $m1_finger $m1_row_fingers 0.13 $cy(a)]
+set strips_d [finger_row m1_high sg13_lv_nmos $m1_finger $m1_row_fingers 0.13 $cy(d)]
+
+# M2 rows, drains on the inner strips
+set strips_b [finger_row m2_low sg13_hv_nmos $m2_finger $m2_row_fingers 0.45 $cy(b)]
+set strips_c [finger_row m2_high sg13_hv_nmos $m2_finger $m2_row_fingers 0.45 $cy(c)]
+
+strips 0.13 $strips_a $m1_finger $cy(a) down up [lindex $bus_vss_low 1] [lindex $bus_mid_low 0]
+strips 0.45 $strips_b $m2_finger $cy(b) down up [lindex $bus_mid_low 1] [lindex $bus_drain 0]
+strips 0.45 $strips_c $m2_finger $cy(c) up down [lindex $bus_drain 1] [lindex $bus_mid_high 0]
+strips 0.13 $strips_d $m1_finger $cy(d) up down [lindex $bus_mid_high 1] [lindex $bus_vss_high 0]
+
+# buses
+foreach span [list $bus_vss_low $bus_mid_low $bus_drain $bus_mid_high $bus_vss_high] {
+    bus [expr {-$half_span}] [lindex $span 0] $half_span [lindex $span 1]
+}
+
+# gates
+gate_strap $strips_a $m1_finger $cy(a) left $left_spine
+gate_strap $strips_d $m1_finger $cy(d) left $left_spine
+gate_strap $strips_b $m2_finger $cy(b) right $right_spine
+gate_strap $strips_c $m2_finger $cy(c) right $right_spine
+
+set gate_low(a) [expr {$cy(a) + $m1_finger / 2.0 + 0.70}]
+set gate_low(b) [expr {$cy(b) + $m2_finger / 2.0 + 0.70}]
+set gate_high(c) [expr {$cy(c) + $m2_finger / 2.0 + 0.70 + $gate_strap}]
+set gate_high(d) [expr {$cy(d) + $m1_finger / 2.0 + 0.70 + $gate_strap}]
+foreach layer {metal1 m2c m3c} {
+    rect $layer $left_spine $gate_low(a) [expr {$left_spine + $spine_width}] $gate_high(d)
+    rect $layer [expr {$right_spine - $spine_width}] $gate_low(b) $right_spine $gate_high(c)
+}
+
+# Both VSS buses and both MID buses are joined on TopMetal2, over the DRAIN bus
+proc top_strap {x1 y1 x2 y2 joins} {
+    rect metal7 $x1 $y1 $x2 $y2
+    foreach span $joins {
+        rect via6 [expr {$x1 + 0.5}] [expr {[lindex $span 0] + 0.5}] \
+            [expr {$x2 - 0.5}] [expr {[lindex $span 1] - 0.5}]
+    }
+}
+top_strap [expr {-$half_span - 2.6}] [lindex $bus_vss_low 0] [expr {-$m1_half - 0.8}] [lindex $bus_vss_high 1] \
+    [list $bus_vss_low $bus_vss_high]
+top_strap [expr {$half_span - 4}] [lindex $bus_mid_low 0] $half_span [lindex $bus_mid_high 1] \
+    [list $bus_mid_low $bus_mid_high]
+
+# Substrate tie from the lower M1 ring into the VSS bus. The stubs stay
+# 0.2 um wide because wider Metal1 beside the ring needs 0.22 um (M1.e).
+set ring_y [expr {$cy(a) - $m1_finger / 2.0 - 0.59}]
+set bus_top [lindex $bus_vss_low 1]
+rect m2c [expr {-$m1_half}] [expr {$bus_top - 0.8}] $m1_half [expr {$bus_top - 0.2}]
+for {set x [expr {-$m1_half + 0.2}]} {$x + 0.3 <= $m1_half} {set x [expr {$x + 2.0}]} {
+    rect metal1 $x [expr {$bus_top - 0.3}] [expr {$x + 0.2}] $ring_y
+}
+
+# The other rings reach the VSS strap through a via stack beside the row, so
+# that M2's substrate is tied by metal and not only through the substrate.
+proc ring_tie {ring_x cy} {
+    set x2 [expr {$ring_x - 0.6}]
+    set x1 [expr {$x2 - 2.4}]
+    set y1 [expr {$cy - 1.2}]
+    set y2 [expr {$cy + 1.2}]
+    rect metal1 $x2 [expr {$cy - 0.1}] $ring_x [expr {$cy + 0.1}]
+    via_stack {metal1 m2c m3c via3 via4 metal6} $x1 $y1 $x2 $y2
+    rect via5 [expr {$x1 + 0.35}] [expr {$y1 + 0.35}] [expr {$x2 - 0.35}] [expr {$y2 - 0.35}]
+    rect via6 [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
+}
+ring_tie [expr {[lindex $strips_b 0] - 0.51}] $cy(b)
+ring_tie [expr {[lindex $strips_c 0] - 0.51}] $cy(c)
+ring_tie [expr {[lindex $strips_d 0] - 0.51}] $cy(d)
+
+# ports
+set bus_label_x1 [expr {-$half_span + 1}]
+set bus_label_x2 [expr {-$half_span + 3}]
+port_label GSW metal1 $left_spine $gate_low(a) [expr {$left_spine + $spine_width}] [expr {$gate_low(a) + $gate_strap}] 1
+port_label VG metal1 [expr {$right_spine - $spine_width}] $gate_low(b) $right_spine [expr {$gate_low(b) + $gate_strap}] 2
+port_label MID metal6 $bus_label_x1 [expr {[lindex $bus_mid_low 0] + 1}] $bus_label_x2 [expr {[lindex $bus_mid_low 1] - 1}] 3
+port_label DRAIN metal6 $bus_label_x1 [expr {[lindex $bus_drain 0] + 1}] $bus_label_x2 [expr {[lindex $bus_drain 1] - 1}] 4
+port_label VSS metal6 $bus_label_x1 [expr {[lindex $bus_vss_low 0] + 1}] $bus_label_x2 [expr {[lindex $bus_vss_low 1] - 1}] 5
+
+select top cell
+gds write ../gds/switch_pair.gds
+
+# gate_control_core
+load gate_control_core
+box values 0 0 0 0
+
+# Every terminal rises to a Metal4 track of its net in one channel between the
+# transistor row below and the resistor and capacitor row above. Risers from
+# below are Metal3 and risers from above Metal5, so the two rows never collide.
+set risers {}
+
+proc riser {net x y from} {
+    global risers
+    lappend risers [list $net $x $y $from]
+}
+
+# One transistor with its gate plate on top, even strips strapped below,
+# odd strips above, the gate pad on the left and the ring tap on the right
+proc mos {name device length finger fingers x_left bottom top gate body} {
+    set pitch [pitch $length]
+    set half_width [expr {$fingers * $pitch / 2.0 + 0.51}]
+    set cx [expr {$x_left + 1.6 + $half_width}]
+    set half_finger [expr {$finger / 2.0}]
+    box values [expr {$cx - $half_width}] [expr {-$half_finger - 0.59}] \
+        [expr {$cx - $half_width}] [expr {-$half_finger - 0.59}]
+    magic::gencell sg13g2::$device $name w $finger l $length nf $fingers \
+        conn_gates 1 viagate 0 guard 1 botc 1 gtc 0 full_metal 0
+
+    set bar_low [expr {-$half_finger - 1.5}]
+    set bar_high [expr {$half_finger + 1.6}]
+    set even {}
+    set odd {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$cx + ($k - $fingers / 2.0) * $pitch}]
+        if {$k % 2} {
+            lappend odd $x
+            rect metal2 [expr {$x - 0.12}] [expr {$half_finger - 0.1}] [expr {$x + 0.12}] $bar_high
+        } else {
+            lappend even $x
+            rect metal2 [expr {$x - 0.12}] [expr {$bar_low + 0.5}] [expr {$x + 0.12}] [expr {-$half_finger + 0.1}]
+        }
+    }
+
+    # source and drain bars
+    rect metal2 [expr {[lindex $even 0] - 0.15}] $bar_low [expr {[lindex $even end] + 0.15}] [expr {$bar_low + 0.5}]
+    rect metal2 [expr {[lindex $odd 0] - 0.15}] $bar_high [expr {[lindex $odd end] + 0.15}] [expr {$bar_high + 0.5}]
+    set x [lindex $even 0]
+    rect m3c [expr {$x - 0.15}] $bar_low [expr {$x + 0.15}] [expr {$bar_low + 0.5}]
+    riser $bottom $x $bar_low below
+    set x [lindex $odd end]
+    rect m3c [expr {$x - 0.15}] $bar_high [expr {$x + 0.15}] [expr {$bar_high + 0.5}]
+    riser $top $x $bar_high below
+
+    # gate plate, strap and pad
+    set first [lindex $even 0]
+    set last [expr {max([lindex $even end], [lindex $odd end])}]
+    rect metal1 $first [expr {$half_finger + 0.14}] $last [expr {$half_finger + 1.3}]
+    set pad [expr {$cx - $half_width - 1.0}]
+    rect metal1 [expr {$pad - 0.3}] [expr {$half_finger + 0.75}] $first [expr {$half_finger + 1.3}]
+    via_stack {m2c m3c} [expr {$pad - 0.3}] [expr {$half_finger + 0.7}] [expr {$pad + 0.3}] [expr {$half_finger + 1.3}]
+    riser $gate $pad [expr {$half_finger + 0.7}] below
+
+    # ring tap, a narrow stub because of M1.e beside the ring
+    set ring [expr {$cx + $half_width}]
+    rect metal1 $ring -0.1 [expr {$ring + 0.7}] 0.1
+    via_stack {metal1 m2c m3c} [expr {$ring + 0.7}] -0.3 [expr {$ring + 1.3}] 0.3
+    riser $body [expr {$ring + 1.0}] -0.3 below
+
+    return [expr {$cx + $half_width + 1.6 + 1.5}]
+}
+
+# Places a generated cell with its lower left corner at x y and returns its box
+proc place {x y} {
+    move to $x $y
+    return [box values]
+}
+
+# Resistor segment: the lower terminal lands below it. The upper one either
+# lands above it (jumper), or turns right and drops beside the body (riser).
+proc resistor {name device width length x y low high way} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$device $name w $width l $length bar 0 guard 0
+    select cell $name
+    lassign [place $x $y] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    rect metal2 [expr {$cx - 0.3}] [expr {$y1 - 1.0}] [expr {$cx + 0.3}] [expr {$y1 + 0.3}]
+    via_stack {m3c via3 via4} [expr {$cx - 0.3}] [expr {$y1 - 1.0}] [expr {$cx + 0.3}] [expr {$y1 - 0.4}]
+    riser $low $cx [expr {$y1 - 1.0}] above
+    if {$way eq "riser"} {
+        set side [expr {$x2 + 0.5}]
+        rect metal2 [expr {$cx - 0.3}] [expr {$y2 - 0.3}] [expr {$cx + 0.3}] [expr {$y2 + 1.0}]
+        rect metal2 [expr {$cx - 0.3}] [expr {$y2 + 0.4}] [expr {$side + 0.3}] [expr {$y2 + 1.0}]
+        via_stack {m3c via3 via4} [expr {$side - 0.3}] [expr {$y2 + 0.4}] [expr {$side + 0.3}] [expr {$y2 + 1.0}]
+        rect metal5 [expr {$side - 0.15}] [expr {$y1 - 1.0}] [expr {$side + 0.15}] [expr {$y2 + 0.4}]
+        riser $high $side [expr {$y1 - 1.0}] above
+    }
+    return [list $cx $y2]
+}
+
+# MIM capacitor or array: TopMetal1 plate brought out below to a Metal5
+# island, bottom plate reached from its lower edge
+proc capacitor {name size grid x y top bottom} {
+    lassign $grid columns rows
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $size l $size nx $columns ny $rows
+    select cell $name
+    lassign [place $x $y] x1 y1 x2 y2
+    set cx [expr {$x1 + ($size + 1.2) / 2.0}]
+
+    # The generator leaves the units of an array apart, so both plates are joined here
+    if {$columns * $rows > 1} {
+        set pitch [expr {$size + 1.8}]
+        set cy [expr {$y1 + 0.3 + ($size + 1.2) / 2.0}]
+        set cx_last [expr {$cx + ($columns - 1) * $pitch}]
+        set cy_last [expr {$cy + ($rows - 1) * $pitch}]
+        rect metal5 $x1 [expr {$y1 + 0.3}] $x2 [expr {$y2 - 0.3}]
+        for {set j 0} {$j < $rows} {incr j} {
+            set y [expr {$cy + $j * $pitch}]
+            rect metal6 $cx [expr {$y - 1.0}] $cx_last [expr {$y + 1.0}]
+        }
+        for {set i 0} {$i < $columns} {incr i} {
+            set x [expr {$cx + $i * $pitch}]
+            rect metal6 [expr {$x - 1.0}] $cy [expr {$x + 1.0}] $cy_last
+        }
+    }
+
+    rect metal6 [expr {$cx - 1.0}] [expr {$y1 - 3.0}] [expr {$cx + 1.0}] [expr {$y1 + 2.0}]
+    rect via5 [expr {$cx - 0.6}] [expr {$y1 - 2.6}] [expr {$cx + 0.6}] [expr {$y1 - 1.6}]
+    riser $top $cx [expr {$y1 - 2.6}] above
+    set tab [expr {$x2 - 1.5}]
+    rect metal5 [expr {$tab - 0.15}] [expr {$y1 - 0.5}] [expr {$tab + 0.15}] [expr {$y1 + 0.5}]
+    riser $bottom $tab [expr {$y1 - 0.5}] above
+    return $x2
+}
+
+# transistor row: start-up, bias, first stage, output stage
+set x 0
+set x [mos xsu1 sg13_hv_pmos 40 0.5 1 $x su VAUX VSS VAUX]
+set x [mos xsu2 sg13_hv_nmos 0.6 2 1 $x su VSS na VSS]
+set x [mos xsu3 sg13_hv_nmos 10 1 1 $x pb VSS su VSS]
+set x [mos xref1 sg13_hv_nmos 0.6 10 1 $x nb VSS na VSS]
+set x [mos xref2 sg13_hv_nmos 0.6 10 1 $x pb na nb VSS]
+set x [mos xrefp1 sg13_hv_pmos 0.5 $mirror_finger 1 $x pb VAUX pb VAUX]
+set x [mos xrefp2 sg13_hv_pmos 0.5 $mirror_finger 1 $x nb VAUX pb VAUX]
+set x [mos xtail sg13_hv_pmos 0.5 $mirror_finger [expr {$total(xtail) / $mirror_finger}] $x VAUX tail pb VAUX]
+
+# input pair, common centroid
+set pair_units [expr {$total(xin) / 2 / $pair_finger}]
+set x [mos xin1a sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail d1 FB tail]
+set x [mos xin2a sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail o1 plus tail]
+set x [mos xin2b sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail o1 plus tail]
+set x [mos xin1b sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail d1 FB tail]
+
+set x [mos xld1 sg13_hv_nmos 0.6 $load_finger [expr {$total(xld) / $load_finger}] $x d1 VSS d1 VSS]
+set x [mos xld2 sg13_hv_nmos 0.6 $load_finger [expr {$total(xld) / $load_finger}] $x o1 VSS d1 VSS]
+set x [mos xout sg13_hv_nmos 0.6 $load_finger [expr {$total(xout) / $load_finger}] $x VSS out o1 VSS]
+set x [mos xoutp sg13_hv_pmos 0.5 $mirror_finger [expr {$total(xoutp) / $mirror_finger}] $x VAUX out pb VAUX]
+set x [mos xrepp sg13_hv_pmos 0.5 $mirror_finger [expr {$total(xrepp) / $mirror_finger}] $x VAUX VREP pb VAUX]
+
+set row_right $x
+
+# channel tracks, bottom up
+set tracks {
+    VSS 1.5 VAUX 1.5 pb 0.4 nb 0.4 na 0.4 su 0.4 rd 0.4 VREP 0.8 tail 0.4
+    d1 0.4 o1 0.4 FB 0.4 plus 0.4 TAP 0.4 out 0.4 cz 0.4 VG 0.8 VDD 0.4
+}
+set y [expr {max($m2_finger, $pair_finger, $load_finger, $mirror_finger, 10) / 2.0 + 3.0}]
+foreach {net width} $tracks {
+    set track($net) [list $y [expr {$y + $width}]]
+    set y [expr {$y + $width + 0.5}]
+}
+set row_low [expr {$y + 5.0}]
+
+# resistor row
+set x 2
+set x [expr {[capacitor xcpb $cap_unit {1 1} $x $row_low VAUX pb] + 3}]
+
+set rref_left [resistor xrref1 rppd 1 [expr {$rref_length / 2.0}] $x $row_low na {} jumper]
+set rref_right [resistor xrref2 rppd 1 [expr {$rref_length / 2.0}] [expr {$x + 2.5}] $row_low VSS {} jumper]
+set x [expr {$x + 6}]
+
+# Adder and feedback dividers, two segments each, mirrored about the centre
+# (A B C D D C B A) between dummies; the upper ends meet in nested jumpers
+resistor xrdummy1 rhigh 1 [expr {$rhigh_length / 2.0}] $x $row_low VSS VSS riser
+set x [expr {$x + 2.5}]
+set order {
+    xrsum1a VDD xrsum2a VREP xrfb1a out xrfb2a TAP
+    xrfb2b VSS xrfb1b TAP xrsum2b plus xrsum1b plus
+}
+set top_ends {}
+foreach {name low_net} $order {
+    lappend top_ends [resistor $name rhigh 1 [expr {$rhigh_length / 2.0}] $x $row_low $low_net {} jumper]
+    set x [expr {$x + 2.5}]
+}
+resistor xrdummy2 rhigh 1 [expr {$rhigh_length / 2.0}] $x $row_low VSS VSS riser
+set x [expr {$x + 4}]
+
+proc jumper {left right level} {
+    lassign $left x1 y
+    lassign $right x2
+    set y1 [expr {$y - 0.3}]
+    set y2 [expr {$y + 0.8 * $level + 0.8}]
+    rect metal2 [expr {$x1 - 0.15}] $y1 [expr {$x1 + 0.15}] [expr {$y2 + 0.4}]
+    rect metal2 [expr {$x2 - 0.15}] $y1 [expr {$x2 + 0.15}] [expr {$y2 + 0.4}]
+    rect metal2 [expr {$x1 - 0.15}] $y2 [expr {$x2 + 0.15}] [expr {$y2 + 0.4}]
+}
+for {set k 0} {$k < 4} {incr k} {
+    jumper [lindex $top_ends $k] [lindex $top_ends [expr {7 - $k}]] [expr {3 - $k}]
+}
+jumper $rref_left $rref_right 0
+
+# divider capacitors, output stage compensation, replica drop
+set x [expr {[capacitor xcsum1 18 {1 1} $x $row_low VDD plus] + 3}]
+set x [expr {[capacitor xcsum2 18 {1 1} $x $row_low VREP plus] + 3}]
+set x [expr {[capacitor xcfb1 18 {1 1} $x $row_low out TAP] + 3}]
+set x [expr {[capacitor xcfb2 18 {1 1} $x $row_low TAP VSS] + 3}]
+resistor xrz rppd 1 1.4 $x $row_low o1 cz riser
+set x [expr {$x + 4}]
+set x [expr {[capacitor xcc 28 {1 1} $x $row_low cz out] + 3}]
+resistor xrdrop rppd 4 3.42 $x $row_low rd VREP riser
+set x [expr {$x + 7}]
+for {set k 1} {$k <= $vrep_cap_arrays} {incr k} {
+    set x [expr {[capacitor xcrep$k $cap_unit $vrep_cap_grid $x $row_low VREP VSS] + 3}]
+}
+
+# isolation resistor with the bypass capacitor beside it
+resistor xriso rppd 8 1.75 $x $row_low out VG riser
+set x [expr {$x + 11}]
+set x [capacitor xcbyp $bypass_unit $bypass_grid $x $row_low VG VSS]
+
+# Replica in M2's finger with a dummy finger on each side, pushed to the
+# right edge under Cbyp, which is the edge that faces the switch pair
+set replica_fingers [expr {$total(xrep) / $m2_finger}]
+set replica_span [expr {($replica_fingers + 2) * [pitch 0.45] + 6 * (0.51 + 1.6) + 3 * 1.5}]
+set x [expr {max($x, $row_right + $replica_span) - $replica_span + 1.5}]
+set x [mos xrepdummy1 sg13_hv_nmos 0.45 $m2_finger 1 $x VSS VSS VSS VSS]
+set x [mos xrep sg13_hv_nmos 0.45 $m2_finger $replica_fingers $x VSS rd rd VSS]
+set x [mos xrepdummy2 sg13_hv_nmos 0.45 $m2_finger 1 $x VSS VSS VSS VSS]
+
+# risers and tracks
+foreach {net width} $tracks {
+    set low($net) 1e9
+    set high($net) -1e9
+}
+foreach entry $risers {
+    lassign $entry net x y from
+    lassign $track($net) y1 y2
+    if {$from eq "below"} {
+        rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $y2
+        rect via3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    } else {
+        rect metal5 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y
+        rect via4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    }
+    set low($net) [expr {min($low($net), $x)}]
+    set high($net) [expr {max($high($net), $x)}]
+}
+set index 1
+foreach net {VDD VG VREP VAUX VSS FB TAP} {
+    lassign $track($net) y1 y2
+    set x1 [expr {min($low($net) - 0.5, -1.0)}]
+    rect metal4 $x1 $y1 [expr {$high($net) + 0.5}] $y2
+    port_label $net metal4 $x1 $y1 [expr {$x1 + 0.8}] $y2 $index
+    incr index
+}
+foreach {net width} $tracks {
+    lassign $track($net) y1 y2
+    rect metal4 [expr {$low($net) - 0.5}] $y1 [expr {$high($net) + 0.5}] $y2
+}
+
+select top cell
+gds write ../gds/gate_control_core.gds
+
+writeall force
+quit -noprompt
