@@ -29,7 +29,7 @@ xsu3 pb su VSS VSS sg13_hv_nmos w=1u l=10u ng=1 ; weak, off in normal operation
 * rating, so 0.09 V is the most that keeps MID near 1.48 V there.
 xrepp VREP pb VAUX VAUX sg13_hv_pmos w=150u l=0.5u ng=3 ; 375 uA in three 50 um fingers: a tester pin on VREP then moves it under 40 mV
 xrdrop VREP rd VSS rppd w=4u l=3.42u ; 240 ohm, 0.09 V at 375 uA, 0.12 of VGS(xref1) at every corner
-xrep rd rd VSS VSS sg13_hv_nmos w=240u l=0.45u ng=12 ; twelve of M2's 20 um fingers at M2's L, 1.6 uA/um near threshold
+xrep rd rd VSS VSS sg13_hv_nmos w=240u l=0.45u ng=8 ; eight of M2's 30 um fingers at M2's L, 1.6 uA/um near threshold
 * VREP decoupling, eighteen 30 um units (the kit's largest cmim), 24.7 pF (22 pF at bcs)
 xcrep1 VREP VSS cap_cmim w=30u l=30u
 xcrep2 VREP VSS cap_cmim w=30u l=30u
@@ -75,20 +75,74 @@ xoutp out pg VAUX VAUX sg13_hv_pmos w=300u l=0.5u ng=6 ; 0.79 mA at rest
 xcab1 o1 pg cap_cmim w=26u l=26u ; two of 1 pF couple the first stage onto the pull-up, class AB when slewing
 xcab2 o1 pg cap_cmim w=26u l=26u
 xrab pg pb VSS rhigh w=1u l=212u ; 310 kohm holds the pull-up's rest current, 0.7 us with xcab
-xrz o1 cz VSS rppd w=1u l=1.4u ; 430 ohm, above 1/gm of xout, zero in the left half plane
-xcc cz out cap_cmim w=28u l=28u ; 1.18 pF, loop crossover 36 MHz at tt
+xrz o1 cz VSS rppd w=1u l=30u ; 7.8 kohm, zero near the output pole that Cbyp sets through Riso
+xcc cz out cap_cmim w=28u l=28u ; 1.18 pF, loop crossover 22 to 34 MHz over the corners
 
 * isolation and RF bypass
-xriso out VG VSS rppd w=8u l=1.75u ; 66 ohm (72 at wcs), pole with Cbyp near 180 MHz
-* eight 29 um units, 10.3 pF
-xcbyp1 VG VSS cap_cmim w=29u l=29u
-xcbyp2 VG VSS cap_cmim w=29u l=29u
-xcbyp3 VG VSS cap_cmim w=29u l=29u
-xcbyp4 VG VSS cap_cmim w=29u l=29u
-xcbyp5 VG VSS cap_cmim w=29u l=29u
-xcbyp6 VG VSS cap_cmim w=29u l=29u
-xcbyp7 VG VSS cap_cmim w=29u l=29u
-xcbyp8 VG VSS cap_cmim w=29u l=29u
+* M2's channel charge, about 4.4 pF of gate at 1.8 mm, enters and leaves VG every
+* carrier period, so Cbyp is about eighteen times that gate to hold the ripple
+* under 100 mV at ff_cold. Sixty 30 um units, about 81 pF.
+xriso out VG VSS rppd w=20u l=1u ; 16.5 ohm, pole with Cbyp and M2's gate at 113 MHz (96 at wcs)
+xcbyp1 VG VSS cap_cmim w=30u l=30u
+xcbyp2 VG VSS cap_cmim w=30u l=30u
+xcbyp3 VG VSS cap_cmim w=30u l=30u
+xcbyp4 VG VSS cap_cmim w=30u l=30u
+xcbyp5 VG VSS cap_cmim w=30u l=30u
+xcbyp6 VG VSS cap_cmim w=30u l=30u
+xcbyp7 VG VSS cap_cmim w=30u l=30u
+xcbyp8 VG VSS cap_cmim w=30u l=30u
+xcbyp9 VG VSS cap_cmim w=30u l=30u
+xcbyp10 VG VSS cap_cmim w=30u l=30u
+xcbyp11 VG VSS cap_cmim w=30u l=30u
+xcbyp12 VG VSS cap_cmim w=30u l=30u
+xcbyp13 VG VSS cap_cmim w=30u l=30u
+xcbyp14 VG VSS cap_cmim w=30u l=30u
+xcbyp15 VG VSS cap_cmim w=30u l=30u
+xcbyp16 VG VSS cap_cmim w=30u l=30u
+xcbyp17 VG VSS cap_cmim w=30u l=30u
+xcbyp18 VG VSS cap_cmim w=30u l=30u
+xcbyp19 VG VSS cap_cmim w=30u l=30u
+xcbyp20 VG VSS cap_cmim w=30u l=30u
+xcbyp21 VG VSS cap_cmim w=30u l=30u
+xcbyp22 VG VSS cap_cmim w=30u l=30u
+xcbyp23 VG VSS cap_cmim w=30u l=30u
+xcbyp24 VG VSS cap_cmim w=30u l=30u
+xcbyp25 VG VSS cap_cmim w=30u l=30u
+xcbyp26 VG VSS cap_cmim w=30u l=30u
+xcbyp27 VG VSS cap_cmim w=30u l=30u
+xcbyp28 VG VSS cap_cmim w=30u l=30u
+xcbyp29 VG VSS cap_cmim w=30u l=30u
+xcbyp30 VG VSS cap_cmim w=30u l=30u
+xcbyp31 VG VSS cap_cmim w=30u l=30u
+xcbyp32 VG VSS cap_cmim w=30u l=30u
+xcbyp33 VG VSS cap_cmim w=30u l=30u
+xcbyp34 VG VSS cap_cmim w=30u l=30u
+xcbyp35 VG VSS cap_cmim w=30u l=30u
+xcbyp36 VG VSS cap_cmim w=30u l=30u
+xcbyp37 VG VSS cap_cmim w=30u l=30u
+xcbyp38 VG VSS cap_cmim w=30u l=30u
+xcbyp39 VG VSS cap_cmim w=30u l=30u
+xcbyp40 VG VSS cap_cmim w=30u l=30u
+xcbyp41 VG VSS cap_cmim w=30u l=30u
+xcbyp42 VG VSS cap_cmim w=30u l=30u
+xcbyp43 VG VSS cap_cmim w=30u l=30u
+xcbyp44 VG VSS cap_cmim w=30u l=30u
+xcbyp45 VG VSS cap_cmim w=30u l=30u
+xcbyp46 VG VSS cap_cmim w=30u l=30u
+xcbyp47 VG VSS cap_cmim w=30u l=30u
+xcbyp48 VG VSS cap_cmim w=30u l=30u
+xcbyp49 VG VSS cap_cmim w=30u l=30u
+xcbyp50 VG VSS cap_cmim w=30u l=30u
+xcbyp51 VG VSS cap_cmim w=30u l=30u
+xcbyp52 VG VSS cap_cmim w=30u l=30u
+xcbyp53 VG VSS cap_cmim w=30u l=30u
+xcbyp54 VG VSS cap_cmim w=30u l=30u
+xcbyp55 VG VSS cap_cmim w=30u l=30u
+xcbyp56 VG VSS cap_cmim w=30u l=30u
+xcbyp57 VG VSS cap_cmim w=30u l=30u
+xcbyp58 VG VSS cap_cmim w=30u l=30u
+xcbyp59 VG VSS cap_cmim w=30u l=30u
+xcbyp60 VG VSS cap_cmim w=30u l=30u
 .ends gate_control_core
 
 .subckt gate_control VDD VG VREP VAUX VSS
