@@ -1,4 +1,5 @@
 gate control loop, broken and closed, at VDD 0.4, 0.8 and 1.2 V
+.include $ROOT/cells/priclasse.spice
 
 * loop broken at the inverting input
 vsupplya supplya 0 dc 0.8

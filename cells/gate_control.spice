@@ -144,7 +144,3 @@ xcbyp58 VG VSS cap_cmim w=30u l=30u
 xcbyp59 VG VSS cap_cmim w=30u l=30u
 xcbyp60 VG VSS cap_cmim w=30u l=30u
 .ends gate_control_core
-
-.subckt gate_control VDD VG VREP VAUX VSS
-xcore VDD VG VREP VAUX VSS tap tap gate_control_core
-.ends gate_control

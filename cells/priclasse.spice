@@ -1,4 +1,9 @@
 * priclasse top level
+
+* gate control with its loop closed; the loop bench opens it at FB and TAP
+.subckt gate_control VDD VG VREP VAUX VSS
+xcore VDD VG VREP VAUX VSS tap tap gate_control_core
+.ends gate_control
 .subckt priclasse RFIN RFOUT VDD VDRV VAUX VSS TEN TSEL0 TSEL1 VTEST
 
 * RF path
