@@ -24,6 +24,7 @@ proc envelope::measure {options} {
     set readings {}
     set raw_readings {}
     set settle 0.0
+    set gate_ripple 0.0
     set peaks [dict create drain_peak_v -Inf mid_peak_v -Inf m2_vdg_peak_v -Inf]
 
     for {set level 0} {$level < $levels} {incr level} {
@@ -67,6 +68,12 @@ proc envelope::measure {options} {
             }
         }
 
+        # cascode gate ripple at the carrier, peak to peak over the window
+        set ripple [rf::peak_to_peak $times [raw::vector $plot vg] $start $stop]
+        if {$ripple > $gate_ripple} {
+            set gate_ripple $ripple
+        }
+
         # full-scale level: power, efficiency, rails, driver edges
         if {$level == $levels - 1} {
             set pdc [rf::mean $times [rf::product [raw::vector $plot vddpin] [raw::vector $plot idd]] $start $stop]
@@ -106,6 +113,7 @@ proc envelope::measure {options} {
     dict set figures gsw_fall_ps [expr {1e12 * $fall}]
     dict set figures gsw_duty_pct $duty
     dict set figures phase_settle_deg $settle
+    dict set figures vg_ripple_mv [expr {1e3 * $gate_ripple}]
     return [dict create figures $figures phases [rf::unwrap $relative] supplies $supplies]
 }
 

@@ -234,6 +234,12 @@ proc rf::peak {times values start stop} {
     return $best
 }
 
+# Largest minus smallest sample inside [start, stop].
+proc rf::peak_to_peak {times values start stop} {
+    set negated [lmap value $values {expr {-$value}}]
+    return [expr {[rf::peak $times $values $start $stop] + [rf::peak $times $negated $start $stop]}]
+}
+
 # Smallest rise between consecutive readings, ordered by supply.
 proc rf::smallest_step {supplies readings} {
     if {[llength $supplies] != [llength $readings] || [llength $supplies] < 2} {

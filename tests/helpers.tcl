@@ -111,7 +111,8 @@ proc write_envelope {directory {overrides {}}} {
     set period [expr {1.0 / $frequency}]
     set level 0
     foreach supply [dict get $spec supplies] phase [dict get $spec phases_deg] \
-            excess [dict get $spec detector_excess] drift [dict get $spec drift_deg_per_ns] {
+            excess [dict get $spec detector_excess] drift [dict get $spec drift_deg_per_ns] \
+            ripple [dict get $spec gate_ripple_v] {
         set times [uneven_times 8e-9 0.5e-12 3e-12 [expr {11 + $level}]]
         set amplitude [expr {[dict get $spec amplitude_per_volt] * $supply}]
         set reading [expr {[dict get $spec detector_gain] * $amplitude * (1.0 + $excess)}]
@@ -128,7 +129,7 @@ proc write_envelope {directory {overrides {}}} {
             v(detdiff) [constant $times $reading] \
             v(drain) [sine $times [expr {[dict get $spec drain_peak] * $supply / 1.2 / 2.0}] $frequency 0.0 [expr {[dict get $spec drain_peak] * $supply / 1.2 / 2.0}]] \
             v(mid) [sine $times [expr {[dict get $spec mid_peak] / 2.0}] $frequency 0.0 [expr {[dict get $spec mid_peak] / 2.0}]] \
-            v(vg) [constant $times $gate] \
+            v(vg) [sine $times [expr {$ripple / 2.0}] $frequency 90.0 $gate] \
             v(gsw) [trapezoid $times 1.2 $period [dict get $spec gsw_rise] [dict get $spec gsw_fall] [dict get $spec gsw_high]]]
         write_raw [file join $directory env_$level.raw] $vectors
         incr level

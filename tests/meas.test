@@ -177,8 +177,21 @@ test envelope-post-known {the envelope script reads known levels} -body {
         [near [figure $output gsw_rise_ps] 30.0 1.0] \
         [near [figure $output gsw_fall_ps] 40.0 1.0] \
         [near [figure $output gsw_duty_pct] 45.0 0.3] \
-        [near [figure $output phase_settle_deg] 0.0 0.01]
-} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+        [near [figure $output phase_settle_deg] 0.0 0.01] \
+        [near [figure $output vg_ripple_mv] 50.0 0.1]
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+# The largest gate ripple of any level, whichever level holds it.
+test envelope-post-ripple-both-orders {the worst gate ripple is found in either order} -body {
+    set results {}
+    foreach ripples {{0.02 0.02 0.02 0.02 0.08 0.02 0.02 0.02 0.03} {0.02 0.02 0.02 0.02 0.03 0.02 0.02 0.02 0.08}} {
+        set directory [scratch envelope_ripple]
+        write_envelope $directory [dict create gate_ripple_v $ripples]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output vg_ripple_mv] 80.0 0.1]
+    }
+    set results
+} -result {0 1 0 1}
 
 # One level's phase still moving: 0.2 deg/ns reads 0.77 deg between the ten
 # periods before the window and the window; the same drift at another level,
