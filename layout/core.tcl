@@ -3,24 +3,26 @@
 # switch pair sizes (um)
 set m1_finger 20
 set m1_fingers 40
-set m2_finger 20
+set m2_finger 30
 set m2_fingers 60
 set bus_height 10
 set gate_strap 1.5
 set spine_width 4
 
-# gate control sizes (um): total widths, and one finger width for each matched group
+# gate control sizes (um): total widths and finger counts as in the schematic
 array set total {xtail 60 xin 80 xld 20 xout 200 xoutp 300 xrepp 150 xrep 240}
-set mirror_finger 10
-set pair_finger 20
-set load_finger 20
+array set fingers {xtail 2 xin 2 xld 2 xout 4 xoutp 6 xrepp 3}
+set reference_finger 10
 set rhigh_length 212
 set rref_length 118
+set rz_length 30
 set cap_unit 30
 set vrep_cap_grid {3 3}
 set vrep_cap_arrays 2
-set bypass_unit 29
-set bypass_grid {4 2}
+set coupling_unit 26
+set coupling_grid {2 1}
+set bypass_unit 30
+set bypass_grid {12 5}
 
 # Metal2 and Metal3 width over a strip: the lv pitch leaves 0.21 um between
 # strips, and the hv one stays under the 0.39 um of the wide-metal rule (M2.e)
@@ -28,12 +30,17 @@ set strip_width(0.13) 0.30
 set strip_width(0.45) 0.38
 
 # metals over each strip above Metal1; metal4 and metal5 may be added
-set strip_metals(0.13) {metal2 metal3}
+set strip_metals(0.13) {metal2 metal3 metal4 metal5}
 set strip_metals(0.45) {metal2 metal3}
 
 # The kit's generator puts fingers at L + 0.38 um
 proc pitch {length} {
     return [expr {$length + 0.38}]
+}
+
+proc finger {name} {
+    global total fingers
+    return [expr {$total($name) / $fingers($name)}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -380,33 +387,40 @@ set x 0
 set x [mos xsu1 sg13_hv_pmos 40 0.5 1 $x su VAUX VSS VAUX]
 set x [mos xsu2 sg13_hv_nmos 0.6 2 1 $x su VSS na VSS]
 set x [mos xsu3 sg13_hv_nmos 10 1 1 $x pb VSS su VSS]
-set x [mos xref1 sg13_hv_nmos 0.6 10 1 $x nb VSS na VSS]
-set x [mos xref2 sg13_hv_nmos 0.6 10 1 $x pb na nb VSS]
-set x [mos xrefp1 sg13_hv_pmos 0.5 $mirror_finger 1 $x pb VAUX pb VAUX]
-set x [mos xrefp2 sg13_hv_pmos 0.5 $mirror_finger 1 $x nb VAUX pb VAUX]
-set x [mos xtail sg13_hv_pmos 0.5 $mirror_finger [expr {$total(xtail) / $mirror_finger}] $x VAUX tail pb VAUX]
+set x [mos xref1 sg13_hv_nmos 0.6 $reference_finger 1 $x nb VSS na VSS]
+set x [mos xref2 sg13_hv_nmos 0.6 $reference_finger 1 $x pb na nb VSS]
+set x [mos xrefp1 sg13_hv_pmos 0.5 $reference_finger 1 $x pb VAUX pb VAUX]
+set x [mos xrefp2 sg13_hv_pmos 0.5 $reference_finger 1 $x nb VAUX pb VAUX]
+set x [mos xtail sg13_hv_pmos 0.5 [finger xtail] $fingers(xtail) $x VAUX tail pb VAUX]
 
-# input pair, common centroid
-set pair_units [expr {$total(xin) / 2 / $pair_finger}]
+# input pair, common centroid between dummies
+set pair_finger [finger xin]
+set pair_units [expr {$fingers(xin) / 2}]
+set x [mos xindummy1 sg13_hv_pmos 0.5 $pair_finger 1 $x tail tail tail tail]
 set x [mos xin1a sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail d1 FB tail]
 set x [mos xin2a sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail o1 plus tail]
 set x [mos xin2b sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail o1 plus tail]
 set x [mos xin1b sg13_hv_pmos 0.5 $pair_finger $pair_units $x tail d1 FB tail]
+set x [mos xindummy2 sg13_hv_pmos 0.5 $pair_finger 1 $x tail tail tail tail]
 
-set x [mos xld1 sg13_hv_nmos 0.6 $load_finger [expr {$total(xld) / $load_finger}] $x d1 VSS d1 VSS]
-set x [mos xld2 sg13_hv_nmos 0.6 $load_finger [expr {$total(xld) / $load_finger}] $x o1 VSS d1 VSS]
-set x [mos xout sg13_hv_nmos 0.6 $load_finger [expr {$total(xout) / $load_finger}] $x VSS out o1 VSS]
-set x [mos xoutp sg13_hv_pmos 0.5 $mirror_finger [expr {$total(xoutp) / $mirror_finger}] $x VAUX out pb VAUX]
-set x [mos xrepp sg13_hv_pmos 0.5 $mirror_finger [expr {$total(xrepp) / $mirror_finger}] $x VAUX VREP pb VAUX]
+set x [mos xld1 sg13_hv_nmos 0.6 [finger xld] $fingers(xld) $x d1 VSS d1 VSS]
+set x [mos xld2 sg13_hv_nmos 0.6 [finger xld] $fingers(xld) $x o1 VSS d1 VSS]
+set x [mos xout sg13_hv_nmos 0.6 [finger xout] $fingers(xout) $x VSS out o1 VSS]
+set x [mos xoutp sg13_hv_pmos 0.5 [finger xoutp] $fingers(xoutp) $x VAUX out pg VAUX]
+set x [mos xrepp sg13_hv_pmos 0.5 [finger xrepp] $fingers(xrepp) $x VAUX VREP pb VAUX]
 
 set row_right $x
 
 # channel tracks, bottom up
 set tracks {
-    VSS 1.5 VAUX 1.5 pb 0.4 nb 0.4 na 0.4 su 0.4 rd 0.4 VREP 0.8 tail 0.4
+    VSS 1.5 VAUX 1.5 pb 0.4 pg 0.4 nb 0.4 na 0.4 su 0.4 rd 0.4 VREP 0.8 tail 0.4
     d1 0.4 o1 0.4 FB 0.4 plus 0.4 TAP 0.4 out 0.4 cz 0.4 VG 0.8 VDD 0.4
 }
-set y [expr {max($m2_finger, $pair_finger, $load_finger, $mirror_finger, 10) / 2.0 + 3.0}]
+set widest $m2_finger
+foreach name [array names fingers] {
+    set widest [expr {max($widest, [finger $name])}]
+}
+set y [expr {$widest / 2.0 + 3.0}]
 foreach {net width} $tracks {
     set track($net) [list $y [expr {$y + $width}]]
     set y [expr {$y + $width + 0.5}]
@@ -437,6 +451,11 @@ foreach {name low_net} $order {
 resistor xrdummy2 rhigh 1 [expr {$rhigh_length / 2.0}] $x $row_low VSS VSS riser
 set x [expr {$x + 4}]
 
+# pull-up bias resistor, two segments
+set rab_left [resistor xrab1 rhigh 1 [expr {$rhigh_length / 2.0}] $x $row_low pg {} jumper]
+set rab_right [resistor xrab2 rhigh 1 [expr {$rhigh_length / 2.0}] [expr {$x + 2.5}] $row_low pb {} jumper]
+set x [expr {$x + 6}]
+
 proc jumper {left right level} {
     lassign $left x1 y
     lassign $right x2
@@ -450,15 +469,17 @@ for {set k 0} {$k < 4} {incr k} {
     jumper [lindex $top_ends $k] [lindex $top_ends [expr {7 - $k}]] [expr {3 - $k}]
 }
 jumper $rref_left $rref_right 0
+jumper $rab_left $rab_right 0
 
 # divider capacitors, output stage compensation, replica drop
 set x [expr {[capacitor xcsum1 18 {1 1} $x $row_low VDD plus] + 3}]
 set x [expr {[capacitor xcsum2 18 {1 1} $x $row_low VREP plus] + 3}]
 set x [expr {[capacitor xcfb1 18 {1 1} $x $row_low out TAP] + 3}]
 set x [expr {[capacitor xcfb2 18 {1 1} $x $row_low TAP VSS] + 3}]
-resistor xrz rppd 1 1.4 $x $row_low o1 cz riser
+resistor xrz rppd 1 $rz_length $x $row_low o1 cz riser
 set x [expr {$x + 4}]
 set x [expr {[capacitor xcc 28 {1 1} $x $row_low cz out] + 3}]
+set x [expr {[capacitor xcab $coupling_unit $coupling_grid $x $row_low o1 pg] + 3}]
 resistor xrdrop rppd 4 3.42 $x $row_low rd VREP riser
 set x [expr {$x + 7}]
 for {set k 1} {$k <= $vrep_cap_arrays} {incr k} {
@@ -466,8 +487,8 @@ for {set k 1} {$k <= $vrep_cap_arrays} {incr k} {
 }
 
 # isolation resistor with the bypass capacitor beside it
-resistor xriso rppd 8 1.75 $x $row_low out VG riser
-set x [expr {$x + 11}]
+resistor xriso rppd 20 1 $x $row_low out VG riser
+set x [expr {$x + 23}]
 set x [capacitor xcbyp $bypass_unit $bypass_grid $x $row_low VG VSS]
 
 # Replica in M2's finger with a dummy finger on each side, pushed to the
