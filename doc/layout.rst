@@ -7,11 +7,20 @@ in batch and writes the .mag files to build/layout and the GDS to
 build/gds. Every size is a variable at the top of the script, so a new
 finger plan is a change of a few numbers.
 
+.. image:: core.png
+   :alt: gate_control_core on the left, switch_pair on the right
+
+The picture is a generated file. ``make core-png`` (not part of CI) redraws
+the core and renders both GDS files with layout/core_png.py. KLayout has no
+Tcl interface, so this one script is Python and runs under $PYTHON_EXE with
+the klayout module.
+
 Switch pair
 -----------
 
-The pair is four rows of vertical 20 um fingers, stacked as M1, M2, M2, M1
-from the bottom, with a bus between every two rows:
+The pair is four rows of vertical fingers, stacked as M1, M2, M2, M1 from
+the bottom, with a bus between every two rows. M1 has 20 um fingers and M2
+30 um fingers.
 
 ============ ===================================================
 Bus          Rows it collects
@@ -25,22 +34,38 @@ VSS (top)    sources of the upper M1 row
 
 Every row has its gate plate on top. The generator's guard ring is left
 open at the top (``gtc 0 full_metal 0``), because a closed ring traps the
-Metal1 gate bar. Each contacted strip carries Metal2 and Metal3, with Via2
-along its whole length, and runs up or down into its bus. A bus is a
-10 um plate of Metal2 to TopMetal1 with stacked vias over its whole area,
-so TopMetal1 alone carries 150 mA. The two VSS buses and the two MID buses
-are joined by TopMetal2 straps that cross the DRAIN bus. GSW reaches the M1
-rows from a Metal1 to Metal3 spine on the left and VG reaches the M2 rows
-from one on the right. Every ring is tied to VSS by metal, the lower M1
-ring through 0.2 um stubs into its bus and the others through a via stack
-beside the row up to the TopMetal2 VSS strap.
+Metal1 gate bar. Each contacted strip carries upper metals with vias along
+its whole length and runs up or down into its bus. The M1 strips carry
+Metal2 to Metal5 and the M2 strips Metal2 and Metal3. The two VSS buses and
+the two MID buses are joined by TopMetal2 straps that cross the DRAIN bus.
+GSW reaches the M1 rows from a spine on the left and VG reaches the M2
+rows from one on the right. Every ring is tied to VSS by metal, the lower
+M1 ring through 0.2 um stubs into its bus and the others through a via
+stack beside the row up to the TopMetal2 VSS strap.
 
-With 20 um fingers, each M1 strip carries about 2.6 mA on average at VDD
-1.2 V (about 52 mA of drain current over 20 strips). Metal1, Metal2 and
-Metal3 of 0.3 um are rated at 1.5 mA. Setting ``strip_metals(0.13)`` to
-Metal2 through Metal5 raises the rating to 2.7 mA and passes DRC and LVS,
-but it adds 370 fF between MID and VSS. The M2 strips (30 drain strips of
-0.38 um) are within their 1.8 mA rating.
+The conductors are sized for 150 mA peak of drain current at the current
+densities of the SG13G2 Process Specification, section 2 (Metal1 1 mA/um,
+Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um). TopMetal2 is taken at the TopMetal1 figure,
+which is conservative for the thicker layer.
+
+========== ================================================ ======== =========
+Conductor  Drawn                                            Rating   Carries
+========== ================================================ ======== =========
+M1 strip   0.3 um of Metal1 to Metal5                       2.7 mA   2.6 mA
+M2 strip   0.3 um of Metal1, 0.38 um of Metal2 and Metal3   1.8 mA   1.7 mA
+Bus        10 um of Metal2 to TopMetal1                     230 mA   150 mA
+VSS strap  10.1 um of TopMetal2                             150 mA   75 mA
+MID strap  4 um of TopMetal2                                60 mA    imbalance
+Gate strap 1.5 um of Metal1, one for each row               1.5 mA   gate AC
+Gate spine 4 um of Metal1, Metal2 and Metal3                20 mA    gate AC
+========== ================================================ ======== =========
+
+The strip currents are averages at VDD 1.2 V (about 52 mA of drain current
+over 20 M1 drain strips and 30 M2 drain strips). The upper M1 row returns
+its half of the source current to the VSS port through the VSS strap. The
+gates draw no DC current, only the charge of each carrier period, so the
+gate straps stay on Metal1 and leave Metal2 free for the strips that cross
+them.
 
 Gate control core
 -----------------
@@ -54,14 +79,17 @@ two rows never collide. Ports are labelled on their tracks.
 The matching is as follows:
 
 - The replica is the right end of the transistor row, below Cbyp, which is
-  the edge that faces the switch pair. It has M2's 20 um finger, L and
+  the edge that faces the switch pair. It has M2's 30 um finger, L and
   orientation, and a dummy finger on each side.
-- The input pair is drawn as four halves in the order xin1, xin2, xin2,
-  xin1.
+- The input pair is drawn as four 40 um fingers in the order xin1, xin2,
+  xin2, xin1, with a dummy finger tied to tail at each end of the group.
 - The adder and feedback resistors are two series segments each, placed
   as xrsum1, xrsum2, xrfb1, xrfb2, xrfb2, xrfb1, xrsum2, xrsum1 between two
   dummy segments. The upper ends meet in nested Metal2 jumpers.
 - Cbyp sits beside xriso, which drives VG.
+
+The class-AB coupling (xcab, two units from o1 to pg) sits beside xcc, and
+xrab, which biases pg from pb, is two segments beside the resistor group.
 
 Magic's GDS has no EXTBlock on rppd and rhigh and no nSD on rhigh.
 layout/resistor_layers.tcl, a plain Tcl step that ``make layout`` runs,
@@ -71,63 +99,82 @@ is the box that the kit's own PCells draw.
 Finger plan
 -----------
 
-Every finger becomes one instance in the extracted netlist. Devices that
-match share one finger width.
+Every finger becomes one instance in the extracted netlist. The finger
+counts follow the schematic, which keeps few wide fingers.
 
 ============== ====================== ========= ===========================
 Device         Type                   Total     Drawn
 ============== ====================== ========= ===========================
 xm1            sg13_lv_nmos L 0.13    800 um    40 x 20 um, two rows
-xm2            sg13_hv_nmos L 0.45    1.2 mm    60 x 20 um, two rows
+xm2            sg13_hv_nmos L 0.45    1.8 mm    60 x 30 um, two rows
 xref1, xref2   sg13_hv_nmos L 0.6     10 um     1 x 10 um each
 xrefp1, xrefp2 sg13_hv_pmos L 0.5     10 um     1 x 10 um each
-xtail          sg13_hv_pmos L 0.5     60 um     6 x 10 um
-xrepp          sg13_hv_pmos L 0.5     150 um    15 x 10 um
-xoutp          sg13_hv_pmos L 0.5     300 um    30 x 10 um
-xin1, xin2     sg13_hv_pmos L 0.5     80 um     2 halves of 2 x 20 um each
-xld1, xld2     sg13_hv_nmos L 0.6     20 um     1 x 20 um each
-xout           sg13_hv_nmos L 0.6     200 um    10 x 20 um
-xrep           sg13_hv_nmos L 0.45    240 um    12 x 20 um, a dummy each side
+xtail          sg13_hv_pmos L 0.5     60 um     2 x 30 um
+xrepp          sg13_hv_pmos L 0.5     150 um    3 x 50 um
+xoutp          sg13_hv_pmos L 0.5     300 um    6 x 50 um
+xin1, xin2     sg13_hv_pmos L 0.5     80 um     2 x 40 um each, 2 dummies
+xld1, xld2     sg13_hv_nmos L 0.6     20 um     2 x 10 um each
+xout           sg13_hv_nmos L 0.6     200 um    4 x 50 um
+xrep           sg13_hv_nmos L 0.45    240 um    8 x 30 um, a dummy each side
 xsu1           sg13_hv_pmos L 40      0.5 um    1 finger
 xsu2           sg13_hv_nmos L 0.6     2 um      1 finger
 xsu3           sg13_hv_nmos L 10      1 um      1 finger
 xrsum*, xrfb*  rhigh w 1              212 um    2 x 106 um each, 2 dummies
+xrab           rhigh w 1              212 um    2 x 106 um
 xrref          rppd w 1               118 um    2 x 59 um
-xrdrop, xrz,   rppd                             one segment each
-xriso
+xrz            rppd w 1               30 um     one segment
+xriso          rppd w 20              1 um      one segment
+xrdrop         rppd w 4               3.42 um   one segment
 xcrep*         cap_cmim               24.7 pF   18 units of 30 um, two 3 x 3
-xcbyp*         cap_cmim               10.3 pF   8 units of 29 um, one 4 x 2
+xcbyp*         cap_cmim               81 pF     60 units of 30 um, one 12 x 5
+xcab*          cap_cmim                         2 units of 26 um, one 2 x 1
 other cmim     cap_cmim                         one unit each
 ============== ====================== ========= ===========================
 
-The PMOS mirror finger is 10 um because the reference devices are 10 um
-wide. The kit's largest MIM unit is 30 um, so VREP decoupling and Cbyp are
-arrays of units, and the schematic lists them the same way.
+The kit's largest MIM unit is 30 um, so VREP decoupling and Cbyp are
+arrays of units, and the schematic lists them the same way. Cbyp makes the
+gate control core about 865 um wide and 240 um tall.
 
 Results
 -------
 
 Each cell has its own configuration of kind analog with the four corners
 of the specification. Its bench measures the block alone on the extracted
-netlist.
+netlist. The commands are ``signoff run signoff/switch_pair.toml`` and
+``signoff run signoff/gate_control.toml``. ``signoff extract CONFIG CELL``
+writes the extracted netlist to build/extracted.
 
-================= ========= ===== ========= =============== ================
-Cell              DRC       LVS   Devices   Wiring          Bench row
-================= ========= ===== ========= =============== ================
-switch_pair       0 errors  match 100       1134 fF         on-resistance
-gate_control_core 0 errors  match 139       1075 fF         VG DC error
-================= ========= ===== ========= =============== ================
+================= ========= ===== ===== ========= ====== =========
+Cell              DRC       LVS   MOS   Resistors MIM    Wiring
+================= ========= ===== ===== ========= ====== =========
+switch_pair       0 errors  match 100   0         0      1736 fF
+gate_control_core 0 errors  match 42    17        86     1513 fF
+================= ========= ===== ===== ========= ====== =========
 
-The commands are ``signoff run signoff/switch_pair.toml`` and ``signoff
-run signoff/gate_control.toml``. ``signoff extract CONFIG CELL`` writes
-the extracted netlist to build/extracted.
+The switch pair's largest couplings are 935 fF between MID and VSS, from
+the M1 strips side by side on four metals, and 457 fF between DRAIN and
+MID from the M2 strips. The gate control's largest is 345 fF between VG
+and VSS, which adds to Cbyp.
 
-The switch pair's largest coupling is 305 fF between DRAIN and MID, which
-comes from the M2 strips side by side, and 554 fF between MID and VSS from
-the M1 strips. The on-resistance at GSW on the driver rail and VG 1.9 V is
-2.58 ohm at tt and 3.58 ohm at ss_hot against the budget of 2 ohm, with
-the provisional 1.2 mm M2. The gate control's VG error at VDD 1.2 V is
-under 1 mV at every corner.
+================= ========== ========= ========= =========
+Bench row         tt         ss_hot    ss_cold   ff_cold
+================= ========== ========= ========= =========
+on-resistance     2.02 ohm   2.74 ohm  2.02 ohm  1.59 ohm
+VG DC error       0.24 mV    0.31 mV   0.16 mV   0.19 mV
+================= ========== ========= ========= =========
+
+The on-resistance is taken with GSW on the driver rail and VG at 1.9 V, and
+the VG error at VDD 1.2 V.
+
+Planted fault
+-------------
+
+tests/faults/short_vg_spine.patch stops the VG spine at the centre line of
+the upper M2 row, so that row's gate strap ends short of it and its 30
+fingers have no gate connection. The switch pair's configuration plants it
+in a copy, remakes the layout and expects the on-resistance row to fail.
+It does, with 4.44 ohm at ss_hot and three of the four corners over the
+limit.
 
 The top level still simulates the schematic of both cells, because
 signoff/priclasse.toml has no ``layout`` key for them yet.

@@ -24,12 +24,12 @@ set coupling_grid {2 1}
 set bypass_unit 30
 set bypass_grid {12 5}
 
-# Metal2 and Metal3 width over a strip: the lv pitch leaves 0.21 um between
+# Upper metal width over a strip: the lv pitch leaves 0.21 um between
 # strips, and the hv one stays under the 0.39 um of the wide-metal rule (M2.e)
 set strip_width(0.13) 0.30
 set strip_width(0.45) 0.38
 
-# metals over each strip above Metal1; metal4 and metal5 may be added
+# metals over each strip above Metal1
 set strip_metals(0.13) {metal2 metal3 metal4 metal5}
 set strip_metals(0.45) {metal2 metal3}
 

@@ -105,7 +105,8 @@ make test
 `make step-halving` reruns the envelope bench at half the time step.
 `make layout` draws the core into build/gds, and `signoff run
 signoff/switch_pair.toml` and `signoff run signoff/gate_control.toml`
-check it (doc/layout.rst).
+check it (doc/layout.rst). `make core-png` renders doc/core.png from the GDS
+outside CI.
 
 ## Layout of the project
 
@@ -114,8 +115,8 @@ check it (doc/layout.rst).
 | cells | one SPICE subcircuit per block, and the top level |
 | benches | ngspice testbenches that signoff runs at every corner |
 | meas | Tcl measurement code that the benches' post scripts call |
-| tests | tcltest cases for the measurement code, inputs in tests/cases |
-| layout | the Magic script of the drawn core and its GDS resistor-layer step |
+| tests | tcltest cases for the measurement code, inputs in tests/cases, planted faults in tests/faults |
+| layout | the Magic script of the drawn core, its GDS resistor-layer step and the picture script |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | doc | design review, design failures, step-halving record, drawn core |
 | scripts | Tcl helpers: the step-halving run and the README's results table |
@@ -124,8 +125,8 @@ check it (doc/layout.rst).
 
 signoff/pending lists every row that is not met, with its best figure, and
 every part not built yet: the extracted core in the top-level runs, the envelope
-model, the test decoder's RTL and flow, the four planted faults and the
-datasheet. CI prints it at the end of each run.
+model, the test decoder's RTL and flow, the circuit and logic planted faults
+and the datasheet. CI prints it at the end of each run.
 
 ## Continuous integration
 
