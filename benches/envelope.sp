@@ -4,7 +4,7 @@ priclasse envelope bench: VDD stepped 0.4 to 1.2 V, test mode on DETREF
 xdut rfin rfout vddpin vdrv vaux 0 ten tsel0 tsel1 vtest priclasse
 
 * drive from 50 ohm, 2.6 GHz trapezoid
-vrf rfsrc 0 pulse(-0.632 0.632 0 50p 50p 142.3p 384.615p)
+vrf rfsrc 0 pulse(-0.51 0.51 0 50p 50p 142.3p 384.615p)
 rrf rfsrc rfin 50
 
 * modulated drain supply

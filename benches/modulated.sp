@@ -4,7 +4,7 @@ priclasse modulated bench: VDD swept 0.4 to 1.2 V and back in mission mode
 xdut rfin rfout vddpin vdrv vaux 0 ten tsel0 tsel1 vtest priclasse
 
 * drive from 50 ohm, 2.6 GHz trapezoid
-vrf rfsrc 0 pulse(-0.632 0.632 0 50p 50p 142.3p 384.615p)
+vrf rfsrc 0 pulse(-0.51 0.51 0 50p 50p 142.3p 384.615p)
 rrf rfsrc rfin 50
 
 * 20 ns settling at 0.4 V, then up and back down over 200 ns

@@ -13,7 +13,7 @@ vaux vaux 0 pwl(0 0 {ramp} {vaux})
 
 * RF off until a 30-period burst at 20 us (the driver bias settles in about
 * 5 ns), then the drive is removed
-vrf rfsrc 0 pulse(-0.632 0.632 20u 50p 50p 142.3p 384.615p 30)
+vrf rfsrc 0 pulse(-0.51 0.51 20u 50p 50p 142.3p 384.615p 30)
 rrf rfsrc rfin 50
 rload rfout 0 50
 rten ten 0 1k

@@ -20,7 +20,7 @@ vsupply supply 0 dc {level}
 rsupply supply vdd 0.5
 vdrv vdrv 0 dc {vdd}
 vaux vaux 0 dc {vaux}
-vrf rfsrc 0 dc -0.632
+vrf rfsrc 0 dc -0.51
 rrf rfsrc rfin 50
 rload rfout 0 50
 
