@@ -61,9 +61,19 @@ xrz o1 cz VSS rppd w=1u l=1.4u ; 430 ohm, above 1/gm of xout, zero in the left h
 xcc cz out cap_cmim w=28u l=28u ; 1.18 pF, loop crossover 36 MHz at tt
 
 * isolation and RF bypass
-xriso out VG VSS rppd w=8u l=1.75u ; 66 ohm (72 at wcs), pole with Cbyp near 180 MHz
-xcbyp1 VG VSS cap_cmim w=58u l=58u ; two of 5 pF, 10 pF
-xcbyp2 VG VSS cap_cmim w=58u l=58u
+* M2's channel charge (about 4.4 pF of gate at 1.8 mm) enters and leaves VG every
+* carrier period, so Cbyp is about eighteen times that gate to hold the ripple
+* under 100 mV at ff_cold, the worst corner. Twice the gate, as in the first
+* cut, left 0.43 V peak to peak at tt.
+xriso out VG VSS rppd w=20u l=1u ; 16.5 ohm, pole with Cbyp and M2's gate at 113 MHz (96 at wcs)
+xcbyp1 VG VSS cap_cmim w=82u l=82u ; eight of 10 pF, 80 pF
+xcbyp2 VG VSS cap_cmim w=82u l=82u
+xcbyp3 VG VSS cap_cmim w=82u l=82u
+xcbyp4 VG VSS cap_cmim w=82u l=82u
+xcbyp5 VG VSS cap_cmim w=82u l=82u
+xcbyp6 VG VSS cap_cmim w=82u l=82u
+xcbyp7 VG VSS cap_cmim w=82u l=82u
+xcbyp8 VG VSS cap_cmim w=82u l=82u
 .ends gate_control_core
 
 .subckt gate_control VDD VG VREP VAUX VSS

@@ -7,8 +7,9 @@ xcoil VDD DRAIN series RFOUT coil
 * C0 8 pF, leaves L0 about 10 ohm of excess reactance
 xc0 DRAIN series cap_cmim w=73u l=73u
 
-* 0.3 pF of linear shunt C, dilutes the switch's nonlinear capacitance for AM-PM
-xcshunt DRAIN VSS cap_cmim w=14.1u l=14.1u
+* 0.45 pF of linear shunt C, takes the place of the drain capacitance that the
+* smaller M2 no longer brings and dilutes its nonlinear part for AM-PM
+xcshunt DRAIN VSS cap_cmim w=17.3u l=17.3u
 
 * 1.4 pF at the load, takes 50 ohm down to about 30 ohm at the drain with L0
 xcmatch RFOUT VSS cap_cmim w=30.5u l=30.5u
