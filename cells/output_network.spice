@@ -4,7 +4,8 @@
 * Lck 3 nH and L0 2 nH
 xcoil VDD DRAIN series RFOUT coil
 
-* C0 8 pF, leaves L0 about 10 ohm of excess reactance
+* C0 8 pF, leaves L0 25 ohm of inductive reactance, which the load capacitance
+* cancels at the drain
 xc0 DRAIN series cap_cmim w=73u l=73u
 
 * 0.45 pF of linear shunt C, takes the place of the drain capacitance that the
