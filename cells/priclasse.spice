@@ -24,10 +24,9 @@ xls4 DETEN ENH ENHB VDRV VAUX VSS level_shifter
 xdet RFOUT ENHB DET DETREF VAUX VSS peak_detector
 xmux DET DETREF VG VREP C0 C1 C2 C3 C0B C1B C2B C3B VTEST VAUX VSS test_mux
 
-* wire loads, estimated from the floorplan
+* wire loads, estimated from the floorplan, on the nets that leave the drawn core
 xwgsw GSW VSS cparasitic c=15f
 xwdrain DRAIN VSS cparasitic c=25f
-xwvg VG VSS cparasitic c=10f
 xwrfout RFOUT VSS cparasitic c=30f
 xwvdd VDD VSS cparasitic c=40f
 xwvtest VTEST VSS cparasitic c=20f
