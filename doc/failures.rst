@@ -49,8 +49,11 @@ Envelope levels read before the driver had settled
    ``phase_settle_deg``, the phase change between the ten periods before
    each window and the window. The gate loop's recovery from the
    carrier's start still moved the phase by 0.34 deg at tt with 12 ns
-   levels and 0.25 deg at ff_cold with 16 ns, so each level now runs
-   20 ns.
+   levels and 0.25 deg at ff_cold with 16 ns, so each level ran
+   20 ns. Once Cbyp was 81 pF the kick at the carrier's start was an
+   eighth of its size and the phase settled within about 6 ns, and 12 ns
+   levels read AM-PM within 0.04 deg of 20 ns ones (envelope at tt,
+   scratch copies, schematic core), so the levels are 12 ns again.
 
 M2 as fewer instances, for simulation cost
    Each M2 instance costs about as much per time point as any other
@@ -103,6 +106,17 @@ VG slew limited by the pull-up current
    rest, so the pull-up conducts more while VG slews up. The same runs read
    46 and 48 V/us and -0.41 and +0.32 dB, the rest current is unchanged and
    the phase margin rose by about 4 degrees.
+
+Phase margin of 43 degrees with 81 pF of Cbyp
+   Cbyp grew eightfold for the carrier ripple of the 1.8 mm M2 (RF path),
+   and behind 16.5 ohm of Riso it put the output stage's pole near the
+   crossover: the loop read 43 to 45 degrees of margin at every corner
+   (loop, scratch copy with the RF path's switch pair). Twice the output
+   stage's width and current gave 50 degrees at 0.7 mA more. A Miller zero
+   resistor of 7.8 kohm in place of 430 ohm, with the output stage as it
+   was, gives 59.6 to 63.7 degrees, 28 to 45 MHz of tracking and no more
+   than 1.3 dB of loss at 20 MHz full scale over the four corners. Larger
+   values moved the crossover up and the margin down again.
 
 Loop bench away from its named levels
    The loop bench held M1 on with 2 ohm to VDD, so about 214 mA through the
