@@ -10,11 +10,13 @@ xp1 VTEST C1B IN1 VAUX sg13_hv_pmos w=10u l=0.5u ng=2
 
 * loop channels
 * The series resistors sit at the loop nodes, so that a tester pin precharged
-* anywhere draws at most VAUX over 20 kohm from VG or VREP.
-xr2 IN2 S2 VSS rhigh w=1u l=16.5u b=0
+* anywhere draws at most VAUX over 20 kohm from VG or VREP. They are rppd, whose
+* spread over the corners is 1.25 to 1, because rhigh's 1.7 to 1 (its TC is
+* -2300 ppm/K) left 34 kohm at ss_cold and the tester's 50 pF still settling.
+xr2 IN2 S2 VSS rppd w=1u l=88u b=0 ; 20.3 kohm at ff_cold, 24.8 kohm at ss_cold
 xn2 VTEST C2 S2 VSS sg13_hv_nmos w=10u l=0.6u ng=2
 xp2 VTEST C2B S2 VAUX sg13_hv_pmos w=10u l=0.5u ng=2
-xr3 IN3 S3 VSS rhigh w=1u l=16.5u b=0
+xr3 IN3 S3 VSS rppd w=1u l=88u b=0 ; same as xr2
 xn3 VTEST C3 S3 VSS sg13_hv_nmos w=10u l=0.6u ng=2
 xp3 VTEST C3B S3 VAUX sg13_hv_pmos w=10u l=0.5u ng=2
 .ends test_mux
