@@ -11,9 +11,14 @@ xpdyb YB A VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4
 xpdy Y AB VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4
 
 * cross-coupled latch
-* The YB pull-up is the stronger one and Y has a keeper gated by YB, so the latch
-* resolves with Y low when VAUX comes up while VDRV is absent.
 xpuyb YB Y VAUX VAUX sg13_hv_pmos w=0.6u l=0.5u ng=1
 xpuy Y YB VAUX VAUX sg13_hv_pmos w=0.4u l=1u ng=1
 xkeep Y YB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+
+* preferred state
+* YB has a permanent weak pull-up, so it can stay low only while A holds it
+* there. With VDRV absent both pull-downs are off, YB rises and the keeper takes
+* Y low, whatever state the latch powered up in, and the operating point has one
+* solution. The cost is this device's current while A is high.
+xleak YB VSS VAUX VAUX sg13_hv_pmos w=0.3u l=40u ng=1 ; about 1 uA
 .ends level_shifter
