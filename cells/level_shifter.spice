@@ -21,4 +21,10 @@ xkeep Y YB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 * Y low, whatever state the latch powered up in, and the operating point has one
 * solution. The cost is this device's current while A is high.
 xleak YB VSS VAUX VAUX sg13_hv_pmos w=0.3u l=40u ng=1 ; about 1 uA
+
+* Y load
+* Y is held heavier than YB, so that on a fast VAUX ramp YB rises first and the
+* latch starts low. Unloaded, as the detector enable's Y is, Y followed a 100 ns
+* ramp to VAUX, and the input edge kicked it 0.1 V above VAUX.
+xcy Y VSS cap_cmim w=4.5u l=4.5u ; 30 fF, about one mux switch gate
 .ends level_shifter
