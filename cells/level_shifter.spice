@@ -11,8 +11,8 @@ xpdyb YB A VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4
 xpdy Y AB VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4
 
 * cross-coupled latch
-xpuyb YB Y VAUX VAUX sg13_hv_pmos w=0.6u l=0.5u ng=1
-xpuy Y YB VAUX VAUX sg13_hv_pmos w=0.4u l=1u ng=1
+xpuyb YB Y VAUX VAUX sg13_hv_pmos w=1.2u l=0.5u ng=1 ; wide, so that the old channel's PMOS turns off before the new channel conducts; xpdyb still overcomes it at ss_cold
+xpuy Y YB VAUX VAUX sg13_hv_pmos w=0.3u l=3u ng=1 ; weak, so that YB wins on a VAUX ramp
 xkeep Y YB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * preferred state
@@ -20,11 +20,11 @@ xkeep Y YB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 * there. With VDRV absent both pull-downs are off, YB rises and the keeper takes
 * Y low, whatever state the latch powered up in, and the operating point has one
 * solution. The cost is this device's current while A is high.
-xleak YB VSS VAUX VAUX sg13_hv_pmos w=0.3u l=40u ng=1 ; about 1 uA
+xleak YB VSS VAUX VAUX sg13_hv_pmos w=0.3u l=10u ng=1 ; 1.8 to 4.7 uA, short to keep its channel off YB's load
 
 * Y load
 * Y is held heavier than YB, so that on a fast VAUX ramp YB rises first and the
-* latch starts low. Unloaded, as the detector enable's Y is, Y followed a 100 ns
-* ramp to VAUX, and the input edge kicked it 0.1 V above VAUX.
-xcy Y VSS cap_cmim w=4.5u l=4.5u ; 30 fF, about one mux switch gate
+* latch starts low. Unloaded, as the detector enable's Y is, Y otherwise followed
+* a 100 ns ramp part of the way, and the input edge kicked it above VAUX.
+xcy Y VSS cap_cmim w=3.2u l=3.2u ; 15 fF
 .ends level_shifter
