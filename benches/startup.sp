@@ -15,8 +15,10 @@ vdrv vdrv 0 pwl(0 0 {vaux_first*(ramp + 3u) + (1 - vaux_first)*1n} 0 {vaux_first
 vaux vaux 0 pwl(0 0 {(1 - vaux_first)*2u + vaux_first*1n} 0 {(1 - vaux_first)*2u + vaux_first*1n + ramp} {vaux})
 
 * RF off until a 30-period burst at 20 us (the driver bias settles in about
-* 5 ns), then the drive is removed
-vrf rfsrc 0 pulse(-0.632 0.632 20u 50p 50p 142.3p 384.615p 30)
+* 5 ns), then the drive is removed. The VAUX-first runs leave the drive off,
+* because the burst costs four fifths of a run and the driver's rest after it
+* does not depend on the power-up order.
+vrf rfsrc 0 pulse(-0.632 {0.632 - 1.264*vaux_first} 20u 50p 50p 142.3p 384.615p 30)
 rrf rfsrc rfin 50
 rload rfout 0 50
 rten ten 0 1k
