@@ -30,8 +30,13 @@ minor (a rating or margin is lost).
      - A 2 mm cascode loads the drain with about 2 pF, so zero-voltage
        switching needs about 95 mW and the strap rating is exceeded.
      - major
-     - The switch pair is sized from the drain capacitance that a 60 ohm
-       Class E load allows (M1 about 0.5 mm, M2 about 0.6 mm).
+     - The plan sized the pair from the drain capacitance that a 60 ohm
+       Class E load allows (M1 about 0.5 mm, M2 about 0.6 mm). Built: M1
+       0.8 mm and M2 1.8 mm into about 26 ohm at the drain, with 0.45 pF of
+       linear shunt. With coils of Q 10 the planned pair reached about
+       11 dBm, and AM-PM grows about as 1/W of M2 (11.4 deg at 0.6 mm,
+       9.0 deg at 1.2 mm, tt, schematic), so M2 takes the 60 fingers that
+       the simulation budget allows.
      - envelope: ``pout``, ``drain_eff``, ``drain_peak``, ``mid_peak``
    * - 3
      - A coil modelled as a series R of omega L over Q puts 4.9 ohm in the
@@ -107,7 +112,9 @@ minor (a rating or margin is lost).
      - minor
      - Metal2 and Metal3 over every contacted strip, straps sized for
        150 mA peak.
-     - core layout (not drawn yet, on the pending list)
+     - drawn core: M1's strips carry Metal2 to Metal5 (about 2.6 mA each
+       with 20 um fingers), the collecting buses are rated 230 mA; the
+       drawn core's document gives every strap's rating
    * - 12
      - Every RF figure is taken in test mode (TEN high keeps the detector
        biased). In mission mode the detector is off but still coupled to
@@ -125,6 +132,70 @@ minor (a rating or margin is lost).
        test mode (AM-PM 7.04 against 7.09 deg).
      - modulated: ``function_tt`` and ``function`` with TEN low; envelope
        stays in test mode for the detector rows
+   * - 13
+     - VG is no RF ground. A 2 mm M2 against 10 pF of Cbyp let VG swing
+       253 mV peak to peak within each carrier period at tt, VDD 0.68 V,
+       and MID's peak at ff_cold rode on it.
+     - major
+     - M2's channel charge enters and leaves VG every period, so the ripple
+       is that charge over Cbyp. M2 is now 1.8 mm (about 4.4 pF of gate)
+       and Cbyp 81 pF behind 16.5 ohm of Riso, whose pole sits near
+       110 MHz. The loop keeps its margin through a larger Miller zero
+       resistor.
+     - envelope: ``gate_ripple`` (under 100 mV, worst level) at every
+       corner
+   * - 14
+     - The loop bench never reached its named VDD levels: with M1 on into
+       2 ohm, 214 mA through the 0.5 ohm source put the 1.2 V level at
+       1.093 V.
+     - major
+     - The drain draws about the RF path's average current through 20 ohm,
+       each source is trimmed after a first operating point, and the
+       bench prints the node's offset.
+     - loop: ``loop_levels`` (within 10 mV) with ``loop_pm``, ``loop_bw``,
+       ``vrep_excursion``, ``gate_tracking_error``
+   * - 15
+     - Tracking was slew limited: 0.79 mA of pull-up into about 14 pF gave
+       48 to 58 V/us, against the 50 V/us of a full-scale 20 MHz envelope.
+     - major
+     - The first stage's output is coupled onto the pull-up's gate by a
+       2 pF cmim, so the output stage is class AB while slewing at an
+       unchanged rest current.
+     - loop: ``loop_large_signal_tracking`` (at least -3 dB for a 0.4 V,
+       20 MHz sine at the VDD node) at every corner, slew rates printed
+   * - 16
+     - The drive was 1.9 dBm available, not 0 dBm.
+     - minor
+     - Every RF bench drives a +-0.51 V trapezoid with 50 ps ramps from
+       50 ohm.
+     - every RF bench; envelope prints the GSW edges and duty at every
+       corner
+   * - 17
+     - Power-up order was never shown, and the level shifter latches had no
+       defined state in an operating point.
+     - major
+     - The level shifter has a weak permanent pull-up on YB, so Y resolves
+       low whenever its input is not high, VDRV absent included. The
+       start-up bench runs VAUX first and VDRV first.
+     - startup: ``startup`` (worst order), ``startup_shifters_low_without_vdrv``;
+       no operating point in any bench needs ngspice's transient fallback
+   * - 18
+     - CI cost 175 CPU minutes, which a 2-core machine cannot finish once
+       the extracted core, model, flow and faults are added.
+     - major
+     - Envelope levels of 12 ns, held by ``envelope_settled`` once Cbyp
+       settles the loop's kick; M2 in 60 single fingers, schematic and
+       layout alike; the decoder stays transistors.
+     - CI wall and CPU time in the README, from the clean-clone run
+   * - 19
+     - Extraction gives one instance per finger, so a core of 10 um fingers
+       would add about 300 devices to every RF run.
+     - major
+     - M1 in 40 fingers of 20 um, M2 in 60 of 30 um, the gate control's
+       devices in fingers of 10 to 50 um: 142 extracted MOS devices in the
+       core.
+     - CI time in the README; the drawn core's document lists the
+       extracted device counts
 
 Departures from the plan
 ------------------------
@@ -141,15 +212,29 @@ failures note, gives the failures themselves.
      - Built
      - Reason
    * - Switch pair of about 0.5 mm (M1) and 0.6 mm (M2)
-     - M1 0.8 mm, M2 2 mm as 100 instances of two 10 um fingers, 1.4 pF
-       at RFOUT
-     - With coils of Q 10 the planned pair gave about 11 dBm; the kit's
-       thick-oxide model adds its gate resistance once per instance, so M2
-       is split into many instances (design failures note, RF path)
+     - M1 0.8 mm in 40 fingers of 20 um, M2 1.8 mm as 60 single fingers
+       of 30 um, 1.2 pF at RFOUT
+     - With coils of Q 10 the planned pair gave about 11 dBm, and AM-PM
+       falls as M2 grows; the kit's thick-oxide model adds a gate
+       resistance per instance, so the schematic carries M2's fingers one
+       by one, as extraction does (design failures note, RF path)
+   * - Cbyp of about 10 pF
+     - 81 pF as sixty 30 um cmim units, Riso 16.5 ohm, Miller zero
+       resistor 7.8 kohm
+     - The carrier ripple on VG is M2's channel charge over Cbyp (review
+       finding 13); the loop kept its margin only with the larger zero
+       resistor (design failures note, gate control)
+   * - Class A output stage
+     - Class AB while slewing, through a 2 pF cmim from the first stage
+       onto the pull-up's gate
+     - Review finding 15; the pull-up alone slewed VG at 20 to 32 V/us
+       with the larger Cbyp at ss_hot
    * - Peak detector enabled by EN
      - Enabled by ENB, the level shifter's complementary output
      - An inverter inside the detector kept the whole amplifier's
-       operating point from converging (design failures note, test path)
+       operating point from converging (design failures note, test path).
+       The level shifters' latches were later found to leave operating
+       points undecided too; EN was not tried again after that fix
    * - VG = VDD + VREP, VREP a replica threshold
      - VREP is the replica's VGS near threshold plus 0.09 V, the drop of
        the replica's own VGS-referenced bias current across an rppd of
@@ -163,10 +248,13 @@ failures note, gives the failures themselves.
      - 240 um at 375 uA, the same current density
      - A tester pin on VREP held VG off for 2.02 us; now 1.28 us
        (testpath at tt)
-   * - Envelope levels of 12 ns
-     - 20 ns, figures from the last ten periods, with
-       ``envelope_settled`` on the phase change from the ten periods
-       before
-     - The gate loop recovers from the carrier's start within about
-       10 ns at tt; at 12 ns the window was still moving by 0.34 deg at
-       tt, and at 16 ns by 0.25 deg at ff_cold
+   * - Level shifter with no static current
+     - A weak permanent pull-up on YB draws 1.8 to 4.7 uA while a
+       shifter's input is high, in test mode only
+     - The latch then resolves low whenever its input is not high, so no
+       mux channel stays on without VDRV and every operating point has one
+       solution (review finding 17)
+   * - 20 kohm rhigh in series with the VG and VREP channels
+     - 20 to 25 kohm of rppd
+     - rhigh reached 34 kohm at ss_cold, and the tester's 50 pF was still
+       settling at the reading time

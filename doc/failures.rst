@@ -219,11 +219,39 @@ Tester pin on VREP held VG off for 2 us
    same current density and so the same VREP: VG moves 29 mV and returns
    within 0.56 us.
 
-Test path reading still settling at ss_cold (open)
+Test path reading still settling at ss_cold
    At ss_cold the VG and VREP channels read 0.45 to 0.71% off at 12 us,
-   low from a pin precharged to 0 V and high from one precharged to VAUX,
-   so the tester's 50 pF is still charging through the channel's
-   resistance 10 us after TEN rises; at tt the same channels read 0.29%.
-   The row stays on the pending list with 0.71%; a longer reading time in
-   the bench or a smaller channel resistor, weighed against the VG
-   disturbance, is the next attempt.
+   low from a pin precharged to 0 V and high from one precharged to VAUX.
+   The 20 kohm series resistors were rhigh, whose TC of -2300 ppm/K and
+   wcs sheet resistance made them 34.1 kohm at ss_cold (24.6 kohm at tt),
+   so the tester's 50 pF settled with a time constant of 1.7 us. They are
+   now rppd, 20.3 to 25.2 kohm over the corners, and ss_cold reads 0.31%
+   (testpath at each corner, before the core was extracted).
+
+Operating points that needed the transient fallback
+   The envelope bench at ss_cold reached one level's operating point only
+   by ngspice's transient fallback. An operating-point copy of the bench
+   showed levels 6 and 8 needing the fallback and level 7 source stepping,
+   and every level converged by gmin stepping once the mux's DET and
+   DETREF channels were removed. The level shifter's latch has two stable
+   states whenever both pull-downs are off, which happens at the low
+   fractions of source stepping and while VDRV is absent. A weak permanent
+   pull-up on YB (0.3 by 10 um) now decides it: Y resolves low whenever A
+   is not high. All 36 envelope operating points (nine levels, four
+   corners) and the modulated bench's converge by gmin stepping.
+
+Level shifter holding a channel on after VDRV was lost
+   With A high and VDRV removed, the old latch kept Y at VAUX at every
+   corner (scratch bench of the shifter alone), so a mux channel would
+   have stayed on. The YB pull-up takes Y low about 60 ns after VDRV falls.
+
+Unloaded shifter output riding up with a fast VAUX ramp
+   With the YB pull-up alone, the detector enable followed a 100 ns VAUX
+   ramp to 3.3 V (startup at tt), and the input edge kicked it 0.2 V above
+   VAUX at ff_cold. 15 fF of cmim on Y and a weaker Y pull-up (0.3 by
+   3 um) hold Y low during the ramp.
+
+Break-before-make gap of 0.11 ns at ff_cold
+   The YB pull-up's channel capacitance and the first 30 fF on Y slowed
+   the old channel's PMOS switch off (testpath at ff_cold). A stronger YB
+   pull-up (1.2 by 0.5 um), a shorter leaker and 15 fF restore 0.47 ns.
