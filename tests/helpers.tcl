@@ -7,6 +7,7 @@ set ::root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $::root meas envelope.tcl]
 source [file join $::root meas modulated.tcl]
 source [file join $::root meas halving.tcl]
+source [file join $::root meas margin.tcl]
 
 set ::pi [expr {acos(-1.0)}]
 

@@ -243,5 +243,24 @@ test modulated-post-known {the modulated script reads a phase drift across the s
     list $code [near [figure $output ampm_deg] 5.85 0.05]
 } -result {0 1}
 
+# README margins
+test margin-at-most {an upper limit gives its distance above the figure} -body {
+    list [near [margin::of "at most 8" 6.22] 1.78 1e-9] [near [margin::of "at most 8" 8.5] -0.5 1e-9]
+} -result {1 1}
+
+test margin-at-least {a lower limit gives its distance below the figure} -body {
+    list [near [margin::of "at least 12" 12.795] 0.795 1e-9] [near [margin::of "at least 12" 11.0] -1.0 1e-9]
+} -result {1 1}
+
+test margin-window-both-sides {a window gives the nearer bound, from either side} -body {
+    list [near [margin::of "at least 9.9, at most 10.1" 10.07] 0.03 1e-9] \
+        [near [margin::of "at least 9.9, at most 10.1" 9.92] 0.02 1e-9]
+} -result {1 1}
+
+test margin-garbled {an unreadable limit or figure fails} -body {
+    list [catch {margin::of "below 8" 6.0}] [catch {margin::of "at most 8" "not measured"}] \
+        [catch {margin::of "at most eight" 6.0}]
+} -result {1 1 1}
+
 file delete -force $::scratch_root
 cleanupTests
