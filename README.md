@@ -69,6 +69,15 @@ cells/, "extracted" the drawn core, "model" the envelope model.
 | time from the old mux channel's switches off to the new channel's first conduction when TSEL moves | at least 0.1 | 0.34 | ns | ff_cold | met on the schematic |
 <!-- results: end -->
 
+The Netlist column says what each row's bench simulates. The switch pair
+and the gate control are drawn, and every bench that holds them simulates
+their extracted netlists; the driver, output network, detector, level
+shifters, mux and decoder are still schematics. signoff's status says
+"on the schematic" whenever any block of the bench is a schematic, so it
+reads so for most rows, although the core in them is extracted. The margin
+is the distance from the worst figure to the nearest limit, negative where
+the row is missed.
+
 ## Pins
 
 | Pin | Direction | Level | Use |
@@ -85,11 +94,13 @@ cells/, "extracted" the drawn core, "model" the envelope model.
 
 ## Running it
 
-The project needs the `signoff` command, ngspice 45 and the ihp-sg13g2 kit
-under `$PDK_ROOT`, which the machine provides, and Tcl with tcllib, which the
-set-up installs. `signoff` is the project's sign-off: the last line of
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failure is on the pending list (signoff/pending).
+The project needs the `signoff` command, ngspice 45, Magic and the ihp-sg13g2
+kit under `$PDK_ROOT`, which the machine provides, and Tcl with tcllib,
+which the set-up installs. signoff runs the kit's KLayout DRC deck and
+netgen for the drawn core itself. `signoff` is the project's sign-off: the
+last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failure is on the pending list
+(signoff/pending).
 
 Each of these commands does the whole set-up on a fresh machine. The first
 runs the main job, the envelope bench at typical, which prints AM-PM, AM-AM,
@@ -105,8 +116,12 @@ make test
 `make step-halving` reruns the envelope bench at half the time step.
 `make layout` draws the core into build/gds, and `signoff run
 signoff/switch_pair.toml` and `signoff run signoff/gate_control.toml`
-check it (doc/layout.rst). `make core-png` renders doc/core.png from the GDS
-outside CI.
+check it (doc/layout.rst). Every bench of signoff/priclasse.toml that
+holds the switch pair or the gate control simulates their extracted
+netlists, so `make layout` must run first. Outside CI, `make crossings`
+runs the shortest benches at the crossings of the specification's ranges
+(doc/crossings.rst), and `make core-png` renders doc/core.png from the GDS
+with KLayout's Python module ($PYTHON_EXE), since KLayout has no Tcl.
 
 ## Layout of the project
 
@@ -118,15 +133,15 @@ outside CI.
 | tests | tcltest cases for the measurement code, inputs in tests/cases, planted faults in tests/faults |
 | layout | the Magic script of the drawn core, its GDS resistor-layer step and the picture script |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| doc | design review, design failures, step-halving record, drawn core |
-| scripts | Tcl helpers: the step-halving run and the README's results table |
+| doc | design review, design failures, step-halving and crossing records, drawn core |
+| scripts | Tcl helpers: the step-halving and crossing runs and the README's results table |
 
 ## What is not done yet
 
 signoff/pending lists every row that is not met, with its best figure, and
-every part not built yet: the extracted core in the top-level runs, the envelope
-model, the test decoder's RTL and flow, the circuit and logic planted faults
-and the datasheet. CI prints it at the end of each run.
+every part not built yet: the envelope model, the test decoder's RTL and
+flow, the circuit and logic planted faults and the datasheet. CI prints it
+at the end of each run.
 
 ## Continuous integration
 
