@@ -64,6 +64,32 @@ M2 as fewer instances, for simulation cost
    (envelope at tt, scratch copies, MID's peak 4 and 7 mV higher). M2
    stays at 100 instances of two fingers.
 
+VG ripple of 428 mV with Cbyp at twice M2's gate
+   M2's channel charge enters and leaves VG every carrier period, so the
+   ripple is about that charge over Cbyp, roughly 0.36 V per volt of VDD
+   with the first cut's 2 mm M2 and 10 pF (428 mV at VDD 1.17 V, tt); 30 pF
+   still read 176 mV (scratch envelope runs). With the 1.8 mm M2, 80 pF,
+   about eighteen times its gate, reads 79.7 mV at ff_cold on the schematic
+   (envelope at every corner, 20 ns levels).
+
+A smaller M2 raising AM-PM
+   With Cbyp sized for the ripple, M2 of 1.2, 0.9 and 0.6 mm read 9.0, 10.1
+   and 11.4 deg of AM-PM at tt (scratch envelope runs). The output phase
+   follows M2's on-resistance, so M2 takes the whole budget of 60 fingers,
+   at 30 um each (1.8 mm).
+
+Wide fingers that helped only while VG rippled
+   2 mm as 60 fingers of 33 um read 5.69 deg against 6.59 for 100
+   instances of two 10 um fingers, both with 10 pF of Cbyp. With a quiet
+   gate, 24 fingers of 50 um read 9.75 deg against 9.04 for 40 of 30 um at
+   1.2 mm (scratch envelope runs at tt), so the gain came from the ripple,
+   and the fingers stay at 30 um.
+
+Load capacitance costing AM-PM for little power
+   At ss_hot, 1.4 pF at RFOUT read 7.35 deg and 12.80 dBm, 1.6 pF 8.30 deg
+   and 12.88 dBm, and 1.2 pF 6.68 deg and 12.67 dBm (scratch runs with the
+   final switch). RFOUT now carries 1.2 pF.
+
 Gate control
 ------------
 
