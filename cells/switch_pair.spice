@@ -1,12 +1,12 @@
 * cascode Class E switch
 .subckt switch_pair GSW VG MID DRAIN VSS
 
-* 800 um as 40 fingers of 20 um, about 0.8 ohm at GSW 1.2 V
+* 800 um as 40 fingers of 20 um, 0.72 ohm at GSW 1.2 V (tt)
 * The thin-oxide model has no gate resistance, so one instance of 40 fingers
 * simulates as the 40 extracted fingers do.
 xm1 MID GSW VSS VSS sg13_lv_nmos w=800u l=0.13u ng=40
 
-* 1.8 mm as 60 single fingers of 30 um, about 1.3 ohm at VG 1.9 V
+* 1.8 mm as 60 single fingers of 30 um, 1.2 ohm at VG 1.9 V (tt)
 * Each finger is its own instance, as extraction gives it, so the schematic
 * carries the layout's gate resistance (about 142 ohm per 30 um finger in the
 * kit's thick-oxide model). AM-PM grows about as 1/W of M2 (11.4 deg at
