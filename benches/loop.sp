@@ -113,7 +113,11 @@ end
 
 * large-signal tracking: 0.4 V of 20 MHz at the VDD node, VG's fundamental against
 * VDD's over the last two periods, and VG's fastest edges
+* The broken copy's 1 MH and 1 F stall the transient at ss_cold, so it runs
+* closed as well; only the closed copy is read.
 alter vsupplyb dc = 0.8
+alter lbreak = 1e-9
+alter cbreak = 1e-15
 tran 0.2n 150n 0 0.2n
 let complete_tran = time[length(time) - 1] gt 149.9n
 if complete_tran = 0

@@ -144,6 +144,13 @@ Phase margin of 43 degrees with 81 pF of Cbyp
    than 1.3 dB of loss at 20 MHz full scale over the four corners. Larger
    values moved the crossover up and the margin down again.
 
+Loop bench's 20 MHz transient stopping at ss_cold
+   On the extracted core at ss_cold, the transient stopped on a time step
+   too small within its first nanoseconds, at a node of the broken-loop
+   copy, whose 1 MH and 1 F exist only for the AC break. The copy is now
+   closed (1 nH and 1 fF) for the transient, which reads only the closed
+   copy (loop at every corner).
+
 Loop bench away from its named levels
    The loop bench held M1 on with 2 ohm to VDD, so about 214 mA through the
    0.5 ohm source put its 1.2 V level at 1.093 V. The drain now draws about
