@@ -288,3 +288,22 @@ Break-before-make gap of 0.11 ns at ff_cold
    The YB pull-up's channel capacitance and the first 30 fF on Y slowed
    the old channel's PMOS switch off (testpath at ff_cold). A stronger YB
    pull-up (1.2 by 0.5 um), a shorter leaker and 15 fF restore 0.47 ns.
+
+Crossings
+---------
+
+Output power of 11.46 dBm with ss transistors and bcs passives (open)
+   At 85 C with VDRV 1.08 V, VAUX 2.97 V and bcs resistors and capacitors,
+   the envelope bench read 11.46 dBm at VDD 1.2 V, where ss_hot with wcs
+   passives reads 12.8 dBm (make crossings). The cmim spread moves C0, the
+   linear shunt and the load capacitor together and detunes the Class E
+   load. It is on the pending list; a network whose tuning holds over the
+   capacitor spread, or more power margin at ss_hot, is the next attempt.
+
+Detector error of 18% and 12.7% with the passives against the transistors (open)
+   The detector reading is divided by one nominal gain (0.583), and the
+   gain follows the coupling and hold capacitors and the rppd bias: ss
+   transistors with bcs passives read 18.0% and ff with wcs 12.7% (limit
+   10%, make crossings). It is on the pending list; a gain set by a ratio
+   of like capacitors is the next attempt.
+
