@@ -146,24 +146,15 @@ set half_span [expr {max($m1_half, $m2_half) + 1.0}]
 set left_spine [expr {-$half_span - 3.0 - $spine_width}]
 set right_spine [expr {$half_span + 1.0 + $spine_width}]
 
-# rows and buses from the bottom
+# rows and buses from the bottom: each bus, then the finger row above it
 set y 0
-set bus_vss_low [list $y [expr {$y + $bus_height}]]
-set y [expr {$y + $bus_height + 1.2 + $m1_finger / 2.0}]
-set cy(a) $y
-set y [expr {$y + $m1_finger / 2.0 + 0.70 + $gate_strap + 0.5}]
-set bus_mid_low [list $y [expr {$y + $bus_height}]]
-set y [expr {$y + $bus_height + 1.2 + $m2_finger / 2.0}]
-set cy(b) $y
-set y [expr {$y + $m2_finger / 2.0 + 0.70 + $gate_strap + 0.5}]
-set bus_drain [list $y [expr {$y + $bus_height}]]
-set y [expr {$y + $bus_height + 1.2 + $m2_finger / 2.0}]
-set cy(c) $y
-set y [expr {$y + $m2_finger / 2.0 + 0.70 + $gate_strap + 0.5}]
-set bus_mid_high [list $y [expr {$y + $bus_height}]]
-set y [expr {$y + $bus_height + 1.2 + $m1_finger / 2.0}]
-set cy(d) $y
-set y [expr {$y + $m1_finger / 2.0 + 0.70 + $gate_strap + 0.5}]
+foreach {bus row finger} [list bus_vss_low a $m1_finger bus_mid_low b $m2_finger \
+        bus_drain c $m2_finger bus_mid_high d $m1_finger] {
+    set $bus [list $y [expr {$y + $bus_height}]]
+    set y [expr {$y + $bus_height + 1.2 + $finger / 2.0}]
+    set cy($row) $y
+    set y [expr {$y + $finger / 2.0 + 0.70 + $gate_strap + 0.5}]
+}
 set bus_vss_high [list $y [expr {$y + $bus_height}]]
 
 # M1 rows, sources on the outer strips
