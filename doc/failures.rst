@@ -289,6 +289,26 @@ Break-before-make gap of 0.11 ns at ff_cold
    the old channel's PMOS switch off (testpath at ff_cold). A stronger YB
    pull-up (1.2 by 0.5 um), a shorter leaker and 15 fF restore 0.47 ns.
 
+CI cost
+-------
+
+CI over its CPU budget with the extracted core (open)
+   The clean-clone CI of commit 84f7293 took 10733 s of CPU time (179
+   minutes, against 150) and 1675 s of wall time on 8 cores, and each
+   modulated run took 887 to 1112 s under load, against 10 minutes. The
+   extracted core has 142 MOS instances where the schematic had 118, and
+   the top level about 320. Tried: 12 ns envelope levels in place of 20 ns
+   (adopted, about 40% of each envelope run); a 3 ps maximum step, which
+   cut the time points by 22% but an envelope run's time by only 6%,
+   because each point then needs more Newton iterations (envelope at tt,
+   AM-PM within 0.004 deg of 2 ps); skipping ngspice's first direct
+   operating-point attempt (noopiter), about 1 s of each level's 5 s
+   operating point; and KLU, with which the operating point failed. The
+   level shifters and the hand-placed decoder are 150 of the MOS
+   instances and every time point evaluates them, so the decoder from the
+   flow, with fewer cells, is the next attempt. It stays on the pending
+   list.
+
 Crossings
 ---------
 
