@@ -143,8 +143,10 @@ with KLayout's Python module ($PYTHON_EXE), since KLayout has no Tcl.
 
 signoff/pending lists every row that is not met, with its best figure, and
 every part not built yet: the envelope model, the test decoder's RTL and
-flow, the circuit and logic planted faults and the datasheet. CI prints it
-at the end of each run.
+flow, the circuit and logic planted faults and the datasheet. It also holds
+the two crossings that miss a row (output power and detector error with the
+passives against the transistors, doc/crossings.rst) and CI's CPU budget.
+CI prints it at the end of each run.
 
 ## Continuous integration
 
@@ -165,9 +167,9 @@ That CPU time is over the project's budget of 150 minutes, and so are the
 single runs of the modulated bench, 887 to 1112 s each while the other
 cores were busy (the budget is 10 minutes at one thread). The envelope
 bench's ten runs (four corners and six mismatch samples, nine levels of
-12 ns each) took 463 to 567 s each. The extracted core added about 24 MOS
-instances to every run of the top level, which now has about 320, and the
-level shifters and hand-placed decoder are 150 of them. A 2-core machine
+12 ns each) took 463 to 567 s each. The extracted core has 142 MOS
+instances, 24 more than the first cut's schematic core, and the top level
+about 320, of which the level shifters and hand-placed decoder are 150. A 2-core machine
 would need about 90 minutes by this CPU time, inside CI's 120-minute limit
 but with no room for the model, flow and faults still to come; CI has not
 been run on 2 cores. The budget stays on the pending list (ci_budget), and
