@@ -141,8 +141,10 @@ Phase margin of 43 degrees with 81 pF of Cbyp
    stage's width and current gave 50 degrees at 0.7 mA more. A Miller zero
    resistor of 7.8 kohm in place of 430 ohm, with the output stage as it
    was, gives 59.6 to 63.7 degrees, 28 to 45 MHz of tracking and no more
-   than 1.3 dB of loss at 20 MHz full scale over the four corners. Larger
-   values moved the crossover up and the margin down again.
+   than 1.3 dB of loss at 20 MHz full scale over the four corners on the
+   schematic core, and 57.5 to 61.8 degrees on the extracted core (CI run
+   of commit 84f7293). Larger values moved the crossover up and the margin
+   down again.
 
 Loop bench's 20 MHz transient stopping at ss_cold
    On the extracted core at ss_cold, the transient stopped on a time step
