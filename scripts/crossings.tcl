@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root meas figures.tcl]
+source [file join $root scripts tables.tcl]
 
 # fast and hot at low supply, and passives against transistors
 set corners {
@@ -16,29 +17,6 @@ set corners {
                  about "ff_cold with wcs resistors and capacitors"}
 }
 set benches {envelope loop startup testpath}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# signoff's table.md as a list of rows of eight cells
-proc table_rows {path} {
-    set rows {}
-    foreach line [lrange [split [string trim [read_file $path]] "\n"] 2 end] {
-        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
-        if {[llength $cells] != 8} {
-            error "unreadable table line in $path: $line"
-        }
-        lappend rows $cells
-    }
-    if {![llength $rows]} {
-        error "$path holds no rows"
-    }
-    return $rows
-}
 
 figures::run {
     set options [figures::options $argv {config signoff/priclasse.toml cores 3 run "" report-only 0}]
@@ -108,7 +86,7 @@ figures::run {
         }
         puts $channel ".. list-table::\n   :header-rows: 1\n"
         puts $channel "   * - Row\n     - Limit\n     - Figure\n     - Unit\n     - Status"
-        foreach row [table_rows $table] {
+        foreach row [table_rows [read_file $table]] {
             lassign $row about limit worst unit where least greatest status
             puts $channel "   * - $about\n     - $limit\n     - $worst\n     - $unit\n     - $status"
         }

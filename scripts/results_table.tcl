@@ -11,6 +11,7 @@
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas figures.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas margin.tcl]
+source [file join [file dirname [file normalize [info script]]] tables.tcl]
 
 proc options {arguments} {
     set options [figures::options $arguments \
@@ -20,34 +21,6 @@ proc options {arguments} {
         error "--run must name the run that made the figures"
     }
     return $options
-}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# The rows of signoff's table.md: a header, a rule, then one line per row.
-proc table_rows {text} {
-    set lines [lmap line [split $text "\n"] {
-        set line [string trim $line]
-        if {$line eq ""} continue
-        set line
-    }]
-    if {[llength $lines] < 3 || ![string match "| Row | Limit | Worst |*" [lindex $lines 0]]} {
-        error "not a signoff results table"
-    }
-    set rows {}
-    foreach line [lrange $lines 2 end] {
-        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
-        if {[llength $cells] != 8} {
-            error "unreadable table line: $line"
-        }
-        lappend rows $cells
-    }
-    return $rows
 }
 
 # Bench of each row by its description, from the [[spec]] blocks of the

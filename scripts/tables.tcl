@@ -1,0 +1,29 @@
+# signoff's results table (spec/table.md), read by the README and crossings scripts
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The rows of signoff's table.md: a header, a rule, then one line per row.
+proc table_rows {text} {
+    set lines [lmap line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set line
+    }]
+    if {[llength $lines] < 3 || ![string match "| Row | Limit | Worst |*" [lindex $lines 0]]} {
+        error "not a signoff results table"
+    }
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[llength $cells] != 8} {
+            error "unreadable table line: $line"
+        }
+        lappend rows $cells
+    }
+    return $rows
+}
