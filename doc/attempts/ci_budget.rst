@@ -4,9 +4,10 @@ CI budget: recorded attempts
 CI must finish within 150 CPU minutes, with no single bench run over
 10 minutes at one thread. The clean-clone CI of commit 84f7293, with the
 switch pair and gate control extracted, took 179 CPU minutes, and each
-modulated run took 887 to 1112 s while the other cores were busy. The run
-of commit 0d2ff0b, with the same circuits, took 199 CPU minutes and 1254
-to 1455 s for each modulated run. The
+modulated run took 887 to 1112 s while the other cores were busy. Two later
+runs with the same circuits took 199 and 184 CPU minutes, with 1254 to
+1455 s and 834 to 1080 s for each modulated run (commits 0d2ff0b and
+60a0d85). The
 time goes into device evaluation: the top level has about 320 MOS
 instances, every one evaluated at each Newton iteration of every time
 point, and the envelope and modulated benches are about 85% of the total.
