@@ -92,6 +92,10 @@ foreach level 0.4 0.8 1.2
   meas ac track_low_db find track_db at=100k
   let track_level = track_low_db - 3
   meas ac track_corner_hz when track_db=track_level fall=1
+  * broken-loop gain and phase for the datasheet
+  if $level = 1.2
+    wrdata loop_gain.txt gain_db gain_phase
+  end
   if crossover_hz lt 0 | crossover_phase_deg lt -900 | track_corner_hz lt 0
     let complete = 0
     echo "VDD $level V: a loop measurement failed"

@@ -6,7 +6,8 @@ source [file join [file dirname [info script]] figures.tcl]
 namespace eval envelope {}
 
 # Reads every level and returns the bench's figures, plus the output phase
-# against the drive at each level under the key phases.
+# against the drive at each level under the key phases and one row per level
+# (VDD, amplitude, phase, Pout, drain efficiency, detector) under the key rows.
 proc envelope::measure {options} {
     set directory [dict get $options dir]
     set gain [dict get $options det-gain]
@@ -23,6 +24,8 @@ proc envelope::measure {options} {
     set drive_phases {}
     set readings {}
     set raw_readings {}
+    set powers {}
+    set efficiencies {}
     set settle 0.0
     set gate_ripple 0.0
     set peaks [dict create drain_peak_v -Inf mid_peak_v -Inf m2_vdg_peak_v -Inf]
@@ -54,6 +57,15 @@ proc envelope::measure {options} {
         lappend raw_readings $difference
         lappend readings [expr {$difference / $gain}]
 
+        # power and drain efficiency at this level
+        set pdc [rf::mean $times [rf::product [raw::vector $plot vddpin] [raw::vector $plot idd]] $start $stop]
+        if {$pdc <= 0} {
+            error "VDD delivers no power at level $level"
+        }
+        set pout [expr {$amplitude * $amplitude / (2.0 * $load)}]
+        lappend powers [rf::dbm $amplitude $load]
+        lappend efficiencies [expr {100.0 * $pout / $pdc}]
+
         # device stress over the whole level
         set first [lindex $times 0]
         set drain [raw::vector $plot drain]
@@ -74,15 +86,8 @@ proc envelope::measure {options} {
             set gate_ripple $ripple
         }
 
-        # full-scale level: power, efficiency, rails, driver edges
+        # full-scale level: rails, driver edges
         if {$level == $levels - 1} {
-            set pdc [rf::mean $times [rf::product [raw::vector $plot vddpin] [raw::vector $plot idd]] $start $stop]
-            if {$pdc <= 0} {
-                error "VDD delivers no power at the last level"
-            }
-            set pout [expr {$amplitude * $amplitude / (2.0 * $load)}]
-            set pout_dbm [rf::dbm $amplitude $load]
-            set efficiency [expr {100.0 * $pout / $pdc}]
             set iaux [rf::mean $times [raw::vector $plot iaux] $start $stop]
             set idrv [rf::mean $times [raw::vector $plot idrv] $start $stop]
             set vdrv [rf::mean $times [raw::vector $plot vdrv] $start $stop]
@@ -100,8 +105,8 @@ proc envelope::measure {options} {
     set figures [dict create \
         ampm_deg [rf::ampm $output_phases $drive_phases] \
         amam_pct [rf::amam_pct $supplies $amplitudes] \
-        pout_dbm $pout_dbm \
-        drain_eff_pct $efficiency \
+        pout_dbm [lindex $powers end] \
+        drain_eff_pct [lindex $efficiencies end] \
         iaux_ma [expr {1e3 * $iaux}] \
         idrv_ma [expr {1e3 * $idrv}] \
         det_error_pct [rf::detector_error_pct $supplies $readings $amplitudes] \
@@ -114,13 +119,32 @@ proc envelope::measure {options} {
     dict set figures gsw_duty_pct $duty
     dict set figures phase_settle_deg $settle
     dict set figures vg_ripple_mv [expr {1e3 * $gate_ripple}]
-    return [dict create figures $figures phases [rf::unwrap $relative] supplies $supplies]
+    set phases [rf::unwrap $relative]
+    set rows {}
+    foreach supply $supplies amplitude $amplitudes phase $phases power $powers \
+            efficiency $efficiencies difference $raw_readings reading $readings {
+        lappend rows [list $supply $amplitude $phase $power $efficiency $difference $reading]
+    }
+    return [dict create figures $figures phases $phases supplies $supplies rows $rows]
+}
+
+# Writes the per-level table that the datasheet plots read.
+proc envelope::write_levels {path rows} {
+    set channel [open $path w]
+    puts $channel "# envelope levels: vdd_v amplitude_v phase_deg pout_dbm drain_eff_pct det_diff_v det_reading_v"
+    foreach row $rows {
+        puts $channel [join [lmap value $row {format %.6g $value}] " "]
+    }
+    close $channel
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     figures::run {
         set options [figures::options $argv [list dir [figures::run_folder] levels 9 det-gain 0 periods 10 load 50]]
+        set table [file join [dict get $options dir] levels.txt]
+        file delete $table
         set result [envelope::measure $options]
+        envelope::write_levels $table [dict get $result rows]
         dict for {name value} [dict get $result figures] {
             figures::print $name $value
         }

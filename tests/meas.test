@@ -223,6 +223,39 @@ test envelope-post-missing {a missing level fails with no figure} -body {
     list $code [regexp -line {^\w+ = } $output]
 } -result {1 0}
 
+# Per-level table: amplitude 2 V per volt of VDD, phase 30 to 34 deg against
+# the drive, 0.1 A from VDD, so efficiency is 40 % per volt; level 3 (0.7 V)
+# has its detector 3 % high.
+test envelope-levels-known {the envelope script writes one known row per level} -body {
+    set directory [scratch envelope_levels]
+    write_envelope $directory
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+    set channel [open [file join $directory levels.txt]]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    lassign [lindex $lines 1] vdd amplitude phase pout efficiency difference reading
+    lassign [lindex $lines 4] vdd3 amplitude3 phase3 pout3 efficiency3 difference3 reading3
+    lassign [lindex $lines 9] vdd8 amplitude8 phase8 pout8 efficiency8
+    list $code [llength $lines] [string match "# envelope levels: vdd_v amplitude_v phase_deg *" [lindex $lines 0]] \
+        [near $vdd 0.4 1e-9] [near $amplitude 0.8 1e-3] [near $phase 30.0 0.05] \
+        [near $pout [rf::dbm 0.8 50] 0.01] [near $efficiency 16.0 0.05] \
+        [near $difference 0.4 1e-6] [near $reading 0.8 1e-6] \
+        [near $vdd3 0.7 1e-9] [near $phase3 31.5 0.05] [near $difference3 0.721 1e-6] [near $reading3 1.442 1e-6] \
+        [near $vdd8 1.2 1e-9] [near $amplitude8 2.4 1e-3] [near $phase8 34.0 0.05] \
+        [near $pout8 17.604 0.01] [near $efficiency8 48.0 0.1]
+} -result {0 10 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test envelope-levels-missing {a missing level leaves no table, not even an earlier one} -body {
+    set directory [scratch envelope_levels_missing]
+    write_envelope $directory
+    set channel [open [file join $directory levels.txt] w]
+    puts $channel "0.4 0.8 30 2.0 16 0.4 0.8"
+    close $channel
+    file delete [file join $directory env_3.raw]
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+    list $code [file exists [file join $directory levels.txt]]
+} -result {1 0}
+
 test envelope-post-no-gain {the envelope script needs the detector gain} -body {
     set directory [scratch envelope_gain]
     write_envelope $directory
