@@ -3,7 +3,7 @@ CONFIG := signoff/priclasse.toml
 CORNER ?= tt
 BENCH ?= envelope
 
-.PHONY: setup envelope sim test signoff step-halving crossings layout core-png ci clean
+.PHONY: setup envelope sim test signoff step-halving crossings layout core-png plots datasheet-tables ci clean
 
 setup:
 	.ci/setup
@@ -45,6 +45,16 @@ PYTHON_EXE ?= python3
 
 core-png: layout
 	$(PYTHON_EXE) layout/core_png.py doc/core.png build/gds/gate_control_core.gds build/gds/switch_pair.gds
+
+# datasheet plots and results table from the run folders of a whole signoff run
+RUN_DIR ?= build/signoff/priclasse/spec
+
+plots: setup
+	tclsh scripts/plots.tcl --run $(RUN_DIR) --out doc
+
+# RUN_NAME names the run in the tables, e.g. "CI run of 2026-12-23 on a clean clone of commit 60a0d85"
+datasheet-tables: setup
+	tclsh scripts/datasheet_tables.tcl --run $(RUN_DIR) --name "$(RUN_NAME)" --doc doc/datasheet.rst
 
 ci:
 	.ci/run

@@ -38,18 +38,6 @@ proc row_benches {paths} {
     return $benches
 }
 
-# What each bench simulates: the coil bench has no core, the loop bench only
-# the core, and the rest the whole top level with the core extracted.
-proc netlist_of {bench} {
-    switch -- $bench {
-        coil {return "schematic"}
-        loop {return "extracted core"}
-        model {return "model"}
-        logic - flow {return "logic"}
-        default {return "extracted core, other blocks schematic"}
-    }
-}
-
 proc render {rows run} {
     set out [list "Figures from $run." "" \
         "| Row | Limit | Worst | Margin | Unit | Corner | Netlist | Status |" "|---|---|---|---|---|---|---|---|"]

@@ -1,4 +1,4 @@
-# signoff's results table (spec/table.md), read by the README and crossings scripts
+# signoff's results table (spec/table.md) and what each bench simulates, for the README, crossings and datasheet scripts
 
 proc read_file {path} {
     set channel [open $path]
@@ -26,4 +26,16 @@ proc table_rows {text} {
         lappend rows $cells
     }
     return $rows
+}
+
+# What each bench simulates: the coil bench has no core, the loop bench only
+# the core, and the rest the whole top level with the core extracted.
+proc netlist_of {bench} {
+    switch -- $bench {
+        coil {return "schematic"}
+        loop {return "extracted core"}
+        model {return "model"}
+        logic - flow {return "logic"}
+        default {return "extracted core, other blocks schematic"}
+    }
 }
