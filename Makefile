@@ -46,7 +46,7 @@ PYTHON_EXE ?= python3
 core-png: layout
 	$(PYTHON_EXE) layout/core_png.py doc/core.png build/gds/gate_control_core.gds build/gds/switch_pair.gds
 
-# datasheet plots and results table from the run folders of a whole signoff run
+# datasheet plots and tables from the run folders of a whole signoff run
 RUN_DIR ?= build/signoff/priclasse/spec
 
 plots: setup

@@ -1,12 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes the datasheet's generated tables from the run folders of a whole signoff run.
-#
-#   tclsh scripts/datasheet_tables.tcl --run build/signoff/priclasse/spec \
-#       --name "CI run of 2026-12-23 on a clean clone of commit 60a0d85" --doc doc/datasheet.rst
-#
-# Each table goes between its pair of markers in the document. A missing
-# input, a figure that is not a number or a marker pair that is not there
-# fails and leaves the document as it was.
+# Datasheet tables from the run folders of a whole signoff run (make datasheet-tables)
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] meas figures.tcl]
