@@ -166,8 +166,8 @@ VG DC error       0.24 mV    0.31 mV   0.16 mV   0.19 mV
 The on-resistance is taken with GSW on the driver rail and VG at 1.9 V, and
 the VG error at VDD 1.2 V.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 tests/faults/short_vg_spine.patch stops the VG spine at the centre line of
 the upper M2 row, so that row's gate strap ends short of it and its 30
@@ -176,5 +176,24 @@ in a copy, remakes the layout and expects the on-resistance row to fail.
 It does, with 4.44 ohm at ss_hot and three of the four corners over the
 limit.
 
-The top level still simulates the schematic of both cells, because
-signoff/priclasse.toml has no ``layout`` key for them yet.
+tests/faults/half_miller_cap.patch draws the gate control's Miller
+capacitor xcc at 19.8 um a side instead of 28 um, which is half its area
+(0.59 pF for 1.18 pF), and changes the schematic to match. The drawn cell
+still passes DRC and LVS with it (``signoff run signoff/gate_control.toml``
+on the planted copy), so the slip is one of design, not of drawing.
+signoff/priclasse.toml plants it, remakes the layout and expects the loop's
+phase margin row (at least 50 deg) to fail on the extracted core. Single
+loop runs at each corner (``signoff sim signoff/priclasse.toml loop
+--samples 0``, on commit 35ba6ee) read these worst-level margins.
+
+======== ======== ========
+Corner   Clean    Planted
+======== ======== ========
+tt       59.8 deg 46.2 deg
+ss_hot   61.8 deg 47.0 deg
+ss_cold  61.8 deg 50.3 deg
+ff_cold  57.5 deg 44.7 deg
+======== ======== ========
+
+At tt the crossover hardly moves (28.2 MHz clean, 28.4 MHz planted), while
+the loop phase there falls from -120 deg to -134 deg.
