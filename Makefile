@@ -3,7 +3,7 @@ CONFIG := signoff/priclasse.toml
 CORNER ?= tt
 BENCH ?= envelope
 
-.PHONY: setup envelope sim test signoff step-halving crossings layout core-png ci clean
+.PHONY: setup envelope sim test signoff step-halving crossings layout model core-png ci clean
 
 setup:
 	.ci/setup
@@ -39,6 +39,13 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
 	tclsh layout/resistor_layers.tcl build/gds/gate_control_core.gds
 	test -s build/gds/switch_pair.gds && test -s build/gds/gate_control_core.gds
+
+# envelope model for the model bench
+model: build/osdi/envelope.osdi
+
+build/osdi/envelope.osdi: model/envelope.va
+	mkdir -p build/osdi
+	openvaf model/envelope.va -o build/osdi/envelope.osdi
 
 # picture of the drawn core for doc/layout.rst, outside CI
 PYTHON_EXE ?= python3
