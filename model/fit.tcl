@@ -38,6 +38,29 @@ proc bench::gate_offset {points supply} {
     return [lindex $points end 1]
 }
 
+# Largest difference between the model's and the transistors' phase, each
+# referenced at the lowest VDD. levels: list of {VDD transistor_deg model_deg}.
+proc bench::ampm_error {levels} {
+    if {[llength $levels] < 2} {
+        error "the AM-PM comparison needs two or more levels"
+    }
+    foreach level $levels {
+        if {[llength $level] != 3} {
+            error "a compared level is {VDD transistor_deg model_deg}: $level"
+        }
+        fit::numbers "compared level" $level
+    }
+    set levels [lsort -real -index 0 $levels]
+    lassign [lindex $levels 0] - transistor_reference model_reference
+    set worst 0.0
+    foreach level $levels {
+        lassign $level - transistor model
+        set difference [expr {($model - $model_reference) - [rf::wrap [expr {$transistor - $transistor_reference}]]}]
+        set worst [expr {max($worst, abs($difference))}]
+    }
+    return $worst
+}
+
 proc bench::one {records what} {
     if {[llength $records] != 1} {
         error "expected one $what record from the deck, got [llength $records]"
@@ -179,26 +202,24 @@ proc bench::main {} {
     set at_sweep [lrange $static [llength $supplies] [expr {[llength $supplies] + [llength $sweep] - 1}]]
     set at_grid [lrange $static end-[expr {[llength $grid_supplies] - 1}] end]
 
-    # AM-PM error, both phase curves referenced at the lowest check level
+    # AM-PM error at the check levels
     set model_check [lrange $at_levels [llength $fitted_rf] end]
-    set reference_model [dict get [lindex $model_check 0] phase]
-    set reference_transistor [dict get [lindex $checked 0] phase]
-    set ampm_error 0.0
+    set compared {}
     foreach level $checked record $model_check {
-        set difference [expr {([dict get $record phase] - $reference_model) - \
-            [rf::wrap [expr {[dict get $level phase] - $reference_transistor}]]}]
-        set ampm_error [expr {max($ampm_error, abs($difference))}]
+        lappend compared [list [dict get $level supply] [dict get $level phase] [dict get $record phase]]
     }
+    set ampm_error [bench::ampm_error $compared]
     set model_ampm [rf::range [lmap record $at_sweep {dict get $record phase}]]
     set transistor_ampm [rf::range [rf::unwrap [lmap level $checked {dict get $level phase}]]]
 
     # per-level table
     set channel [open [file join $directory model_levels.txt] w]
-    puts $channel "# run source vdd_v transistor_amplitude_v transistor_phase_deg model_amplitude_v model_phase_deg"
+    puts $channel "# source vdd_v transistor_amplitude_v transistor_phase_deg model_amplitude_v model_phase_deg transistor_drift_deg"
     foreach level [concat $fitted_rf $checked] record $at_levels \
             source [concat [lrepeat [llength $fitted_rf] fit] [lrepeat [llength $checked] check]] {
-        puts $channel [format "%s %.4f %.5f %.4f %.5f %.4f" $source [dict get $level supply] \
-            [dict get $level amplitude] [dict get $level phase] [dict get $record amplitude] [dict get $record phase]]
+        puts $channel [format "%s %.4f %.5f %.4f %.5f %.4f %.4f" $source [dict get $level supply] \
+            [dict get $level amplitude] [dict get $level phase] [dict get $record amplitude] [dict get $record phase] \
+            [dict get $level drift]]
     }
     close $channel
 
