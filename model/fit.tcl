@@ -16,10 +16,10 @@ namespace eval bench {
     variable fit_stop 8n
     variable check_stop 10n
 
-    # OFDM: 20 symbols, seed 1, envelope rms 4.5 dB below the amplitude at VDD 1.2 V
+    # OFDM: 20 symbols, seed 1, envelope rms 5 dB below the amplitude at VDD 1.2 V
     variable symbols 20
     variable seed 1
-    variable backoff_db 4.5
+    variable backoff_db 5.0
 }
 
 # VG - VDD from the loop's operating points, linear between them.
