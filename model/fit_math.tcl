@@ -204,8 +204,8 @@ proc fit::ron_residuals {points params} {
 # drain capacitance
 
 # Large-signal drain capacitance against VDD, cd1 / VDD^mj (cd1 at VDD 1 V).
-# Over a wider swing the drain spends less of it below VG - VT, where the
-# cascode conducts and MID's capacitance joins, so the capacitance falls with VDD.
+# Less of a wider swing lies below VG - VT, where the cascode conducts and
+# MID's capacitance joins the drain's, so the capacitance falls with VDD.
 proc fit::drain_capacitance {params supply} {
     dict with params {}
     return [expr {$cd1 / pow(max($supply, 0.05), $mj)}]
