@@ -3,7 +3,7 @@ CONFIG := signoff/priclasse.toml
 CORNER ?= tt
 BENCH ?= envelope
 
-.PHONY: setup envelope sim test signoff step-halving crossings layout core-png ci clean
+.PHONY: setup envelope sim test signoff step-halving crossings layout core-png logic flow logic-netlist decoder-netlist ci clean
 
 setup:
 	.ci/setup
@@ -39,6 +39,22 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
 	tclsh layout/resistor_layers.tcl build/gds/gate_control_core.gds
 	test -s build/gds/switch_pair.gds && test -s build/gds/gate_control_core.gds
+
+# test decoder: Icarus benches of the RTL, then the stock flow into build/flow,
+# which also writes build/flow/test_decoder.spice
+logic: setup
+	tclsh scripts/logic.tcl
+
+flow: setup
+	tclsh flow/run.tcl
+
+# the same benches on the flow's final netlist
+logic-netlist: flow
+	tclsh scripts/logic.tcl --design build/flow/results/ihp-sg13g2/test_decoder/base/6_final.v
+
+# the flow's netlist as the committed cell
+decoder-netlist: flow
+	cp build/flow/test_decoder.spice cells/test_decoder.spice
 
 # picture of the drawn core for doc/layout.rst, outside CI
 PYTHON_EXE ?= python3
