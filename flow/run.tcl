@@ -1,15 +1,11 @@
 #!/usr/bin/env tclsh
-# test_decoder through the stock OpenROAD flow into build/flow, with its SPICE netlist
+# test_decoder through the stock OpenROAD flow, with its SPICE netlist
 #
-# usage: tclsh flow/run.tcl            runs the flow and prints its figures
-#        tclsh flow/run.tcl --figures  prints the figures of the last run
+# usage: tclsh flow/run.tcl [--work DIR]   (default build/flow)
 
 package require json
-package require sha256
 
-namespace eval flow {
-    variable inputs {rtl/test_decoder.sv flow/config.mk flow/constraint.sdc flow/keep.tcl flow/netlist.tcl flow/run.tcl}
-}
+namespace eval flow {}
 
 # The flow's figures from its final report and its detailed-route metrics,
 # as a dict; a missing file or key fails.
@@ -40,16 +36,6 @@ proc flow::figures {report route} {
     return $figures
 }
 
-# A digest of every file the flow's result depends on, one line a file.
-proc flow::stamp {root} {
-    variable inputs
-    set lines {}
-    foreach input $inputs {
-        lappend lines "[sha2::sha256 -hex -file [file join $root $input]] $input"
-    }
-    return [join $lines "\n"]\n
-}
-
 proc flow::fail {message} {
     puts stderr "flow: $message"
     exit 1
@@ -57,59 +43,44 @@ proc flow::fail {message} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [file dirname [file dirname [file normalize [info script]]]]
-    set work [file join $root build flow]
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "--work"} {
+        set work [file normalize [lindex $argv 1]]
+    } elseif {[llength $argv] == 0} {
+        set work [file join $root build flow]
+    } else {
+        puts stderr "usage: tclsh flow/run.tcl \[--work DIR\]"
+        exit 2
+    }
     set logs [file join $work logs ihp-sg13g2 test_decoder base]
     set results [file join $work results ihp-sg13g2 test_decoder base]
     set final [file join $results 6_final.v]
-    set stamp_file [file join $work inputs.sha256]
 
-    if {$argv eq "--figures"} {
-        # CI runs the flow once, ahead of signoff, because the rebuilt check
-        # reads its netlist before the benches run; this bench then reads that
-        # run, and refuses it when any input has changed since.
-        if {![file readable $stamp_file]} {
-            flow::fail "no finished flow run in $work (make flow)"
+    foreach name {FLOW_HOME PDK_ROOT} {
+        if {![info exists env($name)] || ![file isdirectory $env($name)]} {
+            flow::fail "$name is not set to a folder"
         }
-        set channel [open $stamp_file]
-        set recorded [read $channel]
-        close $channel
-        if {$recorded ne [flow::stamp $root]} {
-            flow::fail "the flow's inputs have changed since its run in $work (make flow)"
+    }
+    foreach tool {make yosys openroad} {
+        if {[auto_execok $tool] eq ""} {
+            flow::fail "$tool is not installed"
         }
-    } elseif {$argv eq ""} {
-        foreach name {FLOW_HOME PDK_ROOT} {
-            if {![info exists env($name)] || ![file isdirectory $env($name)]} {
-                flow::fail "$name is not set to a folder"
-            }
-        }
-        foreach tool {make yosys openroad} {
-            if {[auto_execok $tool] eq ""} {
-                flow::fail "$tool is not installed"
-            }
-        }
+    }
 
-        # Every run starts from an empty work folder, so that nothing of an
-        # earlier run reaches the reports.
-        file delete -force $work
-        file mkdir $work
-        set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
-            WORK_HOME=$work FLOW_VARIANT=base NUM_CORES=1 \
-            [file join $logs 6_report.log] $final]
-        if {[catch {exec {*}$make > [file join $work make.log] 2>@1}]} {
-            flow::fail "the flow stopped, see [file join $work make.log]"
-        }
+    # Every run starts from an empty work folder, so that nothing of an
+    # earlier run reaches the reports.
+    file delete -force $work
+    file mkdir $work
+    set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
+        WORK_HOME=$work FLOW_VARIANT=base NUM_CORES=1 \
+        [file join $logs 6_report.log] $final]
+    if {[catch {exec {*}$make > [file join $work make.log] 2>@1}]} {
+        flow::fail "the flow stopped, see [file join $work make.log]"
+    }
 
-        set library [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-        if {[catch {exec [info nameofexecutable] [file join $root flow netlist.tcl] $final $library \
-                [file join $work test_decoder.spice] 2>@1} message]} {
-            flow::fail "no SPICE netlist: $message"
-        }
-        set channel [open $stamp_file w]
-        puts -nonewline $channel [flow::stamp $root]
-        close $channel
-    } else {
-        puts stderr "usage: tclsh flow/run.tcl \[--figures\]"
-        exit 2
+    set library [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {[catch {exec [info nameofexecutable] [file join $root flow netlist.tcl] $final $library \
+            [file join $work test_decoder.spice] 2>@1} message]} {
+        flow::fail "no SPICE netlist: $message"
     }
 
     if {[catch {flow::figures [file join $logs 6_report.json] [file join $logs 5_2_route.json]} figures]} {

@@ -22,7 +22,7 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "--design"} {
 } elseif {[llength $argv] != 0} {
     fail "usage: tclsh scripts/logic.tcl \[--design FILE\]"
 }
-set sdf [file join $root tests cases test_decoder_delays.sdf]
+set sdf [file join $root rtl tb test_decoder_delays.sdf]
 foreach file [concat $models [list $design $sdf]] {
     if {![file readable $file]} {
         fail "$file is missing"
