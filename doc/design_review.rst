@@ -7,6 +7,10 @@ shown is listed below with its fix and the run that covers it. Severity is
 blocker (the amplifier cannot work), major (a specification row fails) or
 minor (a rating or margin is lost).
 
+Cases found while the envelope model, the decoder through the stock flow
+and the planted faults were built are numbered on from finding 19, each
+shown by the run it names.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 36 8 28 24
@@ -196,6 +200,56 @@ minor (a rating or margin is lost).
        core.
      - CI time in the README; the drawn core's document lists the
        extracted device counts
+   * - 20
+     - The model takes its coefficients from block runs of the same
+       circuit, so a circuit slip moves the model and the transistors
+       together and model_agreement stays met. With the match capacitor at
+       3.0 pF the agreement read 0.21 deg while the model's AM-PM was
+       10.0 deg (model bench at tt, scratch copy).
+     - major
+     - A project row holds the model's own AM-PM to the specification's
+       8 degrees at every corner, and a planted fault is aimed at it.
+     - model: ``model_agreement`` at tt, ``model_ampm`` at every corner;
+       the fault large_match_cap
+   * - 21
+     - VDD stops at 0.4 V, where the model gives about 0.28 of the output
+       amplitude at 1.2 V. Every sample of an OFDM envelope below that
+       floor is clipped up to it, and even a linear amplifier with that
+       floor reads about -19 dB of EVM, against the stretch of -24 dB.
+     - minor
+     - None within the specification's VDD range. The drive level, the
+       mapping and the baseband shaping were tried (EVM attempts record).
+     - model: ``evm_stretch`` printed at every corner
+   * - 22
+     - The delayed decode is logically the same as the prompt one, so a
+       synthesis tool can merge them, and the flow's repair steps treat
+       delay cells as buffers. Either would lose break before make without
+       any timing report showing it.
+     - major
+     - The delay cells are kit cells named in the RTL and marked
+       dont_touch after synthesis (the flow script fails if one is
+       missing), and the transistor benches simulate the flow's netlist,
+       which CI checks against the committed cell.
+     - logic: ``logic_bench`` (gap of at least 0.5 ns at the fast delay
+       corner); testpath: ``testpath_break_before_make`` at every corner
+       on the flow's netlist; signoff's rebuilt check
+   * - 23
+     - The kit's cell Verilog gives the delay cells no delay, so an RTL
+       bench built on it sees every channel change at one instant and
+       cannot judge break before make.
+     - major
+     - The logic benches run with specify paths and the delay cells'
+       fastest corner from an SDF.
+     - logic: ``logic_bench``
+   * - 24
+     - signoff simulates the drawn gate control as extracted, so a planted
+       fault that changes only its schematic reaches no bench and is never
+       caught.
+     - minor
+     - The Miller capacitor fault changes the drawn plate and the
+       schematic together and remakes the layout; gate_control's own
+       configuration passes DRC and LVS on the planted copy.
+     - the fault half_miller_cap on ``loop_pm``
 
 Departures from the plan
 ------------------------
@@ -258,3 +312,12 @@ failures note, gives the failures themselves.
      - 20 to 25 kohm of rppd
      - rhigh reached 34 kohm at ss_cold, and the tester's 50 pF was still
        settling at the reading time
+   * - Test decoder from the kit's standard cells, placed by hand
+     - SystemVerilog through the stock flow, 14 cells (92 MOS) in place of
+       20 (110 MOS), with the six delay cells named in the RTL
+     - The flow's netlist is what the transistor benches simulate
+       (review finding 22)
+   * - Envelope model with a junction-like drain capacitance
+     - A power law in VDD, the capacitance averaged over the drain's swing
+     - The junction form fitted with a 2.7 mV potential (design failures
+       note, envelope model)

@@ -291,6 +291,66 @@ Break-before-make gap of 0.11 ns at ff_cold
    the old channel's PMOS switch off (testpath at ff_cold). A stronger YB
    pull-up (1.2 by 0.5 um), a shorter leaker and 15 fF restore 0.47 ns.
 
+Envelope model
+--------------
+
+Drain capacitance fitted with a junction potential of 2.7 mV
+   The first model wrote the drain capacitance as C0 / (1 + V / phi)^m, and
+   the fit to the switch pair's AC runs took phi to 2.7 mV, which is a
+   power law in VDD. The capacitance steps from about 2.9 pF to 0.9 pF once
+   the drain rises above VG - VT and the cascode turns off, so over a
+   carrier period it is an average and not a junction. The model now takes
+   cd1 / VDD^mj, averaged over the drain's swing (model bench at tt).
+
+A circuit slip that the agreement row cannot see
+   The model's coefficients come from block runs of the same circuit, so a
+   slip in the circuit moves the model with the transistors. With the
+   match capacitor at 3.0 pF in place of 1.2 pF, ampm_error_deg read
+   0.21 deg against 0.27 deg clean, while the model's own AM-PM rose from
+   4.41 to 10.00 deg (scratch copy, model bench at tt). The project row
+   model_ampm holds the model's AM-PM to the specification's 8 degrees at
+   every corner, and the planted fault large_match_cap is aimed at it.
+
+Test decoder through the flow
+-----------------------------
+
+An attribute in the RTL stopped the flow
+   A ``(* dont_touch = "true" *)`` attribute on the delay cells in the
+   SystemVerilog stopped OpenROAD's link_design with a "stoi" error. The
+   cells are now kit cells named in the RTL, which Yosys keeps, and
+   flow/keep.tcl marks them dont_touch after synthesis, so that the repair
+   steps do not remove them as buffers. The script fails when any of the
+   seven cells is missing.
+
+DETEN joined to TEN by an assign
+   With DETEN written as TEN in the RTL, the flow's netlist joined the two
+   ports by an assign, which a SPICE subcircuit cannot hold. DETEN now
+   comes from a kit buffer named in the RTL.
+
+No break before make in the first RTL bench
+   The kit's cell Verilog gives the delay cells no delay, so an RTL bench
+   saw the old and new channels change at the same instant. The logic
+   benches compile with specify paths and load the delay cells' fastest
+   corner from an SDF, so the gap they check is the smallest one. The
+   smallest gap in the bench is 0.72 ns.
+
+The netlist check ran before the flow
+   signoff compares the committed cells/test_decoder.spice with the flow's
+   netlist before any bench runs, so on a clean clone it found no netlist.
+   CI now runs the flow (make logic-netlist) ahead of signoff, and the flow
+   bench runs the flow again in its own folder for its figures.
+
+Planted faults
+--------------
+
+A schematic patch of a drawn block reached no bench
+   signoff simulates the extracted netlist of the drawn gate control, so a
+   fault that changed only cells/gate_control.spice would leave every
+   bench unchanged. The Miller capacitor fault changes the drawn plate in
+   layout/core.tcl and the schematic together, and its build remakes the
+   layout. gate_control's own configuration passes DRC and LVS on the
+   planted copy.
+
 CI cost
 -------
 
