@@ -9,16 +9,16 @@ setup:
 	.ci/setup
 
 # main job: the envelope bench at typical
-envelope: setup
+envelope: setup layout model
 	signoff sim $(CONFIG) envelope --corner $(CORNER)
 
-sim: setup
+sim: setup layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: setup
 	tclsh tests/all.tcl
 
-signoff: setup
+signoff: setup layout model logic-netlist
 	signoff run $(CONFIG)
 
 # envelope at 2 ps and 1 ps maximum step, typical

@@ -97,13 +97,14 @@ the row is missed.
 
 ## Running it
 
-The project needs the `signoff` command, ngspice 45, Magic and the ihp-sg13g2
-kit under `$PDK_ROOT`, which the machine provides, and Tcl with tcllib,
-which the set-up installs. signoff runs the kit's KLayout DRC deck and
-netgen for the drawn core itself. `signoff` is the project's sign-off: the
-last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failure is on the pending list
-(signoff/pending).
+The project needs the `signoff` command, ngspice 45, Magic, OpenVAF,
+Icarus Verilog 13, Yosys, OpenROAD with the stock OpenROAD flow under
+`$FLOW_HOME`, and the ihp-sg13g2 kit under `$PDK_ROOT`, which the machine
+provides, and Tcl with tcllib and gnuplot, which the set-up installs.
+signoff runs the kit's KLayout DRC deck and netgen for the drawn core
+itself. `signoff` is the project's sign-off: the last line of `signoff run`
+is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure is on the pending list (signoff/pending).
 
 Each of these commands does the whole set-up on a fresh machine. The first
 runs the main job, the envelope bench at typical, which prints AM-PM, AM-AM,
@@ -121,23 +122,40 @@ make test
 signoff/switch_pair.toml` and `signoff run signoff/gate_control.toml`
 check it (doc/layout.rst). Every bench of signoff/priclasse.toml that
 holds the switch pair or the gate control simulates their extracted
-netlists, so `make layout` must run first. Outside CI, `make crossings`
-runs the shortest benches at the crossings of the specification's ranges
-(doc/crossings.rst), and `make core-png` renders doc/core.png from the GDS
-with KLayout's Python module ($PYTHON_EXE), since KLayout has no Tcl.
+netlists, so `make layout` runs ahead of every simulation target.
+
+`make model` compiles the envelope model (model/envelope.va) with OpenVAF
+into build/osdi, which every simulation loads, and `make sim BENCH=model`
+fits it at one corner and prints its agreement with the transistors and
+its EVM (doc/model.rst). `make logic` runs the test decoder's Icarus
+benches on the RTL, `make flow` takes the decoder through the stock flow
+into build/flow, and `make logic-netlist` runs the same benches on the
+flow's netlist. cells/test_decoder.spice is generated from that netlist by
+flow/netlist.tcl (`make decoder-netlist`), and signoff checks that the
+committed file equals the one just built.
+
+Outside CI, `make crossings` runs the shortest benches at the crossings of
+the specification's ranges (doc/crossings.rst), `make core-png` renders
+doc/core.png from the GDS with KLayout's Python module ($PYTHON_EXE), since
+KLayout has no Tcl, and `make plots` and `make datasheet-tables` redraw the
+datasheet's curves and tables from a signoff run's folders
+(doc/datasheet.rst).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit per block, and the top level |
+| cells | one SPICE subcircuit per block, and the top level; test_decoder.spice is generated from the flow's netlist |
 | benches | ngspice testbenches that signoff runs at every corner |
 | meas | Tcl measurement code that the benches' post scripts call |
-| tests | tcltest cases for the measurement code, inputs in tests/cases, planted faults in tests/faults |
+| model | the Verilog-A envelope model, its fit bench and the OFDM generator and receiver |
+| rtl | the test decoder in SystemVerilog, and its Icarus benches in rtl/tb |
+| flow | the stock flow's configuration and constraints for the decoder, its run script and the SPICE netlist generator |
+| tests | tcltest cases for the measurement, fit, EVM, flow and plot code, inputs in tests/cases, planted faults in tests/faults |
 | layout | the Magic script of the drawn core, its GDS resistor-layer step and the picture script |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| doc | design review, design failures, step-halving and crossing records, drawn core |
-| scripts | Tcl helpers: the step-halving and crossing runs and the README's results table |
+| doc | datasheet and its plots, envelope model, design review, design failures, step-halving and crossing records, drawn core, recorded attempts |
+| scripts | Tcl scripts: the step-halving and crossing runs, the logic benches, the README's results table and the datasheet's tables and plots |
 
 ## What is not done yet
 
