@@ -127,6 +127,9 @@ EVM is held by the VDD floor, not by the model's AM-PM. At 0.4 V the model
 gives about 0.28 of its amplitude at 1.2 V, and every envelope sample below
 that is clipped up to it. A lower floor, or a VDD range that reaches
 further down, would be needed for the specification's stretch of -24 dB.
+The drive level, the mapping and shaping at the baseband were tried, and
+none reached it with the 52-carrier envelope (EVM stretch attempts record,
+doc/attempts/evm_stretch.rst).
 
 Results
 -------
