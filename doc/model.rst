@@ -128,8 +128,7 @@ gives about 0.28 of its amplitude at 1.2 V, and every envelope sample below
 that is clipped up to it. A lower floor, or a VDD range that reaches
 further down, would be needed for the specification's stretch of -24 dB.
 The drive level, the mapping and shaping at the baseband were tried, and
-none reached it with the 52-carrier envelope (EVM stretch attempts record,
-doc/attempts/evm_stretch.rst).
+none reached it with the 52-carrier envelope (EVM stretch attempts record).
 
 Results
 -------
