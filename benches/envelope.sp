@@ -29,7 +29,10 @@ rload rfout 0 50
 
 * rshunt: 1 Tohm from every node to ground (3 pA at VAUX), so that the operating
 * point of each level converges under mismatch
-.options method=gear reltol=1e-4 rshunt=1e12
+* noopiter: start each operating point with gmin stepping. With the flow's
+* decoder, gmin stepping after a failed first Newton attempt also failed at 5 of
+* the 18 ss levels, and the operating point fell back to a transient one.
+.options method=gear reltol=1e-4 rshunt=1e12 noopiter
 
 .control
 set num_threads=1

@@ -340,6 +340,16 @@ The netlist check ran before the flow
    CI now runs the flow (make logic-netlist) ahead of signoff, and the flow
    bench runs the flow again in its own folder for its figures.
 
+Operating points falling back to a transient with the flow's decoder
+   With the flow's netlist in place of the hand-placed decoder, the CI run
+   of commit c4b9d97 met every row, but 5 of the envelope bench's 18
+   levels at ss_hot and ss_cold reached their operating point only through
+   ngspice's transient fallback. Each level needs gmin stepping, and
+   after the failed first Newton attempt the stepping failed too. With
+   ``noopiter`` the operating point starts with gmin stepping and
+   converged at all nine levels of every corner and sample (scratch runs
+   of that CI run's decks, operating points only).
+
 Planted faults
 --------------
 
