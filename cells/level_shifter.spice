@@ -3,8 +3,8 @@
 .subckt level_shifter A Y YB VDRV VAUX VSS
 
 * input complement
-xinvp AB A VDRV VDRV sg13_lv_pmos w=1u l=0.13u ng=1
-xinvn AB A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinvp AB A VDRV VDRV sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos for even edges
+xinvn AB A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small, it drives only xpdy's gate
 
 * thick-oxide pull-downs, wide because VDRV leaves them about 0.3 V of overdrive at ss_cold
 xpdyb YB A VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4
