@@ -197,7 +197,7 @@ set size square
 set grid
 set xlabel 'I'
 set ylabel 'Q'
-set title 'Received symbols, 64-QAM OFDM envelope'
+set title 'Received symbols through the envelope model at tt, 64-QAM OFDM'
 plot '$symbol_file' using 1:2 with points pt 7 ps 0.3 lc rgb '#2e6fbf' notitle"
 
     return [lmap name {envelope power detector loop evm} {file join $out $name.png}]
