@@ -364,7 +364,7 @@ A schematic patch of a drawn block reached no bench
 CI cost
 -------
 
-CI over its CPU budget with the extracted core (open)
+CI over its CPU budget with the extracted core (closed)
    The clean-clone CI of commit 84f7293 took 10733 s of CPU time (179
    minutes, against 150) and 1675 s of wall time on 8 cores, and each
    modulated run took 887 to 1112 s under load, against 10 minutes. The
@@ -378,8 +378,11 @@ CI over its CPU budget with the extracted core (open)
    operating point; and KLU, with which the operating point failed. The
    level shifters and the hand-placed decoder are 150 of the MOS
    instances and every time point evaluates them, so the decoder from the
-   flow, with fewer cells, is the next attempt. It stays on the pending
-   list.
+   flow, with fewer cells, was the next attempt. It cut the decoder from
+   110 to 92 MOS devices, but the runs had most likely been slow because
+   other simulations shared the machine. The CI run of commit 30735ff, with
+   nothing else running and with the model, flow and faults, took 8324 s
+   of CPU time (CI budget record).
 
 Crossings
 ---------

@@ -30,9 +30,22 @@ Attempt 3: a cheaper operating point
    about 1 s of it, and the KLU solver made the operating point fail.
    Not adopted.
 
-The budget stays on the pending list. The next attempt is the decoder's
-netlist from the OpenROAD flow with fewer cells, since the level shifters
-and the hand-placed decoder are 150 of the 320 MOS instances; a 10 ns
-envelope level, a 10 ns settling time in the modulated bench and the
-simulator's default relative tolerance each need their own check of the
-figures first.
+Outcome
+   The decoder from the flow has 92 MOS devices in place of 110, and it
+   left each testpath run at about the same time. What moved the CPU time
+   was the load on the machine. The envelope bench at tt took 248 s alone
+   and 573 s in the CI run of commit 60a0d85, the modulated bench 494 s
+   alone and 838 s, and the start-up bench 185 s alone and 336 s, while
+   eight copies of a one-level envelope deck run side by side took only
+   15% longer than one alone (scratch runs). The earlier CI runs were
+   most likely slowed by other simulations on the machine at the time.
+
+   The CI run of commit 30735ff on a clean clone, with the model, the flow
+   and all four planted faults, and with nothing else running, took
+   8324 s of CPU time (139 minutes) and 1366 s of wall time on 8 cores.
+   The envelope runs took 301 to 390 s each, the modulated runs 629 to
+   763 s, the start-up runs 191 to 297 s, the testpath runs 110 to 122 s
+   and the model runs 101 to 120 s. The budget of 150 CPU minutes is met.
+   The modulated runs are still over 10 minutes each and stay on the
+   pending list. CI has not been run on 2 cores; by its CPU time it would
+   need about 75 minutes there.
