@@ -22,20 +22,24 @@ namespace eval bench {
     variable backoff_db 5.0
 }
 
-# VG - VDD from the loop's operating points, linear between them.
-proc bench::gate_offset {points supply} {
-    set points [lsort -real -index 0 $points]
-    if {$supply <= [lindex $points 0 0]} {
+# Linear between points {x y} sorted by x, held at the end values outside them.
+proc bench::interpolate {points x} {
+    if {$x <= [lindex $points 0 0]} {
         return [lindex $points 0 1]
     }
     foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
         lassign $low x0 y0
         lassign $high x1 y1
-        if {$supply <= $x1} {
-            return [expr {$y0 + ($y1 - $y0) * ($supply - $x0) / ($x1 - $x0)}]
+        if {$x <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
         }
     }
     return [lindex $points end 1]
+}
+
+# VG - VDD from the loop's operating points, linear between them.
+proc bench::gate_offset {points supply} {
+    return [bench::interpolate [lsort -real -index 0 $points] $supply]
 }
 
 # Largest difference between the model's and the transistors' phase, each
@@ -70,17 +74,7 @@ proc bench::one {records what} {
 
 # Inverse AM-AM on the model's static grid {VDD amplitude}, clamped to the grid.
 proc bench::inverse {grid amplitude} {
-    if {$amplitude <= [lindex $grid 0 1]} {
-        return [lindex $grid 0 0]
-    }
-    foreach low [lrange $grid 0 end-1] high [lrange $grid 1 end] {
-        lassign $low v0 a0
-        lassign $high v1 a1
-        if {$amplitude <= $a1} {
-            return [expr {$v0 + ($v1 - $v0) * ($amplitude - $a0) / ($a1 - $a0)}]
-        }
-    }
-    return [lindex $grid end 0]
+    return [bench::interpolate [lmap point $grid {lreverse $point}] $amplitude]
 }
 
 proc bench::main {} {
