@@ -45,7 +45,10 @@ Outcome
    8324 s of CPU time (139 minutes) and 1366 s of wall time on 8 cores.
    The envelope runs took 301 to 390 s each, the modulated runs 629 to
    763 s, the start-up runs 191 to 297 s, the testpath runs 110 to 122 s
-   and the model runs 101 to 120 s. The budget of 150 CPU minutes is met.
+   and the model runs 101 to 120 s. The next clean-clone run, of commit
+   06446a6 with the same circuits and benches, took 9048 s (150.8 minutes)
+   and 1461 s, so the figure moves by about 9% between runs and sits at the
+   budget. It stays on the pending list.
    The modulated runs are still over 10 minutes each and stay on the
    pending list. CI has not been run on 2 cores; by its CPU time it would
    need about 75 minutes there.
