@@ -364,7 +364,7 @@ A schematic patch of a drawn block reached no bench
 CI cost
 -------
 
-CI over its CPU budget with the extracted core (closed)
+CI over its CPU budget with the extracted core (open)
    The clean-clone CI of commit 84f7293 took 10733 s of CPU time (179
    minutes, against 150) and 1675 s of wall time on 8 cores, and each
    modulated run took 887 to 1112 s under load, against 10 minutes. The
@@ -382,7 +382,8 @@ CI over its CPU budget with the extracted core (closed)
    110 to 92 MOS devices, but the runs had most likely been slow because
    other simulations shared the machine. The CI run of commit 30735ff, with
    nothing else running and with the model, flow and faults, took 8324 s
-   of CPU time (CI budget record).
+   of CPU time, and the next run of commit 06446a6 took 9048 s (150.8
+   minutes), so it stays on the pending list (CI budget record).
 
 Crossings
 ---------
