@@ -3,7 +3,7 @@ CONFIG := signoff/priclasse.toml
 CORNER ?= tt
 BENCH ?= envelope
 
-.PHONY: setup envelope sim test signoff step-halving crossings layout model core-png plots datasheet-tables logic flow logic-netlist decoder-netlist ci clean
+.PHONY: setup envelope sim test signoff step-halving crossings rc-check layout model core-png plots datasheet-tables logic flow logic-netlist decoder-netlist ci clean
 
 setup:
 	.ci/setup
@@ -29,6 +29,11 @@ step-halving: setup
 crossings: setup
 	tclsh scripts/crossings.tcl --config $(CONFIG) \
 	    --run "run of $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"
+
+# envelope at tt and ff_cold with the drawn core's wire resistance against
+# capacitance only, four runs at once, outside CI
+rc-check: setup layout model
+	tclsh scripts/rc_check.tcl
 
 # drawn core, into build/layout (.mag) and build/gds
 PDK_ROOT ?= /opt/pdk

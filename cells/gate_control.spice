@@ -78,69 +78,7 @@ xrab pg pb VSS rhigh w=1u l=212u ; 310 kohm holds the pull-up's rest current, 0.
 xrz o1 cz VSS rppd w=1u l=30u ; 7.8 kohm, zero near the output pole that Cbyp sets through Riso
 xcc cz out cap_cmim w=28u l=28u ; 1.18 pF, loop crossover 22 to 34 MHz over the corners
 
-* isolation and RF bypass
-* M2's channel charge, about 4.4 pF of gate at 1.8 mm, enters and leaves VG every
-* carrier period, so Cbyp is about eighteen times that gate to hold the ripple
-* under 100 mV at ff_cold. Sixty 30 um units, about 81 pF.
+* isolation
+* Cbyp sits in the switch pair beside M2's gates, so only Riso is here.
 xriso out VG VSS rppd w=20u l=1u ; 16.5 ohm, pole with Cbyp and M2's gate at 113 MHz (96 at wcs)
-xcbyp1 VG VSS cap_cmim w=30u l=30u
-xcbyp2 VG VSS cap_cmim w=30u l=30u
-xcbyp3 VG VSS cap_cmim w=30u l=30u
-xcbyp4 VG VSS cap_cmim w=30u l=30u
-xcbyp5 VG VSS cap_cmim w=30u l=30u
-xcbyp6 VG VSS cap_cmim w=30u l=30u
-xcbyp7 VG VSS cap_cmim w=30u l=30u
-xcbyp8 VG VSS cap_cmim w=30u l=30u
-xcbyp9 VG VSS cap_cmim w=30u l=30u
-xcbyp10 VG VSS cap_cmim w=30u l=30u
-xcbyp11 VG VSS cap_cmim w=30u l=30u
-xcbyp12 VG VSS cap_cmim w=30u l=30u
-xcbyp13 VG VSS cap_cmim w=30u l=30u
-xcbyp14 VG VSS cap_cmim w=30u l=30u
-xcbyp15 VG VSS cap_cmim w=30u l=30u
-xcbyp16 VG VSS cap_cmim w=30u l=30u
-xcbyp17 VG VSS cap_cmim w=30u l=30u
-xcbyp18 VG VSS cap_cmim w=30u l=30u
-xcbyp19 VG VSS cap_cmim w=30u l=30u
-xcbyp20 VG VSS cap_cmim w=30u l=30u
-xcbyp21 VG VSS cap_cmim w=30u l=30u
-xcbyp22 VG VSS cap_cmim w=30u l=30u
-xcbyp23 VG VSS cap_cmim w=30u l=30u
-xcbyp24 VG VSS cap_cmim w=30u l=30u
-xcbyp25 VG VSS cap_cmim w=30u l=30u
-xcbyp26 VG VSS cap_cmim w=30u l=30u
-xcbyp27 VG VSS cap_cmim w=30u l=30u
-xcbyp28 VG VSS cap_cmim w=30u l=30u
-xcbyp29 VG VSS cap_cmim w=30u l=30u
-xcbyp30 VG VSS cap_cmim w=30u l=30u
-xcbyp31 VG VSS cap_cmim w=30u l=30u
-xcbyp32 VG VSS cap_cmim w=30u l=30u
-xcbyp33 VG VSS cap_cmim w=30u l=30u
-xcbyp34 VG VSS cap_cmim w=30u l=30u
-xcbyp35 VG VSS cap_cmim w=30u l=30u
-xcbyp36 VG VSS cap_cmim w=30u l=30u
-xcbyp37 VG VSS cap_cmim w=30u l=30u
-xcbyp38 VG VSS cap_cmim w=30u l=30u
-xcbyp39 VG VSS cap_cmim w=30u l=30u
-xcbyp40 VG VSS cap_cmim w=30u l=30u
-xcbyp41 VG VSS cap_cmim w=30u l=30u
-xcbyp42 VG VSS cap_cmim w=30u l=30u
-xcbyp43 VG VSS cap_cmim w=30u l=30u
-xcbyp44 VG VSS cap_cmim w=30u l=30u
-xcbyp45 VG VSS cap_cmim w=30u l=30u
-xcbyp46 VG VSS cap_cmim w=30u l=30u
-xcbyp47 VG VSS cap_cmim w=30u l=30u
-xcbyp48 VG VSS cap_cmim w=30u l=30u
-xcbyp49 VG VSS cap_cmim w=30u l=30u
-xcbyp50 VG VSS cap_cmim w=30u l=30u
-xcbyp51 VG VSS cap_cmim w=30u l=30u
-xcbyp52 VG VSS cap_cmim w=30u l=30u
-xcbyp53 VG VSS cap_cmim w=30u l=30u
-xcbyp54 VG VSS cap_cmim w=30u l=30u
-xcbyp55 VG VSS cap_cmim w=30u l=30u
-xcbyp56 VG VSS cap_cmim w=30u l=30u
-xcbyp57 VG VSS cap_cmim w=30u l=30u
-xcbyp58 VG VSS cap_cmim w=30u l=30u
-xcbyp59 VG VSS cap_cmim w=30u l=30u
-xcbyp60 VG VSS cap_cmim w=30u l=30u
 .ends gate_control_core

@@ -71,4 +71,70 @@ xm2_57 DRAIN VG MID VSS sg13_hv_nmos w=30u l=0.45u ng=1
 xm2_58 DRAIN VG MID VSS sg13_hv_nmos w=30u l=0.45u ng=1
 xm2_59 DRAIN VG MID VSS sg13_hv_nmos w=30u l=0.45u ng=1
 xm2_60 DRAIN VG MID VSS sg13_hv_nmos w=30u l=0.45u ng=1
+
+* RF bypass of the cascode gate
+* M2's channel charge, about 4.4 pF of gate at 1.8 mm, enters and leaves VG every
+* carrier period, so Cbyp is about eighteen times that gate to hold the ripple
+* under 100 mV at ff_cold. Sixty 30 um units (the kit's largest cmim), about
+* 81 pF, drawn beside M2's gate spine so that the gate charge stays in this cell.
+xcbyp1 VG VSS cap_cmim w=30u l=30u
+xcbyp2 VG VSS cap_cmim w=30u l=30u
+xcbyp3 VG VSS cap_cmim w=30u l=30u
+xcbyp4 VG VSS cap_cmim w=30u l=30u
+xcbyp5 VG VSS cap_cmim w=30u l=30u
+xcbyp6 VG VSS cap_cmim w=30u l=30u
+xcbyp7 VG VSS cap_cmim w=30u l=30u
+xcbyp8 VG VSS cap_cmim w=30u l=30u
+xcbyp9 VG VSS cap_cmim w=30u l=30u
+xcbyp10 VG VSS cap_cmim w=30u l=30u
+xcbyp11 VG VSS cap_cmim w=30u l=30u
+xcbyp12 VG VSS cap_cmim w=30u l=30u
+xcbyp13 VG VSS cap_cmim w=30u l=30u
+xcbyp14 VG VSS cap_cmim w=30u l=30u
+xcbyp15 VG VSS cap_cmim w=30u l=30u
+xcbyp16 VG VSS cap_cmim w=30u l=30u
+xcbyp17 VG VSS cap_cmim w=30u l=30u
+xcbyp18 VG VSS cap_cmim w=30u l=30u
+xcbyp19 VG VSS cap_cmim w=30u l=30u
+xcbyp20 VG VSS cap_cmim w=30u l=30u
+xcbyp21 VG VSS cap_cmim w=30u l=30u
+xcbyp22 VG VSS cap_cmim w=30u l=30u
+xcbyp23 VG VSS cap_cmim w=30u l=30u
+xcbyp24 VG VSS cap_cmim w=30u l=30u
+xcbyp25 VG VSS cap_cmim w=30u l=30u
+xcbyp26 VG VSS cap_cmim w=30u l=30u
+xcbyp27 VG VSS cap_cmim w=30u l=30u
+xcbyp28 VG VSS cap_cmim w=30u l=30u
+xcbyp29 VG VSS cap_cmim w=30u l=30u
+xcbyp30 VG VSS cap_cmim w=30u l=30u
+xcbyp31 VG VSS cap_cmim w=30u l=30u
+xcbyp32 VG VSS cap_cmim w=30u l=30u
+xcbyp33 VG VSS cap_cmim w=30u l=30u
+xcbyp34 VG VSS cap_cmim w=30u l=30u
+xcbyp35 VG VSS cap_cmim w=30u l=30u
+xcbyp36 VG VSS cap_cmim w=30u l=30u
+xcbyp37 VG VSS cap_cmim w=30u l=30u
+xcbyp38 VG VSS cap_cmim w=30u l=30u
+xcbyp39 VG VSS cap_cmim w=30u l=30u
+xcbyp40 VG VSS cap_cmim w=30u l=30u
+xcbyp41 VG VSS cap_cmim w=30u l=30u
+xcbyp42 VG VSS cap_cmim w=30u l=30u
+xcbyp43 VG VSS cap_cmim w=30u l=30u
+xcbyp44 VG VSS cap_cmim w=30u l=30u
+xcbyp45 VG VSS cap_cmim w=30u l=30u
+xcbyp46 VG VSS cap_cmim w=30u l=30u
+xcbyp47 VG VSS cap_cmim w=30u l=30u
+xcbyp48 VG VSS cap_cmim w=30u l=30u
+xcbyp49 VG VSS cap_cmim w=30u l=30u
+xcbyp50 VG VSS cap_cmim w=30u l=30u
+xcbyp51 VG VSS cap_cmim w=30u l=30u
+xcbyp52 VG VSS cap_cmim w=30u l=30u
+xcbyp53 VG VSS cap_cmim w=30u l=30u
+xcbyp54 VG VSS cap_cmim w=30u l=30u
+xcbyp55 VG VSS cap_cmim w=30u l=30u
+xcbyp56 VG VSS cap_cmim w=30u l=30u
+xcbyp57 VG VSS cap_cmim w=30u l=30u
+xcbyp58 VG VSS cap_cmim w=30u l=30u
+xcbyp59 VG VSS cap_cmim w=30u l=30u
+xcbyp60 VG VSS cap_cmim w=30u l=30u
 .ends switch_pair

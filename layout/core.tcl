@@ -8,6 +8,7 @@ set m2_fingers 60
 set bus_height 10
 set gate_strap 1.5
 set spine_width 4
+set vg_spine_width 6
 
 # gate control sizes (um): total widths and finger counts as in the schematic
 array set total {xtail 60 xin 80 xld 20 xout 200 xoutp 300 xrepp 150 xrep 240}
@@ -23,15 +24,18 @@ set coupling_unit 26
 set coupling_grid {2 1}
 set bypass_unit 30
 set bypass_grid {12 5}
+set bypass_gap 3
 
 # Upper metal width over a strip: the lv pitch leaves 0.21 um between
 # strips, and the hv one stays under the 0.39 um of the wide-metal rule (M2.e)
 set strip_width(0.13) 0.30
 set strip_width(0.45) 0.38
 
-# metals over each strip above Metal1
-set strip_metals(0.13) {metal2 metal3 metal4 metal5}
-set strip_metals(0.45) {metal2 metal3}
+# Metals over each strip above Metal1, outer (even) strips and inner ones.
+# Only M2's drain strips get Metal4 and Metal5, because the same metals on
+# its source strips too tripled the DRAIN to MID capacitance (1.34 pF).
+set strip_metals(0.13) {{metal2 metal3 metal4 metal5} {metal2 metal3 metal4 metal5}}
+set strip_metals(0.45) {{metal2 metal3} {metal2 metal3 metal4 metal5}}
 
 # The kit's generator puts fingers at L + 0.38 um
 proc pitch {length} {
@@ -87,9 +91,10 @@ proc strips {length strips finger cy even_to odd_to bus_below bus_above} {
     set k 0
     foreach x $strips {
         set way [expr {$k % 2 ? $odd_to : $even_to}]
+        set metals [lindex $strip_metals($length) [expr {$k % 2}]]
         set x1 [expr {$x - $half}]
         set x2 [expr {$x + $half}]
-        foreach layer $strip_metals($length) {
+        foreach layer $metals {
             if {$way eq "up"} {
                 rect $layer $x1 $bottom $x2 $bus_above
             } else {
@@ -97,7 +102,7 @@ proc strips {length strips finger cy even_to odd_to bus_below bus_above} {
             }
         }
         foreach via {m3c via3 via4} layer {metal3 metal4 metal5} {
-            if {$layer in $strip_metals($length)} {
+            if {$layer in $metals} {
                 rect $via $x1 [expr {$bottom + 0.05}] $x2 [expr {$top - 0.05}]
             }
         }
@@ -144,7 +149,7 @@ set m1_half [expr {$m1_row_fingers * [pitch 0.13] / 2.0}]
 set m2_half [expr {$m2_row_fingers * [pitch 0.45] / 2.0}]
 set half_span [expr {max($m1_half, $m2_half) + 1.0}]
 set left_spine [expr {-$half_span - 3.0 - $spine_width}]
-set right_spine [expr {$half_span + 1.0 + $spine_width}]
+set right_spine [expr {$half_span + 1.0 + $vg_spine_width}]
 
 # rows and buses from the bottom: each bus, then the finger row above it
 set y 0
@@ -187,8 +192,13 @@ set gate_high(c) [expr {$cy(c) + $m2_finger / 2.0 + 0.70 + $gate_strap}]
 set gate_high(d) [expr {$cy(d) + $m1_finger / 2.0 + 0.70 + $gate_strap}]
 foreach layer {metal1 m2c m3c} {
     rect $layer $left_spine $gate_low(a) [expr {$left_spine + $spine_width}] $gate_high(d)
-    rect $layer [expr {$right_spine - $spine_width}] $gate_low(b) $right_spine $gate_high(c)
 }
+set spine_x1 [expr {$right_spine - $vg_spine_width}]
+via_stack {metal1 metal2 metal3 metal4 metal5} $spine_x1 $gate_low(b) $right_spine $gate_high(c)
+
+# The cuts stay 0.2 um inside the spine's metals, for the end-cap enclosures (M2.c1 and siblings)
+via_stack {m2c m3c via3 via4} [expr {$spine_x1 + 0.2}] [expr {$gate_low(b) + 0.2}] \
+    [expr {$right_spine - 0.2}] [expr {$gate_high(c) - 0.2}]
 
 # Both VSS buses and both MID buses are joined on TopMetal2, over the DRAIN bus
 proc top_strap {x1 y1 x2 y2 joins} {
@@ -198,7 +208,7 @@ proc top_strap {x1 y1 x2 y2 joins} {
             [expr {$x2 - 0.5}] [expr {[lindex $span 1] - 0.5}]
     }
 }
-top_strap [expr {-$half_span - 2.6}] [lindex $bus_vss_low 0] [expr {-$m1_half - 0.8}] [lindex $bus_vss_high 1] \
+top_strap [expr {-$half_span - 2.6}] [lindex $bus_vss_low 0] [expr {$half_span - 9.5}] [lindex $bus_vss_high 1] \
     [list $bus_vss_low $bus_vss_high]
 top_strap [expr {$half_span - 4}] [lindex $bus_mid_low 0] $half_span [lindex $bus_mid_high 1] \
     [list $bus_mid_low $bus_mid_high]
@@ -228,11 +238,34 @@ ring_tie [expr {[lindex $strips_b 0] - 0.51}] $cy(b)
 ring_tie [expr {[lindex $strips_c 0] - 0.51}] $cy(c)
 ring_tie [expr {[lindex $strips_d 0] - 0.51}] $cy(d)
 
+# Cbyp beside the VG spine. The top plates and the spine share one TopMetal1
+# sheet, and the bottom plates one Metal5 sheet that joins both VSS buses, so
+# M2's gate charge runs between its gates and Cbyp through wide metal only.
+lassign $bypass_grid columns rows
+set cell_top [lindex $bus_vss_high 1]
+set bypass_x [expr {$right_spine + $bypass_gap}]
+box values 0 0 0 0
+magic::gencell sg13g2::cap_cmim xcbyp w $bypass_unit l $bypass_unit nx $columns ny $rows
+select cell xcbyp
+set array_height [expr {[lindex [box values] 3] - [lindex [box values] 1]}]
+move to $bypass_x [expr {($cell_top - $array_height) / 2.0}]
+lassign [box values] cap_x1 cap_y1 cap_x2 cap_y2
+rect metal5 $cap_x1 0 $cap_x2 $cell_top
+foreach span [list $bus_vss_low $bus_vss_high] {
+    lassign $span y1 y2
+    via_stack {metal2 m3c via3 via4} $half_span $y1 [expr {$cap_x1 + 10}] $y2
+}
+
+# TopMetal1 stays 3 um clear of the buses' own TopMetal1 (TM1.b is 1.64 um)
+set sheet_x [expr {$half_span + 3.0}]
+rect metal6 $sheet_x $cap_y1 $cap_x2 $cap_y2
+rect via5 [expr {$sheet_x + 0.45}] [expr {$gate_low(b) + 0.45}] [expr {$right_spine - 0.45}] [expr {$gate_high(c) - 0.45}]
+
 # ports
 set bus_label_x1 [expr {-$half_span + 1}]
-set bus_label_x2 [expr {-$half_span + 3}]
+set bus_label_x2 [expr {$half_span - 1}]
 port_label GSW metal1 $left_spine $gate_low(a) [expr {$left_spine + $spine_width}] [expr {$gate_low(a) + $gate_strap}] 1
-port_label VG metal1 [expr {$right_spine - $spine_width}] $gate_low(b) $right_spine [expr {$gate_low(b) + $gate_strap}] 2
+port_label VG metal1 [expr {$right_spine - $vg_spine_width}] $gate_low(b) $right_spine [expr {$gate_low(b) + $gate_strap}] 2
 port_label MID metal6 $bus_label_x1 [expr {[lindex $bus_mid_low 0] + 1}] $bus_label_x2 [expr {[lindex $bus_mid_low 1] - 1}] 3
 port_label DRAIN metal6 $bus_label_x1 [expr {[lindex $bus_drain 0] + 1}] $bus_label_x2 [expr {[lindex $bus_drain 1] - 1}] 4
 port_label VSS metal6 $bus_label_x1 [expr {[lindex $bus_vss_low 0] + 1}] $bus_label_x2 [expr {[lindex $bus_vss_low 1] - 1}] 5
@@ -405,7 +438,7 @@ set row_right $x
 # channel tracks, bottom up
 set tracks {
     VSS 1.5 VAUX 1.5 pb 0.4 pg 0.4 nb 0.4 na 0.4 su 0.4 rd 0.4 VREP 0.8 tail 0.4
-    d1 0.4 o1 0.4 FB 0.4 plus 0.4 TAP 0.4 out 0.4 cz 0.4 VG 0.8 VDD 0.4
+    d1 0.4 o1 0.4 FB 0.4 plus 0.4 TAP 0.4 out 2.0 cz 0.4 VDD 0.4
 }
 set widest $m2_finger
 foreach name [array names fingers] {
@@ -477,10 +510,22 @@ for {set k 1} {$k <= $vrep_cap_arrays} {incr k} {
     set x [expr {[capacitor xcrep$k $cap_unit $vrep_cap_grid $x $row_low VREP VSS] + 3}]
 }
 
-# isolation resistor with the bypass capacitor beside it
-resistor xriso rppd 20 1 $x $row_low out VG riser
+# Isolation resistor. Its wiring adds to its 16.5 ohm, so both heads are
+# strapped over their whole 20 um: the lower one down to the out track on
+# Metal5 with via arrays, the upper one up into the VG pad, where the port is.
+lassign [resistor xriso rppd 20 1 $x $row_low out {} jumper] riso_x riso_top
+set riso_x1 [expr {$riso_x - 10}]
+set riso_x2 [expr {$riso_x + 10}]
+set riso_bottom [expr {$riso_top - 1.86}]
+rect metal2 $riso_x1 [expr {$riso_bottom - 1.0}] $riso_x2 [expr {$riso_bottom + 0.3}]
+via_stack {m3c via3 via4} $riso_x1 [expr {$riso_bottom - 1.0}] $riso_x2 [expr {$riso_bottom - 0.4}]
+lassign $track(out) out_y1 out_y2
+rect metal5 $riso_x1 $out_y1 $riso_x2 [expr {$riso_bottom - 0.4}]
+rect via4 $riso_x1 $out_y1 $riso_x2 $out_y2
+set vg_pad [list $riso_x1 [expr {$riso_top + 0.4}] $riso_x2 [expr {$riso_top + 6.0}]]
+rect metal2 $riso_x1 [expr {$riso_top - 0.3}] $riso_x2 [lindex $vg_pad 3]
+via_stack {m3c via3 via4} {*}$vg_pad
 set x [expr {$x + 23}]
-set x [capacitor xcbyp $bypass_unit $bypass_grid $x $row_low VG VSS]
 
 # Replica in M2's finger with a dummy finger on each side, pushed to the
 # right edge under Cbyp, which is the edge that faces the switch pair
@@ -511,10 +556,14 @@ foreach entry $risers {
 }
 set index 1
 foreach net {VDD VG VREP VAUX VSS FB TAP} {
-    lassign $track($net) y1 y2
-    set x1 [expr {min($low($net) - 0.5, -1.0)}]
-    rect metal4 $x1 $y1 [expr {$high($net) + 0.5}] $y2
-    port_label $net metal4 $x1 $y1 [expr {$x1 + 0.8}] $y2 $index
+    if {$net eq "VG"} {
+        port_label VG metal5 {*}$vg_pad $index
+    } else {
+        lassign $track($net) y1 y2
+        set x1 [expr {min($low($net) - 0.5, -1.0)}]
+        rect metal4 $x1 $y1 [expr {$high($net) + 0.5}] $y2
+        port_label $net metal4 $x1 $y1 [expr {$x1 + 0.8}] $y2 $index
+    }
     incr index
 }
 foreach {net width} $tracks {
