@@ -522,6 +522,24 @@ via_stack {m3c via3 via4} $riso_x1 [expr {$riso_bottom - 1.0}] $riso_x2 [expr {$
 lassign $track(out) out_y1 out_y2
 rect metal5 $riso_x1 $out_y1 $riso_x2 [expr {$riso_bottom - 0.4}]
 rect via4 $riso_x1 $out_y1 $riso_x2 $out_y2
+
+# The out track runs about 300 um from the output stage to xriso, so a
+# TopMetal1 strap over the channel carries the output current beside it.
+# It stays 1.64 um (TM1.b) under the capacitors' TopMetal1 tabs.
+set outp_x -1e9
+foreach entry $risers {
+    lassign $entry net riser_x riser_y from
+    if {$net eq "out" && $from eq "below"} {
+        set outp_x [expr {max($outp_x, $riser_x)}]
+    }
+}
+set strap_y1 [expr {$out_y1 - 8.0}]
+set strap_y2 [expr {$out_y2 + 2.0}]
+rect metal6 [expr {$outp_x - 1.0}] $strap_y1 $riso_x2 $strap_y2
+rect via5 [expr {$riso_x1 + 0.5}] [expr {$out_y1 + 0.5}] [expr {$riso_x2 - 0.5}] [expr {$strap_y2 - 0.5}]
+via_stack {via4 metal5} [expr {$outp_x - 1.0}] $out_y1 [expr {$outp_x + 1.0}] $out_y2
+rect via5 [expr {$outp_x - 0.5}] [expr {$out_y1 + 0.5}] [expr {$outp_x + 0.5}] [expr {$out_y2 - 0.5}]
+
 set vg_pad [list $riso_x1 [expr {$riso_top + 0.4}] $riso_x2 [expr {$riso_top + 6.0}]]
 rect metal2 $riso_x1 [expr {$riso_top - 0.3}] $riso_x2 [lindex $vg_pad 3]
 via_stack {m3c via3 via4} {*}$vg_pad

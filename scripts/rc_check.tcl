@@ -169,7 +169,7 @@ proc rc_check::run_all {commands} {
     set pending 0
     set failures {}
     foreach {name command log} $commands {
-        set channel [open "|$command >& $log" r]
+        set channel [open [list |sh -c "$command >$log 2>&1"] r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list rc_check::finished $channel $name]
         incr pending
