@@ -403,3 +403,39 @@ Detector error of 18% and 12.7% with the passives against the transistors (open)
    10%, make crossings). It is on the pending list; a gain set by a ratio
    of like capacitors is the next attempt.
 
+
+Cascode gate bypass and wire resistance
+---------------------------------------
+
+Cbyp behind 63 ohm of wire
+   Cbyp sat at the far end of gate_control_core, behind one 0.3 um Metal5
+   riser and about 800 um of 0.8 um Metal4, so with wire resistance
+   extracted the envelope bench at tt read 1613 mV of VG ripple and a MID
+   peak of 1.89 V (finding 25 of the review of the whole specification as
+   built). Cbyp now sits in the switch pair beside M2's gate spine, on one
+   TopMetal1 sheet with the spine and one Metal5 sheet with both VSS buses.
+   The bypass bench reads 0.79 ohm from the gate spine to VSS at 2.6 GHz at
+   tt with wire resistance, 0.71 ohm with capacitance only.
+
+Out track in series with Riso
+   The out track from the output stage to xriso was 0.4 um of Metal4 for
+   about 300 um, and the VG track 0.8 um to a port 800 um away, together
+   far more than Riso's 16.5 ohm with wire resistance. xriso's heads are now
+   strapped over their 20 um width, VG leaves at a pad right above xriso,
+   and a TopMetal1 strap carries the out current beside the track. The
+   extracted wiring in series with Riso is now about 5 ohm.
+
+Thick strips on M2 raised MID's peak
+   Metal4 and Metal5 on all of M2's strips, 0.55 um wide, cut 0.07 ohm of
+   wiring from the on-resistance but tripled the DRAIN to MID capacitance
+   (0.48 to 1.34 pF), and the envelope bench at tt read a MID peak of
+   1.48 V (1.26 V before). Only the drain strips carry Metal4 and Metal5,
+   0.38 um wide.
+
+On-resistance over 3 ohm at ss_hot with wire resistance (open)
+   With wire resistance the on-resistance reads 3.16 ohm at ss_hot (2.74
+   ohm with capacitance only). Of the 0.42 ohm of wiring, about 0.3 ohm sits
+   between each finger's terminal and its strip (about 2 ohm per strip in
+   the extracted netlist), which wider metal does not lower. It is on the
+   pending list with the planted fault that needs this row; more M1 and M2
+   fingers, with the RF benches rerun, are the next attempt.

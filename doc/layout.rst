@@ -20,7 +20,11 @@ Switch pair
 
 The pair is four rows of vertical fingers, stacked as M1, M2, M2, M1 from
 the bottom, with a bus between every two rows. M1 has 20 um fingers and M2
-30 um fingers.
+30 um fingers. Cbyp, the cascode gate's RF bypass, is drawn in the same
+cell, on the right of M2's gate spine, so that the charge that M2's gates
+take and give back every carrier period runs between the gates and Cbyp
+through wide metal inside one cell. The cell is 425 um wide and 166 um
+tall, and Cbyp takes 381 um of the width.
 
 ============ ===================================================
 Bus          Rows it collects
@@ -36,36 +40,65 @@ Every row has its gate plate on top. The generator's guard ring is left
 open at the top (``gtc 0 full_metal 0``), because a closed ring traps the
 Metal1 gate bar. Each contacted strip carries upper metals with vias along
 its whole length and runs up or down into its bus. The M1 strips carry
-Metal2 to Metal5 and the M2 strips Metal2 and Metal3. The two VSS buses and
+Metal2 to Metal5. M2's drain strips carry Metal2 to Metal5 and its source
+strips Metal2 and Metal3 only. With Metal4 and Metal5 on both, and both
+0.55 um wide, the strips side by side raised the DRAIN to MID capacitance
+from 0.48 pF to 1.34 pF, and the envelope bench at tt (capacitance only)
+read a MID peak of 1.48 V against 1.26 V at b56d077, so the source strips
+were left thin. The two VSS buses and
 the two MID buses are joined by TopMetal2 straps that cross the DRAIN bus.
-GSW reaches the M1 rows from a spine on the left and VG reaches the M2
-rows from one on the right. Every ring is tied to VSS by metal, the lower
-M1 ring through 0.2 um stubs into its bus and the others through a via
-stack beside the row up to the TopMetal2 VSS strap.
+GSW reaches the M1 rows from a spine on the left and VG reaches the M2 rows
+from one on the right. Every ring is tied to VSS by metal, the lower M1
+ring through 0.2 um stubs into its bus and the others through a via stack
+beside the row up to the TopMetal2 VSS strap.
+
+Cbyp is one array of 12 by 5 cmim units of 30 um. Its top plates and the
+VG spine share one TopMetal1 sheet, and the spine reaches the sheet through
+a TopVia1 array along its whole length. The bottom plates share one Metal5
+sheet, which runs the full height of the cell and joins both VSS buses,
+whose Metal2 to Metal5 continue under the TopMetal1 sheet into it. The
+Metal5 sheet is then a second path between the two VSS buses beside the
+TopMetal2 strap.
 
 The conductors are sized for 150 mA peak of drain current at the current
 densities of the SG13G2 Process Specification, section 2 (Metal1 1 mA/um,
-Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um). TopMetal2 is taken at the TopMetal1 figure,
-which is conservative for the thicker layer.
+Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um). TopMetal2 is taken at the
+TopMetal1 figure, which is conservative for the thicker layer. The sheet
+resistances are those of Magic's extraction rules for the kit (Metal1
+110 mohm, Metal2 to Metal5 88 mohm, TopMetal1 18 mohm, TopMetal2 11 mohm
+per square, typical).
 
-========== ================================================ ======== =========
-Conductor  Drawn                                            Rating   Carries
-========== ================================================ ======== =========
-M1 strip   0.3 um of Metal1 to Metal5                       2.7 mA   2.6 mA
-M2 strip   0.3 um of Metal1, 0.38 um of Metal2 and Metal3   1.8 mA   1.7 mA
-Bus        10 um of Metal2 to TopMetal1                     230 mA   150 mA
-VSS strap  10.1 um of TopMetal2                             150 mA   75 mA
-MID strap  4 um of TopMetal2                                60 mA    imbalance
-Gate strap 1.5 um of Metal1, one for each row               1.5 mA   gate AC
-Gate spine 4 um of Metal1, Metal2 and Metal3                20 mA    gate AC
-========== ================================================ ======== =========
+=========== ================================================== ======== ========= =============
+Conductor   Drawn                                              Rating   Carries   Resistance
+=========== ================================================== ======== ========= =============
+M1 strip    0.3 um of Metal1 to Metal5                         2.7 mA   2.6 mA    1.2 ohm
+M2 drain    0.3 um of Metal1, 0.38 um of Metal2 to Metal5      3.3 mA   1.7 mA    1.5 ohm
+M2 source   0.3 um of Metal1, 0.38 um of Metal2 and Metal3     1.8 mA   1.7 mA    2.6 ohm
+Bus         10 um of Metal2 to TopMetal1                       230 mA   150 mA    0.03 ohm
+VSS strap   20 um of TopMetal2, 166 um long                    300 mA   75 mA     0.09 ohm
+MID strap   4 um of TopMetal2, 98 um long                      60 mA    imbalance 0.27 ohm
+Gate strap  1.5 um of Metal1, one for each row                 1.5 mA   gate AC   2 ohm
+GSW spine   4 um of Metal1 to Metal3, 123 um long              20 mA    gate AC   1.0 ohm
+VG spine    6 um of Metal1 to Metal5, 45 um long               54 mA    gate AC   0.14 ohm
+VG sheet    TopMetal1 over Cbyp, 388 by 159 um                 2.4 A    gate AC   0.04 ohm
+VSS sheet   Metal5 under Cbyp, 381 by 166 um                   330 mA   gate AC   0.2 ohm
+=========== ================================================== ======== ========= =============
 
-The strip currents are averages at VDD 1.2 V (about 52 mA of drain current
-over 20 M1 drain strips and 30 M2 drain strips). The upper M1 row returns
-its half of the source current to the VSS port through the VSS strap. The
-gates draw no DC current, only the charge of each carrier period, so the
-gate straps stay on Metal1 and leave Metal2 free for the strips that cross
-them.
+The resistances are hand figures from the sheet resistance, end to end
+along each conductor's longer side. Vias are
+left out of them. The strip currents are averages at VDD 1.2 V (about 52 mA
+of drain current over 20 M1 drain strips and 30 M2 drain strips). The upper
+M1 row returns its half of the source current to the VSS port through the
+VSS strap and the Metal5 sheet. The gates draw no DC current, only the
+charge of each carrier period, so the gate straps stay on Metal1 and leave
+Metal2 free for the strips that cross them.
+
+The MID, DRAIN and VSS ports are labelled over the whole length of their
+buses, and VG on the lower end of its spine, next to the lower M2 row's
+gate strap. Extraction with wire resistance treats a port as one point, so
+a short label at the bus end added the bus's own spreading resistance,
+which the level above will not see once it connects by a strap over the
+bus.
 
 Gate control core
 -----------------
@@ -74,19 +107,46 @@ The transistors sit in one row with a channel of Metal4 tracks above it,
 one track for each net. Resistors and capacitors sit in a second row above
 the channel. Every terminal rises to its track straight from the device,
 on Metal3 from the transistor row and on Metal5 from the row above, so the
-two rows never collide. Ports are labelled on their tracks.
+two rows never collide. Ports are labelled on their tracks, except VG.
+
+VG leaves the cell at a pad right above xriso. Both heads of xriso (20 um
+wide) are strapped over their whole width with via arrays: the upper one
+up into the VG pad, which carries the port label, and the lower one down
+to the out track on 20 um of Metal5. The out track is 2 um of Metal4, and
+a TopMetal1 strap 12 um wide over the channel carries the output current
+the 300 um from the output stage to xriso beside it. The strap stays 2.3 um
+under the capacitors' TopMetal1 tabs (TM1.b asks for 1.64 um).
+
+This wiring adds to Riso's 16.5 ohm and so moves the loop's output pole.
+From the extracted netlist with wire resistance, with the network of each
+net solved for its resistance between device terminals:
+
+=========================================== ============ =========
+Path                                        Before       Now
+=========================================== ============ =========
+xriso to the VG port                        about 63 ohm 1.0 ohm
+out track, from the output stage to xriso   about 15 ohm 4.3 ohm
+=========================================== ============ =========
+
+The out figure is the branch from xriso's terminal to the point where the
+output stage's current meets the feedback divider's tap, taken from the
+three resistances between xriso, the divider and the output transistors.
+Before is the cell as drawn at b56d077 with Cbyp in it (the VG figure from
+the review of the whole specification as built, finding 25) and with the
+out track at 2 um (at 0.4 um, as at b56d077, it was larger again). The
+resistance from the output transistors to the track (about 11 ohm) is
+inside the loop, because the divider senses the track.
 
 The matching is as follows:
 
-- The replica is the right end of the transistor row, below Cbyp, which is
-  the edge that faces the switch pair. It has M2's 30 um finger, L and
+- The replica is the right end of the transistor row, below xriso, the
+  edge that faces the switch pair. It has M2's 30 um finger, L and
   orientation, and a dummy finger on each side.
 - The input pair is drawn as four 40 um fingers in the order xin1, xin2,
   xin2, xin1, with a dummy finger tied to tail at each end of the group.
 - The adder and feedback resistors are two series segments each, placed
   as xrsum1, xrsum2, xrfb1, xrfb2, xrfb2, xrfb1, xrsum2, xrsum1 between two
   dummy segments. The upper ends meet in nested Metal2 jumpers.
-- Cbyp sits beside xriso, which drives VG.
 
 The class-AB coupling (xcab, two units from o1 to pg) sits beside xcc, and
 xrab, which biases pg from pb, is two segments beside the resistor group.
@@ -107,6 +167,7 @@ Device         Type                   Total     Drawn
 ============== ====================== ========= ===========================
 xm1            sg13_lv_nmos L 0.13    800 um    40 x 20 um, two rows
 xm2            sg13_hv_nmos L 0.45    1.8 mm    60 x 30 um, two rows
+xcbyp*         cap_cmim               81 pF     60 units of 30 um, one 12 x 5, in the switch pair
 xref1, xref2   sg13_hv_nmos L 0.6     10 um     1 x 10 um each
 xrefp1, xrefp2 sg13_hv_pmos L 0.5     10 um     1 x 10 um each
 xtail          sg13_hv_pmos L 0.5     60 um     2 x 30 um
@@ -126,48 +187,93 @@ xrz            rppd w 1               30 um     one segment
 xriso          rppd w 20              1 um      one segment
 xrdrop         rppd w 4               3.42 um   one segment
 xcrep*         cap_cmim               24.7 pF   18 units of 30 um, two 3 x 3
-xcbyp*         cap_cmim               81 pF     60 units of 30 um, one 12 x 5
 xcab*          cap_cmim                         2 units of 26 um, one 2 x 1
 other cmim     cap_cmim                         one unit each
 ============== ====================== ========= ===========================
 
 The kit's largest MIM unit is 30 um, so VREP decoupling and Cbyp are
-arrays of units, and the schematic lists them the same way. Cbyp makes the
-gate control core about 865 um wide and 240 um tall.
+arrays of units, and the schematic lists them the same way. The gate
+control core is 484 um wide and 190 um tall.
 
 Results
 -------
 
 Each cell has its own configuration of kind analog with the four corners
-of the specification. Its bench measures the block alone on the extracted
-netlist. The commands are ``signoff run signoff/switch_pair.toml`` and
-``signoff run signoff/gate_control.toml``. ``signoff extract CONFIG CELL``
-writes the extracted netlist to build/extracted.
+of the specification, and both are extracted with wire resistance
+(``parasitics = "rc"`` on the cell), so the rows below are judged with it.
+The commands are ``signoff run signoff/switch_pair.toml`` and ``signoff run
+signoff/gate_control.toml``. ``signoff extract CONFIG CELL`` writes the
+extracted netlist to build/extracted. The RF benches of
+signoff/priclasse.toml still take both cells with capacitance only, because
+one 12 ns envelope level with wire resistance takes about 3 minutes against
+about 30 s. ``make rc-check`` compares the two (next section).
 
-================= ========= ===== ===== ========= ====== =========
-Cell              DRC       LVS   MOS   Resistors MIM    Wiring
-================= ========= ===== ===== ========= ====== =========
-switch_pair       0 errors  match 100   0         0      1736 fF
-gate_control_core 0 errors  match 42    17        86     1513 fF
-================= ========= ===== ===== ========= ====== =========
+================= ========= ===== ===== ========= ====== ============ =========
+Cell              DRC       LVS   MOS   Resistors MIM    Wiring       Wire R
+================= ========= ===== ===== ========= ====== ============ =========
+switch_pair       0 errors  match 100   0         60     2174 fF      2168
+gate_control_core 0 errors  match 42    17        26     1209 fF      666
+================= ========= ===== ===== ========= ====== ============ =========
 
-The switch pair's largest couplings are 935 fF between MID and VSS, from
-the M1 strips side by side on four metals, and 457 fF between DRAIN and
-MID from the M2 strips. The gate control's largest is 345 fF between VG
-and VSS, which adds to Cbyp.
+Wire R is the count of wiring resistors in the netlist with wire
+resistance. The switch pair's largest couplings are 941 fF between MID and
+VSS, from the M1 strips side by side on four metals, 485 fF between VG and
+VSS, which adds to Cbyp, and 482 fF between DRAIN and MID from the M2
+strips.
 
-================= ========== ========= ========= =========
-Bench row         tt         ss_hot    ss_cold   ff_cold
-================= ========== ========= ========= =========
-on-resistance     2.02 ohm   2.74 ohm  2.02 ohm  1.59 ohm
-VG DC error       0.24 mV    0.31 mV   0.16 mV   0.19 mV
-================= ========== ========= ========= =========
+Figures of ``signoff run`` on both configurations, with wire resistance
+(RC) and, from a copy of each configuration without it, with capacitance
+only (C), on the drawn core as committed with this record:
+
+====================== ======= ========= ========= ========= =========
+Bench row              Netlist tt        ss_hot    ss_cold   ff_cold
+====================== ======= ========= ========= ========= =========
+on-resistance          C       2.017 ohm 2.742 ohm 2.022 ohm 1.594 ohm
+on-resistance          RC      2.435 ohm 3.161 ohm 2.438 ohm 2.011 ohm
+bypass at 2.6 GHz      C       0.714 ohm 0.653 ohm 0.653 ohm 0.786 ohm
+bypass at 2.6 GHz      RC      0.792 ohm 0.739 ohm 0.739 ohm 0.857 ohm
+VG DC error            RC      4.36 mV   4.15 mV   4.21 mV   4.57 mV
+====================== ======= ========= ========= ========= =========
 
 The on-resistance is taken with GSW on the driver rail and VG at 1.9 V, and
-the VG error at VDD 1.2 V.
+the VG error at VDD 1.2 V (0.24 mV at tt with capacitance only). The bypass
+row (at most 2 ohm) comes from benches/switch_bypass.sp. M2 is on as in the
+switch's on phase, with VG at 1.9 V through 1 Mohm, and one ampere of AC
+into the VG port reads the impedance from M2's gate spine to the VSS port,
+with Cbyp and M2's gates in parallel.
+
+The on-resistance row (at most 3 ohm) misses at ss_hot with wire
+resistance, by 0.16 ohm, and stands in signoff/pending. The wiring adds
+0.42 ohm at every corner. Most of it is not in the strips and buses. In the
+extracted netlist each finger's source and drain terminal reaches its strip
+through about 2 ohm (the contact rows), and over the 42 M1 and 62 M2 strips
+that sums to about 0.3 ohm. Metal4 and Metal5 on M2's drain strips, wider
+M2 strips, the full-length port labels, the wider VSS strap and the Metal5
+sheet under Cbyp took the wiring from 0.54 ohm (the cell as drawn at
+b56d077) to 0.42 ohm. The rest would need more fingers.
+
+The loop bench at tt, run once with both cells extracted with wire
+resistance (``signoff sim`` on the copy that ``make rc-check`` writes),
+reads 61.1 deg of phase margin, 28.0 MHz of tracking bandwidth, -1.55 dB of
+large-signal tracking at 20 MHz and 4.36 mV of DC error, against 59.7 deg,
+37.3 MHz, -0.21 dB and 0.34 mV with capacitance only. All four meet their
+rows (50 deg, 20 MHz, -3 dB, 20 mV). The other corners were not run with
+wire resistance.
+
+The loss of a Class E stage is about 1.365 Ron/R of the output power, with
+R the network's drain load of about 26 ohm. The 0.42 ohm of wiring then
+costs 2.2% of the output power, 0.096 dB, inside the 0.1 dB set for it.
 
 Envelope with wire resistance
 -----------------------------
+
+``make rc-check`` (scripts/rc_check.tcl, outside CI) writes a copy of
+signoff/priclasse.toml into build/rc with ``parasitics = "rc"`` on both
+drawn cells and runs the envelope bench at tt and ff_cold with that copy
+and with the original, four runs at once. The copies stay out of signoff/,
+because CI runs every configuration there. The table below is written by
+the script. Its tolerances on the difference are 10 mV of VG ripple, 20 mV
+of MID peak, 0.1 dB of Pout and 0.3 deg of AM-PM.
 
 .. rc-check: begin, generated by scripts/rc_check.tcl (make rc-check)
 
@@ -178,12 +284,17 @@ No run yet.
 Planted faults
 --------------
 
-tests/faults/short_vg_spine.patch stops the VG spine at the centre line of
-the upper M2 row, so that row's gate strap ends short of it and its 30
-fingers have no gate connection. The switch pair's configuration plants it
-in a copy, remakes the layout and expects the on-resistance row to fail.
-It does, with 4.44 ohm at ss_hot and three of the four corners over the
-limit.
+tests/faults/short_vg_spine.patch stops the upper M2 row's gate strap at
+the row's last strip, short of the VG spine, so that row's 30 fingers have
+no gate connection. (The spine now reaches the TopMetal1 sheet over its
+whole length, so cutting the spine itself no longer parts a row from VG.)
+The switch pair's configuration plants it in a copy, remakes the layout and
+expects the on-resistance row to fail. signoff cannot judge it while that
+row misses at ss_hot without the fault, so it stands in signoff/pending.
+Planted by hand (the patched script drawn into a scratch folder and checked
+through a copy of the configuration that points at it), the row reads 4.03,
+5.20, 3.92 and 3.30 ohm at tt, ss_hot, ss_cold and ff_cold, over the limit
+at every corner, and LVS reports the row's floating gate net.
 
 tests/faults/half_miller_cap.patch draws the gate control's Miller
 capacitor xcc at 19.8 um a side instead of 28 um, which is half its area
