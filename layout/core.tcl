@@ -435,9 +435,11 @@ set x [mos xrepp sg13_hv_pmos 0.5 [finger xrepp] $fingers(xrepp) $x VAUX VREP pb
 
 set row_right $x
 
-# channel tracks, bottom up
+# Channel tracks, bottom up. VSS and VAUX carry the cell's 1.5 mA over its
+# whole width, and with wire resistance 1.5 um tracks put the replica's
+# source about 30 mV above the VSS port, which VREP and VG then follow.
 set tracks {
-    VSS 1.5 VAUX 1.5 pb 0.4 pg 0.4 nb 0.4 na 0.4 su 0.4 rd 0.4 VREP 0.8 tail 0.4
+    VSS 6.0 VAUX 6.0 pb 0.4 pg 0.4 nb 0.4 na 0.4 su 0.4 rd 2.0 VREP 2.0 tail 0.4
     d1 0.4 o1 0.4 FB 0.4 plus 0.4 TAP 0.4 out 2.0 cz 0.4 VDD 0.4
 }
 set widest $m2_finger
@@ -504,7 +506,25 @@ resistor xrz rppd 1 $rz_length $x $row_low o1 cz riser
 set x [expr {$x + 4}]
 set x [expr {[capacitor xcc 28 {1 1} $x $row_low cz out] + 3}]
 set x [expr {[capacitor xcab $coupling_unit $coupling_grid $x $row_low o1 pg] + 3}]
-resistor xrdrop rppd 4 3.42 $x $row_low rd VREP riser
+
+# The replica's 375 uA runs through xrdrop, so wire in series with it moves
+# VREP: its stubs and 0.3 um risers added about 110 ohm (40 mV) on the rd
+# side. Both heads are strapped over their width down to wide tracks.
+lassign [resistor xrdrop rppd 4 3.42 $x $row_low rd {} jumper] drop_x drop_top
+set drop_x1 [expr {$drop_x - 2.0}]
+set drop_x2 [expr {$drop_x + 2.0}]
+lassign $track(rd) rd_y1 rd_y2
+lassign $track(VREP) vrep_y1 vrep_y2
+rect metal2 $drop_x1 [expr {$row_low - 1.0}] $drop_x2 [expr {$row_low + 0.3}]
+via_stack {m3c via3 via4} $drop_x1 [expr {$row_low - 1.0}] $drop_x2 [expr {$row_low - 0.4}]
+rect metal5 $drop_x1 $rd_y1 $drop_x2 [expr {$row_low - 0.4}]
+rect via4 $drop_x1 $rd_y1 $drop_x2 $rd_y2
+set side_x1 [expr {$drop_x2 + 0.4}]
+set side_x2 [expr {$drop_x2 + 1.9}]
+rect metal2 $drop_x1 [expr {$drop_top - 0.3}] $side_x2 [expr {$drop_top + 1.0}]
+via_stack {m3c via3 via4} $side_x1 [expr {$drop_top + 0.4}] $side_x2 [expr {$drop_top + 1.0}]
+rect metal5 $side_x1 $vrep_y1 $side_x2 [expr {$drop_top + 0.4}]
+rect via4 $side_x1 $vrep_y1 $side_x2 $vrep_y2
 set x [expr {$x + 7}]
 for {set k 1} {$k <= $vrep_cap_arrays} {incr k} {
     set x [expr {[capacitor xcrep$k $cap_unit $vrep_cap_grid $x $row_low VREP VSS] + 3}]
