@@ -439,3 +439,20 @@ On-resistance over 3 ohm at ss_hot with wire resistance (open)
    the extracted netlist), which wider metal does not lower. It is on the
    pending list with the planted fault that needs this row; more M1 and M2
    fingers, with the RF benches rerun, are the next attempt.
+
+VREP moved by the wiring of xrdrop (fixed, rerun pending)
+   With wire resistance the gate_dc bench read VG 42 mV above its
+   capacitance-only value at tt, because xrdrop's stubs and 0.3 um risers
+   and the 0.4 um rd track put about 180 ohm in series with its 240 ohm in
+   the replica's 375 uA path, and the 1.5 um VSS track lifted the
+   replica's source by about 13 mV. The envelope bench with wire resistance
+   read MID 0.05 V higher and AM-PM 0.65 deg lower. xrdrop's heads are now
+   strapped to 2 um tracks and VSS and VAUX are 6 um, and VG is 5 mV above
+   its capacitance-only value.
+
+Pout 0.45 dB lower with wire resistance (open)
+   The envelope bench with both cells extracted with wire resistance read
+   Pout 0.45 dB and drain efficiency 2.9 points lower than with capacitance
+   only, at tt and ff_cold. With only the switch pair so extracted it read
+   0.41 dB lower, where its 0.42 ohm of on-resistance accounts for 0.1 dB.
+   The rest is not yet located.
