@@ -403,3 +403,56 @@ Detector error of 18% and 12.7% with the passives against the transistors (open)
    10%, make crossings). It is on the pending list; a gain set by a ratio
    of like capacitors is the next attempt.
 
+
+Cascode gate bypass and wire resistance
+---------------------------------------
+
+Cbyp behind 63 ohm of wire
+   Cbyp sat at the far end of gate_control_core, behind one 0.3 um Metal5
+   riser and about 800 um of 0.8 um Metal4, so with wire resistance
+   extracted the envelope bench at tt read 1613 mV of VG ripple and a MID
+   peak of 1.89 V (finding 25 of the review of the whole specification as
+   built). Cbyp now sits in the switch pair beside M2's gate spine, on one
+   TopMetal1 sheet with the spine and one Metal5 sheet with both VSS buses.
+   The bypass bench reads 0.79 ohm from the gate spine to VSS at 2.6 GHz at
+   tt with wire resistance, 0.71 ohm with capacitance only.
+
+Out track in series with Riso
+   The out track from the output stage to xriso was 0.4 um of Metal4 for
+   about 300 um, and the VG track 0.8 um to a port 800 um away, together
+   far more than Riso's 16.5 ohm with wire resistance. xriso's heads are now
+   strapped over their 20 um width, VG leaves at a pad right above xriso,
+   and a TopMetal1 strap carries the out current beside the track. The
+   extracted wiring in series with Riso is now about 5 ohm.
+
+Thick strips on M2 raised MID's peak
+   Metal4 and Metal5 on all of M2's strips, 0.55 um wide, cut 0.07 ohm of
+   wiring from the on-resistance but tripled the DRAIN to MID capacitance
+   (0.48 to 1.34 pF), and the envelope bench at tt read a MID peak of
+   1.48 V (1.26 V before). Only the drain strips carry Metal4 and Metal5,
+   0.38 um wide.
+
+On-resistance over 3 ohm at ss_hot with wire resistance (open)
+   With wire resistance the on-resistance reads 3.16 ohm at ss_hot (2.74
+   ohm with capacitance only). Of the 0.42 ohm of wiring, about 0.3 ohm sits
+   between each finger's terminal and its strip (about 2 ohm per strip in
+   the extracted netlist), which wider metal does not lower. It is on the
+   pending list with the planted fault that needs this row; more M1 and M2
+   fingers, with the RF benches rerun, are the next attempt.
+
+VREP moved by the wiring of xrdrop (fixed, rerun pending)
+   With wire resistance the gate_dc bench read VG 42 mV above its
+   capacitance-only value at tt, because xrdrop's stubs and 0.3 um risers
+   and the 0.4 um rd track put about 180 ohm in series with its 240 ohm in
+   the replica's 375 uA path, and the 1.5 um VSS track lifted the
+   replica's source by about 13 mV. The envelope bench with wire resistance
+   read MID 0.05 V higher and AM-PM 0.65 deg lower. xrdrop's heads are now
+   strapped to 2 um tracks and VSS and VAUX are 6 um, and VG is 5 mV above
+   its capacitance-only value.
+
+Pout 0.45 dB lower with wire resistance (open)
+   The envelope bench with both cells extracted with wire resistance read
+   Pout 0.45 dB and drain efficiency 2.9 points lower than with capacitance
+   only, at tt and ff_cold. With only the switch pair so extracted it read
+   0.41 dB lower, where its 0.42 ohm of on-resistance accounts for 0.1 dB.
+   The rest is not yet located.
