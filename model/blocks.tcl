@@ -168,15 +168,15 @@ set num_threads=1
 
 # Driver, switch pair and output network, driven as in the envelope bench, at
 # each {VDD VG} of levels. With closed false, VG comes from a bench source
-# through the Riso and Cbyp values of the gate control (16.5 ohm, 81 pF). With
-# closed true, the gate control drives VG from the VDD pin.
+# through the gate control's Riso value (16.5 ohm), and Cbyp is the switch
+# pair's own. With closed true, the gate control drives VG from the VDD pin.
 proc blocks::rf_deck {prefix levels stop closed} {
     if {$closed} {
         set title "model fit: RF path with the gate loop closed"
         set gate "vaux aux 0 {vaux}\nxgate vddpin vg vrep aux 0 tap tap gate_control_core\n"
     } else {
         set title "model fit: RF path, VG from the bench"
-        set gate "vgate gatesrc 0 dc 1.5\nrgate gatesrc vg 16.5\ncgate vg 0 81p\n"
+        set gate "vgate gatesrc 0 dc 1.5\nrgate gatesrc vg 16.5\n"
     }
     set text [blocks::head $title]
     append text [string map [list @GATE@ $gate] {
