@@ -12,8 +12,14 @@ vsupply vsupply 0 dc 1.2
 rsupply vsupply vddpin 0.5
 
 * rails
-vdrv vdrv 0 dc {vdd}
-vaux vaux 0 dc {vaux}
+vdrv vdrvsrc 0 dc {vdd}
+vaux vauxsrc 0 dc {vaux}
+
+* bond wires
+lbdrv vdrvsrc vdrvb 1n
+rbdrv vdrvb vdrv 0.2
+lbaux vauxsrc vauxb 1n
+rbaux vauxb vaux 0.2
 
 * tester: TEN high, TSEL 01 holds the mux on DETREF
 vten tensrc 0 dc {vdd}

@@ -12,8 +12,14 @@ vsupply vsupply 0 pwl(0 0.4 20n 0.4 120n 1.2 220n 0.4)
 rsupply vsupply vddpin 0.5
 
 * rails
-vdrv vdrv 0 dc {vdd}
-vaux vaux 0 dc {vaux}
+vdrv vdrvsrc 0 dc {vdd}
+vaux vauxsrc 0 dc {vaux}
+
+* bond wires
+lbdrv vdrvsrc vdrvb 1n
+rbdrv vdrvb vdrv 0.2
+lbaux vauxsrc vauxb 1n
+rbaux vauxb vaux 0.2
 
 * mission mode: TEN low, detector disabled but still on RFOUT
 vten tensrc 0 dc 0

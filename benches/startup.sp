@@ -6,13 +6,22 @@ priclasse start-up in both power-up orders, RF off, then a burst of drive remove
 .param ramp=100n
 .param vaux_first=0
 
+* split rails: VAUX at the other end of its range from VDRV (a row's at = vaux)
+.csparam split_rails={abs(vaux - 2.75*vdd) > 0.1 ? 1 : 0}
+
 * supplies, VDD present from the start
 * VDRV rises in 1 us. With VDRV first, VAUX starts 1 us after VDRV is up; with
 * VAUX first, VDRV starts 3 us after the VAUX ramp ends.
 vsupply supply 0 dc {level}
 rsupply supply vdd 0.5
-vdrv vdrv 0 pwl(0 0 {vaux_first*(ramp + 3u) + (1 - vaux_first)*1n} 0 {vaux_first*(ramp + 3u) + (1 - vaux_first)*1n + 1u} {vdd})
-vaux vaux 0 pwl(0 0 {(1 - vaux_first)*2u + vaux_first*1n} 0 {(1 - vaux_first)*2u + vaux_first*1n + ramp} {vaux})
+vdrv vdrvsrc 0 pwl(0 0 {vaux_first*(ramp + 3u) + (1 - vaux_first)*1n} 0 {vaux_first*(ramp + 3u) + (1 - vaux_first)*1n + 1u} {vdd})
+vaux vauxsrc 0 pwl(0 0 {(1 - vaux_first)*2u + vaux_first*1n} 0 {(1 - vaux_first)*2u + vaux_first*1n + ramp} {vaux})
+
+* bond wires
+lbdrv vdrvsrc vdrvb 1n
+rbdrv vdrvb vdrv 0.2
+lbaux vauxsrc vauxb 1n
+rbaux vauxb vaux 0.2
 
 * RF off until a 30-period burst at 20 us (the driver bias settles in about
 * 5 ns), then the drive is removed. The VAUX-first runs leave the drive off,
@@ -49,7 +58,14 @@ let idrv_worst = 0
 let gsw_worst = 0
 let vg_worst = 0
 
-foreach order 0 1
+* At split rails only the level shifters' states with VDRV absent are new, and
+* only the VAUX-first runs see them, so those run alone.
+set orders = ( 0 1 )
+if split_rails = 1
+  set orders = ( 1 )
+end
+
+foreach order $orders
   if $order = 0
     set order_name = "VDRV first"
   else
@@ -191,7 +207,9 @@ if complete = 1
   let shifter_y_absent_mv = 1e3*y_absent_worst
   let mux_vgs_absent_mv = 1e3*vgs_absent_worst
   echo "settle_us = $&settle_worst"
-  echo "settle_vdrv_first_us = $&settle_vdrv_first"
+  if split_rails = 0
+    echo "settle_vdrv_first_us = $&settle_vdrv_first"
+  end
   echo "settle_vaux_first_us = $&settle_vaux_first"
   echo "shifter_y_absent_mv = $&shifter_y_absent_mv"
   echo "mux_vgs_absent_mv = $&mux_vgs_absent_mv"

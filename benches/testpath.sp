@@ -15,11 +15,20 @@ priclasse test path: each channel into a precharged tester pin, RF off
 .param prek=0
 .param s0a=0 s1a=0 s0b=0 s1b=0
 
+* split rails: VAUX at the other end of its range from VDRV (a row's at = vaux)
+.csparam split_rails={abs(vaux - 2.75*vdd) > 0.1 ? 1 : 0}
+
 * supplies, RF off
 vsupply supply 0 dc {level}
 rsupply supply vdd 0.5
-vdrv vdrv 0 dc {vdd}
-vaux vaux 0 dc {vaux}
+vdrv vdrvsrc 0 dc {vdd}
+vaux vauxsrc 0 dc {vaux}
+
+* bond wires
+lbdrv vdrvsrc vdrvb 1n
+rbdrv vdrvb vdrv 0.2
+lbaux vauxsrc vauxb 1n
+rbaux vauxb vaux 0.2
 vrf rfsrc 0 dc -0.51
 rrf rfsrc rfin 50
 rload rfout 0 50
@@ -60,7 +69,14 @@ let iaux_off_worst = 0
 let hv_gate_worst = 0
 let gap_worst = 1e3
 
-foreach level 0.4 1.2
+* At split rails only the level shifters and the mux switches see a new point,
+* and VDD 1.2 V gives the highest channel voltages, so that level runs alone.
+set levels = ( 0.4 1.2 )
+if split_rails = 1
+  set levels = ( 1.2 )
+end
+
+foreach level $levels
   foreach pre 0 1
     foreach channel 0 1 2 3
       * the channel under test, then the next one at 12 us

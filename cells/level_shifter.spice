@@ -3,15 +3,18 @@
 .subckt level_shifter A Y YB VDRV VAUX VSS
 
 * input complement
-xinvp AB A VDRV VDRV sg13_lv_pmos w=1u l=0.13u ng=1 ; twice the nmos for even edges
-xinvn AB A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small, it drives only xpdy's gate
+xinvp AB A VDRV VDRV sg13_lv_pmos w=2u l=0.13u ng=1 ; twice the nmos for even edges
+xinvn AB A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; drives only xpdy's gate, scaled with it
 
-* thick-oxide pull-downs, wide because VDRV leaves them about 0.3 V of overdrive at ss_cold
-xpdyb YB A VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4
-xpdy Y AB VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4
+* thick-oxide pull-downs
+* VDRV 1.08 V leaves them about 0.3 V of overdrive at ss_cold, while VAUX 3.63 V
+* drives the latch PMOS hard. At that point a lone shifter flips from 16 um up
+* and stays put at 12 um (scratch runs), so 32 um gives twice the width needed.
+xpdyb YB A VSS VSS sg13_hv_nmos w=32u l=0.6u ng=4 ; twice the 16 um that flips at VDRV 1.08 V, VAUX 3.63 V, ss, -20 C
+xpdy Y AB VSS VSS sg13_hv_nmos w=32u l=0.6u ng=4 ; same as xpdyb
 
 * cross-coupled latch
-xpuyb YB Y VAUX VAUX sg13_hv_pmos w=1.2u l=0.5u ng=1 ; wide, so that the old channel's PMOS turns off before the new channel conducts; xpdyb still overcomes it at ss_cold
+xpuyb YB Y VAUX VAUX sg13_hv_pmos w=1.2u l=0.5u ng=1 ; wide, so that the old channel's PMOS turns off before the new channel conducts
 xpuy Y YB VAUX VAUX sg13_hv_pmos w=0.3u l=3u ng=1 ; weak, so that YB wins on a VAUX ramp
 xkeep Y YB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 

@@ -33,4 +33,17 @@ xn4 in4 in3 VSS VSS sg13_lv_nmos w=120u l=0.13u ng=15
 * sized for 48 ps edges into M1 at ss_hot
 xp5 GSW in4 VDRV VDRV sg13_lv_pmos w=500u l=0.13u ng=63
 xn5 GSW in4 VSS VSS sg13_lv_nmos w=180u l=0.13u ng=23
+
+* VDRV decoupling beside xp4/xp5
+* The last two stages draw about 5.3 pC from VDRV every period at tt (13.7 mA at
+* 2.6 GHz), most of it in the 35 ps rising edge of GSW. Thin-oxide gate
+* capacitance at 12.6 fF/um2 holds that edge to about 70 mV with 76 pF, and the
+* bond wire refills it between edges. 1 nH against 76 pF rings at 580 MHz with
+* 3.6 ohm characteristic impedance, so an equal MOS capacitor in series with
+* 5 ohm damps it. With the driver, switch pair and network alone behind 1 nH and
+* 0.2 ohm, a scratch run at tt read 24 mV peak to peak on VDRV over the last ten
+* periods of a 12 ns burst, against 34 mV for twice the undamped capacitance.
+xcdec VSS VDRV VSS VSS sg13_lv_nmos w=1200u l=5u ng=60 ; 76 pF, 20 um by 5 um fingers
+xcdamp VSS dampcap VSS VSS sg13_lv_nmos w=1200u l=5u ng=60 ; same as xcdec
+xrdamp VDRV dampcap VSS rppd w=50u l=0.7u b=0 ; 5 ohm, about the wire's 3.6 ohm with margin
 .ends rf_driver

@@ -28,6 +28,9 @@ proc envelope::measure {options} {
     set efficiencies {}
     set settle 0.0
     set gate_ripple 0.0
+    set rail_ripple 0.0
+    set slowest_rise 0.0
+    set slowest_fall 0.0
     set peaks [dict create drain_peak_v -Inf mid_peak_v -Inf m2_vdg_peak_v -Inf]
 
     for {set level 0} {$level < $levels} {incr level} {
@@ -86,12 +89,26 @@ proc envelope::measure {options} {
             set gate_ripple $ripple
         }
 
-        # full-scale level: rails, driver edges
+        # driver rail at the macro's pin, and GSW's edges against its mean
+        set rail [raw::vector $plot vdrv]
+        set vdrv [rf::mean $times $rail $start $stop]
+        set ripple [rf::peak_to_peak $times $rail $start $stop]
+        if {$ripple > $rail_ripple} {
+            set rail_ripple $ripple
+        }
+        lassign [rf::edges $times [raw::vector $plot gsw] 0.0 $vdrv $start $stop] rise fall duty
+        if {$rise > $slowest_rise} {
+            set slowest_rise $rise
+        }
+        if {$fall > $slowest_fall} {
+            set slowest_fall $fall
+        }
+
+        # full-scale level: rail currents, GSW duty
         if {$level == $levels - 1} {
             set iaux [rf::mean $times [raw::vector $plot iaux] $start $stop]
             set idrv [rf::mean $times [raw::vector $plot idrv] $start $stop]
-            set vdrv [rf::mean $times [raw::vector $plot vdrv] $start $stop]
-            lassign [rf::edges $times [raw::vector $plot gsw] 0.0 $vdrv $start $stop] rise fall duty
+            set full_scale_duty $duty
         }
     }
     if {[lindex $supplies end] != [lindex [lsort -real $supplies] end]} {
@@ -114,11 +131,12 @@ proc envelope::measure {options} {
     dict for {name value} $peaks {
         dict set figures $name $value
     }
-    dict set figures gsw_rise_ps [expr {1e12 * $rise}]
-    dict set figures gsw_fall_ps [expr {1e12 * $fall}]
-    dict set figures gsw_duty_pct $duty
+    dict set figures gsw_rise_ps [expr {1e12 * $slowest_rise}]
+    dict set figures gsw_fall_ps [expr {1e12 * $slowest_fall}]
+    dict set figures gsw_duty_pct $full_scale_duty
     dict set figures phase_settle_deg $settle
     dict set figures vg_ripple_mv [expr {1e3 * $gate_ripple}]
+    dict set figures vdrv_ripple_mv [expr {1e3 * $rail_ripple}]
     set phases [rf::unwrap $relative]
     set rows {}
     foreach supply $supplies amplitude $amplitudes phase $phases power $powers \

@@ -8,6 +8,7 @@ source [file join $::root meas envelope.tcl]
 source [file join $::root meas modulated.tcl]
 source [file join $::root meas halving.tcl]
 source [file join $::root meas margin.tcl]
+source [file join $::root meas tester.tcl]
 
 set ::pi [expr {acos(-1.0)}]
 
@@ -113,7 +114,8 @@ proc write_envelope {directory {overrides {}}} {
     set level 0
     foreach supply [dict get $spec supplies] phase [dict get $spec phases_deg] \
             excess [dict get $spec detector_excess] drift [dict get $spec drift_deg_per_ns] \
-            ripple [dict get $spec gate_ripple_v] {
+            ripple [dict get $spec gate_ripple_v] rail_ripple [dict get $spec vdrv_ripple_v] \
+            rise [dict get $spec gsw_rise] fall [dict get $spec gsw_fall] {
         set times [uneven_times 8e-9 0.5e-12 3e-12 [expr {11 + $level}]]
         set amplitude [expr {[dict get $spec amplitude_per_volt] * $supply}]
         set reading [expr {[dict get $spec detector_gain] * $amplitude * (1.0 + $excess)}]
@@ -123,7 +125,7 @@ proc write_envelope {directory {overrides {}}} {
             v(out) [drifting_sine $times $amplitude $frequency $phase $drift] \
             v(drive) [sine $times 0.632 $frequency [dict get $spec drive_phase_deg]] \
             v(vddpin) [constant $times $supply] \
-            v(vdrv) [constant $times 1.2] \
+            v(vdrv) [sine $times [expr {$rail_ripple / 2.0}] $frequency 45.0 1.2] \
             i(idd) [constant $times [dict get $spec supply_current]] \
             i(iaux) [constant $times [dict get $spec aux_current]] \
             i(idrv) [constant $times [dict get $spec driver_current]] \
@@ -131,8 +133,45 @@ proc write_envelope {directory {overrides {}}} {
             v(drain) [sine $times [expr {[dict get $spec drain_peak] * $supply / 1.2 / 2.0}] $frequency 0.0 [expr {[dict get $spec drain_peak] * $supply / 1.2 / 2.0}]] \
             v(mid) [sine $times [expr {[dict get $spec mid_peak] / 2.0}] $frequency 0.0 [expr {[dict get $spec mid_peak] / 2.0}]] \
             v(vg) [sine $times [expr {$ripple / 2.0}] $frequency 90.0 $gate] \
-            v(gsw) [trapezoid $times 1.2 $period [dict get $spec gsw_rise] [dict get $spec gsw_fall] [dict get $spec gsw_high]]]
+            v(gsw) [trapezoid $times 1.2 $period $rise $fall [dict get $spec gsw_high]]]
         write_raw [file join $directory env_$level.raw] $vectors
+        incr level
+    }
+    return $spec
+}
+
+# Five tester levels as the tester bench writes them, from tester_levels.txt:
+# VTEST sits at the reference until 7 ns, moves to the reading at 10 ns and
+# drifts by drift_v across 11 to 14 ns.
+proc write_tester {directory {overrides {}}} {
+    set spec [dict merge [case tester_levels.txt] $overrides]
+    set frequency 2.6e9
+    set reference [dict get $spec reference_v]
+    set level 0
+    foreach supply [dict get $spec supplies] excess [dict get $spec detector_excess] drift [dict get $spec drift_v] {
+        set times [uneven_times 14e-9 0.5e-12 3e-12 [expr {31 + $level}]]
+        set amplitude [expr {[dict get $spec amplitude_per_volt] * $supply}]
+        set reading [expr {$reference + [dict get $spec detector_gain] * $amplitude * (1.0 + $excess)}]
+        set vtest {}
+        foreach time $times {
+            if {$time < 7e-9} {
+                lappend vtest $reference
+            } elseif {$time < 10e-9} {
+                lappend vtest [expr {$reference + ($reading - $reference) * ($time - 7e-9) / 3e-9}]
+            } elseif {$time < 11e-9} {
+                lappend vtest $reading
+            } else {
+                lappend vtest [expr {$reading + $drift * ($time - 11e-9) / 3e-9}]
+            }
+        }
+        set vectors [dict create \
+            time $times \
+            v(out) [sine $times $amplitude $frequency 30.0] \
+            v(vddpin) [constant $times $supply] \
+            v(vtest) $vtest \
+            v(det) [constant $times $reading] \
+            v(detref) [constant $times $reference]]
+        write_raw [file join $directory tester_$level.raw] $vectors
         incr level
     }
     return $spec

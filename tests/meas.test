@@ -178,8 +178,37 @@ test envelope-post-known {the envelope script reads known levels} -body {
         [near [figure $output gsw_fall_ps] 40.0 1.0] \
         [near [figure $output gsw_duty_pct] 45.0 0.3] \
         [near [figure $output phase_settle_deg] 0.0 0.01] \
-        [near [figure $output vg_ripple_mv] 50.0 0.1]
-} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+        [near [figure $output vg_ripple_mv] 50.0 0.1] \
+        [near [figure $output vdrv_ripple_mv] 40.0 0.1]
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+# The largest VDRV ripple of any level, whichever level holds it.
+test envelope-post-rail-ripple-both-orders {the worst VDRV ripple is found in either order} -body {
+    set results {}
+    foreach ripples {{0.01 0.09 0.01 0.01 0.01 0.01 0.01 0.01 0.03} {0.01 0.03 0.01 0.01 0.01 0.01 0.01 0.01 0.09}} {
+        set directory [scratch envelope_rail]
+        write_envelope $directory [dict create vdrv_ripple_v $ripples]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output vdrv_ripple_mv] 90.0 0.1]
+    }
+    set results
+} -result {0 1 0 1}
+
+# GSW's slowest rise and slowest fall, each at a different level than the
+# other, in either order; a fall slower than the rise stays a fall.
+test envelope-post-edges-both-orders {the slowest GSW edges are found in either order} -body {
+    set results {}
+    foreach {rises falls} {
+        {30e-12 30e-12 48e-12 30e-12 30e-12 30e-12 30e-12 30e-12 35e-12} {40e-12 40e-12 40e-12 40e-12 40e-12 40e-12 60e-12 40e-12 45e-12}
+        {35e-12 30e-12 30e-12 30e-12 30e-12 30e-12 30e-12 30e-12 48e-12} {60e-12 40e-12 40e-12 40e-12 40e-12 40e-12 45e-12 40e-12 40e-12}
+    } {
+        set directory [scratch envelope_edges]
+        write_envelope $directory [dict create gsw_rise $rises gsw_fall $falls]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output gsw_rise_ps] 48.0 1.0] [near [figure $output gsw_fall_ps] 60.0 1.0]
+    }
+    set results
+} -result {0 1 1 0 1 1}
 
 # The largest gate ripple of any level, whichever level holds it.
 test envelope-post-ripple-both-orders {the worst gate ripple is found in either order} -body {
@@ -294,6 +323,85 @@ test margin-garbled {an unreadable limit or figure fails} -body {
     list [catch {margin::of "below 8" 6.0}] [catch {margin::of "at most 8" "not measured"}] \
         [catch {margin::of "at most eight" 6.0}]
 } -result {1 1 1}
+
+# tester bench
+
+# Level 1 (0.6 V, 1.2 V amplitude) reads 3 % high, 0.036 V of the 2.4 V at 1.2 V.
+test tester-post-known {the tester script reads known levels} -body {
+    set directory [scratch tester]
+    write_tester $directory
+    lassign [run_post tester.tcl --dir $directory --det-gain 0.5] code output
+    list $code [near [figure $output tester_error_pct] 1.5 0.01] [near [figure $output tester_drift_mv] 0.0 0.01]
+} -result {0 1 1}
+
+test tester-post-factor-two {half the detector gain reads the envelope twice over} -body {
+    set directory [scratch tester_gain]
+    write_tester $directory
+    lassign [run_post tester.tcl --dir $directory --det-gain 0.25] code output
+    list $code [near [figure $output tester_error_pct] 100.0 1.6]
+} -result {0 1}
+
+# DETREF and DET windows swapped: every reading turns negative.
+test tester-post-swapped-windows {readings taken the wrong way round read a negative envelope} -body {
+    set directory [scratch tester_swapped]
+    write_tester $directory
+    lassign [run_post tester.tcl --dir $directory --det-gain 0.5 \
+        --reference-window {11e-9 14e-9} --detector-window {5e-9 7e-9}] code output
+    list $code [expr {[figure $output tester_error_pct] > 190.0}]
+} -result {0 1}
+
+test tester-post-drift-both-orders {the largest drift is found in either order, with its sign} -body {
+    set results {}
+    foreach drifts {{0 -0.005 0 0.002 0} {0 0.002 0 -0.005 0}} {
+        set directory [scratch tester_drift]
+        write_tester $directory [dict create drift_v $drifts]
+        lassign [run_post tester.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output tester_drift_mv] -4.5 0.05]
+    }
+    set results
+} -result {0 1 0 1}
+
+# 0.12 V off at 0.6 V against 0.06 V at 1.0 V, then 0.036 V against 0.12 V:
+# 5 % of the 2.4 V full scale either way.
+test tester-post-error-both-orders {the largest reading error is found in either order} -body {
+    set results {}
+    foreach excess {{0 0.1 0 -0.03 0} {0 0.03 0 -0.06 0}} {
+        set directory [scratch tester_error]
+        write_tester $directory [dict create detector_excess $excess]
+        lassign [run_post tester.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output tester_error_pct] 5.0 0.01]
+    }
+    set results
+} -result {0 1 0 1}
+
+test tester-post-missing {a missing level fails with no figure} -body {
+    set directory [scratch tester_missing]
+    write_tester $directory
+    file delete [file join $directory tester_4.raw]
+    lassign [run_post tester.tcl --dir $directory --det-gain 0.5] code output
+    list $code [regexp -line {^\w+ = } $output]
+} -result {1 0}
+
+test tester-post-garbled {a garbled level fails with no figure} -body {
+    set directory [scratch tester_garbled]
+    write_tester $directory
+    file copy -force [file join $::root tests cases garbled_raw.txt] [file join $directory tester_2.raw]
+    lassign [run_post tester.tcl --dir $directory --det-gain 0.5] code output
+    list $code [regexp -line {^\w+ = } $output]
+} -result {1 0}
+
+test tester-post-window-outside {a reading window past the run's end fails} -body {
+    set directory [scratch tester_outside]
+    write_tester $directory
+    lassign [run_post tester.tcl --dir $directory --det-gain 0.5 --detector-window {11e-9 16e-9}] code output
+    list $code [regexp -line {^\w+ = } $output]
+} -result {1 0}
+
+test tester-post-no-gain {the tester script needs the detector gain} -body {
+    set directory [scratch tester_no_gain]
+    write_tester $directory
+    lindex [run_post tester.tcl --dir $directory] 0
+} -result 1
 
 file delete -force $::scratch_root
 cleanupTests
