@@ -403,3 +403,41 @@ Detector error of 18% and 12.7% with the passives against the transistors (open)
    10%, make crossings). It is on the pending list; a gain set by a ratio
    of like capacitors is the next attempt.
 
+Driver rail and split rails
+---------------------------
+
+VDRV ripple of half a volt behind a bond wire (ss_hot)
+   Every bench fed VDRV from an ideal source, and the driver's last stage
+   charges M1's 800 um gate with 35 to 48 ps edges. Behind 1 nH and
+   0.2 ohm, the envelope bench of commit b56d077 at VDD 0.4 and 1.2 V read
+   504 to 535 mV of ripple on the VDRV pin and lost 2 to 3 dB of output
+   (extracted core, other blocks schematic). The driver's last two stages draw
+   about 5.3 pC per period at tt (13.7 mA), so rf_driver now carries 76 pF
+   of thin-oxide gate capacitance on VDRV and another 76 pF behind 5 ohm,
+   which damps the wire's resonance with the first. Every RF bench now
+   feeds VDRV and VAUX through 1 nH and 0.2 ohm. The envelope bench now
+   reads 25.6 mV of VDRV ripple at tt, 18.7 mV at ss_hot and 33.3 mV at
+   ff_cold (single runs of commit 191e033 with `signoff sim`, extracted
+   core), with Pout 13.70, 12.85 and 13.95 dBm.
+
+MOS decoupling that read 1 pF in place of 120 pF (scratch run, tt)
+   The first scratch run of the decoupling showed no effect from a
+   10000 um2 thin-oxide capacitor, because the device's drain and gate
+   were swapped in the netlist, so the rail saw only the drain junction.
+   The gate now sits on VDRV, with drain, source and bulk on VSS, and a
+   transient charge check reads about 10 fF/um2 at 1.2 V.
+
+Level shifters that never flipped at VDRV 1.08 V with VAUX 3.63 V (ss_cold)
+   The corners tie VDRV and VAUX, so this legal pair never ran. With the
+   8 um pull-downs, a lone shifter at ss and -20 C took YB only to 2.27 V,
+   and the testpath bench read no channel at all. A width sweep flipped it
+   from 16 um up, so the pull-downs are now 32 um, and the shifter flips
+   down to VDRV 1.0 V there. The testpath bench at ss_cold with VAUX
+   3.63 V reads 0.29% channel error and 0.91 ns of break before make.
+
+A deck parameter for split rails that signoff could not set
+   A deck parameter (vaux_split) with its own default in the deck was the
+   first plan, but signoff writes the row's value ahead of the deck, and
+   ngspice keeps the last definition, so the deck's default won. The split
+   rows now set the corner's own vaux with at, and the testpath and
+   start-up decks detect split rails from VDRV and VAUX themselves.
