@@ -3,7 +3,8 @@ priclasse test path: each channel into a precharged tester pin, RF off
 * Each run: the tester holds VTEST at the precharge level (0 V or VAUX, precharge 0 or 1 in the log) with
 * TEN low; at 2 us it releases the pin and raises TEN with TSEL on the channel
 * under test; at 12 us TSEL moves to the next channel (VG to VREP among them,
-* with the pin still holding VG); at 15 us TEN falls. Runs at VDD 0.4 and 1.2 V.
+* with the pin still holding VG); at 15 us TEN falls. Runs at VDD 0.4 and 1.2 V,
+* and at 1.2 V alone when the rails are split.
 * Figures: the worst channel's DC error at 12 us, the settling time to 0.5 %,
 * the largest VG excursion from its value before the first toggle, the
 * time VG takes after each toggle to stay within 20 mV of that value, and

@@ -7,10 +7,10 @@ xinvp AB A VDRV VDRV sg13_lv_pmos w=2u l=0.13u ng=1 ; twice the nmos for even ed
 xinvn AB A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; drives only xpdy's gate, scaled with it
 
 * thick-oxide pull-downs
-* VDRV 1.08 V leaves them about 0.3 V of overdrive at ss_cold, while VAUX 3.63 V
-* drives the latch PMOS hard. At that point a lone shifter flips from 16 um up
-* and stays put at 12 um (scratch runs), so 32 um gives twice the width needed.
-xpdyb YB A VSS VSS sg13_hv_nmos w=32u l=0.6u ng=4 ; twice the 16 um that flips at VDRV 1.08 V, VAUX 3.63 V, ss, -20 C
+* VDRV 1.08 V leaves them about 0.3 V of overdrive at ss and -20 C, while VAUX
+* 3.63 V drives the latch PMOS hard. There a lone shifter flips from 16 um up
+* and stays put at 12 um (scratch runs).
+xpdyb YB A VSS VSS sg13_hv_nmos w=32u l=0.6u ng=4 ; twice the 16 um that flips at that point
 xpdy Y AB VSS VSS sg13_hv_nmos w=32u l=0.6u ng=4 ; same as xpdyb
 
 * cross-coupled latch

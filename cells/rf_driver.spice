@@ -45,5 +45,5 @@ xn5 GSW in4 VSS VSS sg13_lv_nmos w=180u l=0.13u ng=23
 * periods of a 12 ns burst, against 34 mV for twice the undamped capacitance.
 xcdec VSS VDRV VSS VSS sg13_lv_nmos w=1200u l=5u ng=60 ; 76 pF, 20 um by 5 um fingers
 xcdamp VSS dampcap VSS VSS sg13_lv_nmos w=1200u l=5u ng=60 ; same as xcdec
-xrdamp VDRV dampcap VSS rppd w=50u l=0.7u b=0 ; 5 ohm, about the wire's 3.6 ohm with margin
+xrdamp VDRV dampcap VSS rppd w=50u l=0.7u b=0 ; 5 ohm, near the 3.6 ohm of 1 nH against 76 pF
 .ends rf_driver
