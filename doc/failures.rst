@@ -441,3 +441,17 @@ A deck parameter for split rails that signoff could not set
    ngspice keeps the last definition, so the deck's default won. The split
    rows now set the corner's own vaux with at, and the testpath and
    start-up decks detect split rails from VDRV and VAUX themselves.
+
+Envelope levels drifting 0.66 deg at ss_cold behind the bond wire (open)
+   With VDRV behind 1 nH, the envelope bench at ss_cold read 0.66 deg of
+   phase change between the ten periods before each level's window and
+   the window (limit 0.2), at every level alike, so AM-PM (3.77 deg) is
+   not moved. At ss_cold the driver's self-bias needs about 2 ns before
+   GSW switches, and the step in driver current then rings the wire
+   against the decoupling through 3 to 6 ns. GSW's phase follows VDRV's
+   mean by about half a degree per millivolt. Scratch runs of the driver,
+   switch pair and network alone read 0.75 deg with the present 76 pF
+   and 76 pF behind 5 ohm, and still 0.56 deg with 38 pF and 152 pF
+   behind 3 ohm, where VDRV settled by 7 ns. It is on the pending list.
+   A longer damping time constant or a driver that starts sooner are the
+   next attempts; longer levels would cost CPU time that CI does not have.
