@@ -45,15 +45,17 @@ set num_threads=1
 set maxstep = 2p
 save v(rfout) v(rfsrc) v(vddpin) v(vdrv) i(vsupply) i(vaux) i(vdrv) v(xdut.det) v(xdut.detref) v(xdut.drain) v(xdut.mid) v(xdut.vg) v(xdut.gsw)
 
-* one operating point and 12 ns of carrier per level; the figures take the last
+* one operating point and 14 ns of carrier per level; the figures take the last
 * 10 periods, and phase_settle_deg compares them with the 10 periods before.
-* With 81 pF of Cbyp the gate loop's kick at the carrier's start settles in about
-* 6 ns, and 12 ns levels read AM-PM within 0.04 deg of 20 ns ones (scratch runs
-* at tt)
+* The gate loop's kick at the carrier's start settles in about 6 ns. Behind the
+* VDRV bond wire the driver's first current step rings the wire against the
+* driver's decoupling, which at ss_cold still moved the output phase by 0.6 deg
+* between 4 and 8 ns, so the levels are 14 ns (0.02 deg at ss_cold, scratch
+* runs of VDD 0.4 and 1.2 V)
 foreach level 0 1 2 3 4 5 6 7 8
   let supply = 0.4 + 0.1 * $level
   alter vsupply dc = $&supply
-  tran 1p 12n 0 $maxstep
+  tran 1p 14n 0 $maxstep
   let out = v(rfout)
   let drive = v(rfsrc)
   let vddpin = v(vddpin)

@@ -509,3 +509,15 @@ Envelope levels drifting 0.66 deg at ss_cold behind the bond wire (open)
    behind 3 ohm, where VDRV settled by 7 ns. It is on the pending list.
    A longer damping time constant or a driver that starts sooner are the
    next attempts; longer levels would cost CPU time that CI does not have.
+
+Envelope levels not settled behind the VDRV bond wire (ss_cold)
+   With VDRV behind 1 nH, the envelope bench at ss_cold read 0.66 deg of
+   phase change between the ten periods before each level's window and
+   the window (limit 0.2). At ss_cold the driver starts switching about
+   2 ns into a level, and its current step rings the wire against the
+   decoupling into the earlier of the two windows. Scratch runs at VDD 0.4
+   and 1.2 V: the VAUX wire alone changes nothing, an ideal VDRV gives
+   0.02 deg, and 600 pF of damping capacitance behind 1.2 ohm still gave
+   0.47 deg, because the larger capacitance rings slower. Fix: 14 ns levels
+   in place of 12 ns, 0.02 to 0.04 deg at ss_cold with the decoupling as
+   built, for about a sixth more envelope run time.
