@@ -8,9 +8,10 @@ source [file join $here blocks.tcl]
 source [file join $here ofdm.tcl]
 
 namespace eval bench {
-    # the fit uses the first list, the comparison with the loop closed the second
+    # The fit uses the first list. The closed-loop runs take the second, which
+    # holds the range's ends and levels that the fit did not use.
     variable fit_levels {0.4 0.6 0.8 1.0 1.2}
-    variable check_levels {0.5 0.7 0.9 1.1}
+    variable check_levels {0.4 0.45 0.7 0.9 1.15 1.2}
     variable sweep {0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2}
     variable periods 5
     variable fit_stop 8n
@@ -42,9 +43,8 @@ proc bench::gate_offset {points supply} {
     return [bench::interpolate [lsort -real -index 0 $points] $supply]
 }
 
-# Largest difference between the model's and the transistors' phase, each
-# referenced at the lowest VDD. levels: list of {VDD transistor_deg model_deg}.
-proc bench::ampm_error {levels} {
+# Compared levels {VDD transistor_deg model_deg}, checked and sorted by VDD.
+proc bench::compared {levels} {
     if {[llength $levels] < 2} {
         error "the AM-PM comparison needs two or more levels"
     }
@@ -54,7 +54,13 @@ proc bench::ampm_error {levels} {
         }
         fit::numbers "compared level" $level
     }
-    set levels [lsort -real -index 0 $levels]
+    return [lsort -real -index 0 $levels]
+}
+
+# Largest difference between the model's and the transistors' phase, each
+# referenced at the lowest VDD. levels: list of {VDD transistor_deg model_deg}.
+proc bench::ampm_error {levels} {
+    set levels [bench::compared $levels]
     lassign [lindex $levels 0] - transistor_reference model_reference
     set worst 0.0
     foreach level $levels {
@@ -63,6 +69,29 @@ proc bench::ampm_error {levels} {
         set worst [expr {max($worst, abs($difference))}]
     }
     return $worst
+}
+
+# Difference between the model's and the transistors' AM-PM over the same
+# levels, each the range of its unwrapped phase. levels as for ampm_error.
+proc bench::range_error {levels} {
+    set levels [bench::compared $levels]
+    set transistor [rf::range [rf::unwrap [lmap level $levels {lindex $level 1}]]]
+    set model [rf::range [lmap level $levels {lindex $level 2}]]
+    return [expr {abs($model - $transistor)}]
+}
+
+# Agreement of the model with the closed-loop transistor runs. The phase is
+# compared at the held-out levels, referenced at the lowest of them, and at
+# every closed-loop level, referenced at the lowest, and the two AM-PM ranges
+# over every closed-loop level. The range alone would miss a model whose phase
+# at the lowest level is wrong toward the middle of the curve.
+proc bench::agreement {held_out closed} {
+    set result [dict create \
+        held_out [bench::ampm_error $held_out] \
+        curve [bench::ampm_error $closed] \
+        range [bench::range_error $closed]]
+    dict set result worst [tcl::mathfunc::max {*}[dict values $result]]
+    return $result
 }
 
 proc bench::one {records what} {
@@ -169,7 +198,7 @@ proc bench::main {} {
     set network_fit [fit::fit_network $model $network_levels]
     set model [dict get $network_fit params]
 
-    # transistors with the loop closed, at levels the fit did not use
+    # transistors with the loop closed, at the ends and the held-out levels
     set closed_levels [lmap supply $check_levels {list $supply 0}]
     blocks::run $directory model_check [blocks::rf_deck model_check $closed_levels $bench::check_stop 1]
     set checked {}
@@ -196,13 +225,18 @@ proc bench::main {} {
     set at_sweep [lrange $static [llength $supplies] [expr {[llength $supplies] + [llength $sweep] - 1}]]
     set at_grid [lrange $static end-[expr {[llength $grid_supplies] - 1}] end]
 
-    # AM-PM error at the check levels
+    # AM-PM error: held-out levels, and the AM-PM over every closed-loop level
     set model_check [lrange $at_levels [llength $fitted_rf] end]
-    set compared {}
-    foreach level $checked record $model_check {
-        lappend compared [list [dict get $level supply] [dict get $level phase] [dict get $record phase]]
+    set closed {}
+    set held_out {}
+    foreach level $checked record $model_check nominal $check_levels {
+        set compared [list [dict get $level supply] [dict get $level phase] [dict get $record phase]]
+        lappend closed $compared
+        if {$nominal ni $fit_levels} {
+            lappend held_out $compared
+        }
     }
-    set ampm_error [bench::ampm_error $compared]
+    set agreement [bench::agreement $held_out $closed]
     set model_ampm [rf::range [lmap record $at_sweep {dict get $record phase}]]
     set transistor_ampm [rf::range [rf::unwrap [lmap level $checked {dict get $level phase}]]]
 
@@ -250,7 +284,10 @@ proc bench::main {} {
     ofdm::write_points [file join $directory evm_symbols.txt] $constellation
 
     # figures
-    figures::print ampm_error_deg $ampm_error
+    figures::print ampm_error_deg [dict get $agreement worst]
+    figures::print ampm_heldout_deg [dict get $agreement held_out]
+    figures::print ampm_curve_error_deg [dict get $agreement curve]
+    figures::print ampm_range_error_deg [dict get $agreement range]
     figures::print model_ampm_deg $model_ampm
     figures::print check_ampm_deg $transistor_ampm
     figures::print evm_db $evm

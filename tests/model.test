@@ -135,6 +135,66 @@ test ampm-error-one-level {one level is no comparison} -body {
     bench::ampm_error {{0.5 95.0 94.0}}
 } -returnCodes error -match glob -result {*two or more levels*}
 
+# closed-loop levels 0.4 to 1.2 V, transistor and model phases equal
+set ::closed {{0.4 93.6 93.6} {0.45 94.4 94.4} {0.7 96.9 96.9} {0.9 97.7 97.7} {1.15 98.2 98.2} {1.2 98.3 98.3}}
+
+proc held_out {levels} {
+    lmap level $levels {expr {[lindex $level 0] in {0.45 0.7 0.9 1.15} ? $level : [continue]}}
+}
+
+proc model_at {levels supply shift} {
+    lmap level $levels {
+        if {[lindex $level 0] == $supply} {
+            lset level 2 [expr {[lindex $level 2] + $shift}]
+        }
+        set level
+    }
+}
+
+test agreement-matched {a model that equals the transistors agrees at every level} -body {
+    dict map {name value} [bench::agreement [held_out $::closed] $::closed] {format %.3f $value}
+} -result {held_out 0.000 curve 0.000 range 0.000 worst 0.000}
+
+test agreement-end-segment-inward {the model 2 deg high at 0.4 V only, toward the curve's middle, fails} -body {
+    set levels [model_at $::closed 0.4 2.0]
+    set result [bench::agreement [held_out $levels] $levels]
+    list [format %.3f [dict get $result held_out]] [format %.3f [dict get $result range]] \
+        [format %.3f [dict get $result worst]] [expr {[dict get $result worst] > 1.5}]
+} -result {0.000 0.800 2.000 1}
+
+test agreement-end-segment-outward {the model 1.6 deg low at 0.4 V only widens its AM-PM and fails} -body {
+    set levels [model_at $::closed 0.4 -1.6]
+    set result [bench::agreement [held_out $levels] $levels]
+    list [format %.3f [dict get $result range]] [format %.3f [dict get $result worst]] [expr {[dict get $result worst] > 1.5}]
+} -result {1.600 1.600 1}
+
+test agreement-top-segment {the model 1.7 deg low at 1.2 V only fails} -body {
+    set levels [model_at $::closed 1.2 -1.7]
+    expr {[dict get [bench::agreement [held_out $levels] $levels] worst] > 1.5}
+} -result 1
+
+test agreement-held-out-reference {the held-out levels are referenced at 0.45 V, the lowest of them} -body {
+    set levels [model_at $::closed 0.45 1.0]
+    format %.3f [dict get [bench::agreement [held_out $levels] $levels] held_out]
+} -result 1.000
+
+test range-error-both-orders {the AM-PM difference is the same whatever the level order} -body {
+    set levels {{0.4 93.6 93.0} {0.7 96.9 96.1} {1.2 98.3 98.5}}
+    list [format %.3f [bench::range_error $levels]] [format %.3f [bench::range_error [lreverse $levels]]]
+} -result {0.800 0.800}
+
+test range-error-wrapped {transistor phases across the 180 deg seam give their unwrapped range} -body {
+    format %.3f [bench::range_error {{0.4 178.0 178.0} {0.8 -179.0 181.0} {1.2 -177.5 182.5}}]
+} -result 0.000
+
+test range-error-garbled {a compared level that is not a number fails} -body {
+    bench::range_error {{0.4 93.6 93.6} {0.7 abc 96.9}}
+} -returnCodes error -match glob -result {*not every value is a number*}
+
+test range-error-one-level {one level is no AM-PM} -body {
+    bench::range_error {{0.4 93.6 93.6}}
+} -returnCodes error -match glob -result {*two or more levels*}
+
 test inverse-amam {the inverse AM-AM interpolates and clamps at both ends} -body {
     set grid {{0.4 0.4} {0.8 1.0} {1.2 1.5}}
     list [bench::inverse $grid 0.7] [bench::inverse $grid 0.1] [bench::inverse $grid 2.0]
