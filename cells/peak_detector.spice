@@ -6,7 +6,7 @@
 * from the level shifter rather than a local inverter: an inverter behind the latch
 * kept the whole amplifier's operating point from converging. The gate bias divider stays
 * connected in both modes, so that with TEN low the coupled follower gate still
-* sits at about 1.3 V: it swings 0.1 to 2.5 V at the largest output and no
+* sits at about 1.3 V: it swings about 0.7 to 1.9 V at the largest output and no
 * junction on RFOUT's path turns on, so the load that the detector puts on
 * RFOUT does not change between test and mission mode.
 
@@ -19,12 +19,16 @@ xcbias bias VSS cap_cmim w=26u l=26u ; 1 pF holds the tap against the gates' RF 
 
 * RF follower
 xcc RFOUT g cap_cmim w=7.5u l=7.5u ; 0.084 pF (0.093 at the high cap corner), under the 0.1 pF limit, 730 ohm at 2.6 GHz
-xrg bias g VSS rhigh w=1u l=21u ; about 30 kohm, pole near 35 MHz, far below the carrier and fast against the 5 ns settling
-xfol VAUX g DET VSS sg13_hv_nmos w=32u l=0.45u ng=8 ; wide so that DET is within 3% of final 5 ns after the drive starts; 0.74 of the coupled swing reaches its gate
+xcs1 g VSS cap_cmim w=7.5u l=7.5u ; two units of xcc to VSS: the divider is a ratio of like cmim, and the follower's gate is about a tenth of the node
+xcs2 g VSS cap_cmim w=7.5u l=7.5u ; same as xcs1
+xrg bias g VSS rhigh w=1u l=21u ; about 30 kohm, pole near 20 MHz, far below the carrier and fast against the 5 ns settling
+xfol VAUX g DET VSS sg13_hv_nmos w=32u l=0.45u ng=8 ; wide so that DET is within 3% of final 5 ns after the drive starts
 xchold DET VSS cap_cmim w=26u l=26u ; 1 pF hold, the low end of the plan's range for speed, 17 mV droop a period
 
 * reference follower, the same devices with no RF
 xccr VSS gr cap_cmim w=7.5u l=7.5u ; same as xcc, tied to VSS
+xcsr1 gr VSS cap_cmim w=7.5u l=7.5u ; same as xcs1
+xcsr2 gr VSS cap_cmim w=7.5u l=7.5u ; same as xcs1
 xrgr bias gr VSS rhigh w=1u l=21u ; same as xrg
 xfolr VAUX gr DETREF VSS sg13_hv_nmos w=32u l=0.45u ng=8 ; same as xfol
 xcholdr DETREF VSS cap_cmim w=26u l=26u ; same as xchold

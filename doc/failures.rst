@@ -403,3 +403,32 @@ Detector error of 18% and 12.7% with the passives against the transistors (open)
    10%, make crossings). It is on the pending list; a gain set by a ratio
    of like capacitors is the next attempt.
 
+
+Model and detector
+------------------
+
+Model agreement checked between fit points only (fixed)
+   model_agreement compared the model with closed-loop runs at 0.5, 0.7,
+   0.9 and 1.1 V, referenced at 0.5 V, so the segment from 0.4 to 0.5 V,
+   which holds more than a third of the AM-PM, was never compared. The
+   closed-loop runs now cover 0.4, 0.45, 0.7, 0.9, 1.15 and 1.2 V, and the
+   figure is the worst of the held-out phase, the phase at every closed
+   level referenced at 0.4 V, and the AM-PM over the six levels. At tt it
+   reads 0.60 deg, set by the phase at 0.68 V referenced at 0.39 V.
+
+Detector gain set by the follower's gate capacitance (partly fixed)
+   The 0.084 pF coupling worked against about 0.03 pF of follower gate,
+   so the coupled fraction (0.74) moved with the cmim corner against the
+   transistors. Two units of the coupling cmim now go from the follower
+   gate to VSS, in the reference follower as well, and the nominal gain is
+   0.224. With ff transistors and wcs passives the error fell from 12.7% to
+   7.0%. With ss transistors and bcs passives it fell only from 18.0% to
+   15.2%, because most of that error is not in the detector. The detector
+   reads the positive peak of RFOUT, and the output network's harmonics
+   move the peak against the fundamental: the peak is 1.07 times the
+   fundamental at tt and 0.92 times at ss with bcs passives, while the
+   detector's own gain (DET minus DETREF over the peak) moves by under 2%
+   between them. Half the peak-to-peak swing stays within 3% of the
+   fundamental at all three, so a detector that reads both peaks, or an
+   output network whose harmonics hold over the cmim spread, is the next
+   attempt. It stays on the pending list.

@@ -94,18 +94,33 @@ or measure stops the bench with a non-zero exit. The runs are:
    and Cbyp. Each level is 8 ns, read over its last 5 carrier periods.
 3. The switch pair alone, 15 operating points for Ron and 45 AC points for
    the drain capacitance.
-4. The RF path with the gate loop closed at VDD 0.5, 0.7, 0.9 and 1.1 V,
-   which the fit does not use, 10 ns each.
+4. The RF path with the gate loop closed at VDD 0.4, 0.45, 0.7, 0.9, 1.15
+   and 1.2 V, 10 ns each. The fit does not use 0.45, 0.7, 0.9 and 1.15 V.
+   The ends of the range are run again here because the fit's own RF runs
+   take VG from a bench source, and the comparison needs the loop closed.
 5. The fitted model at every level of both RF runs, at 0.4 to 1.2 V in
    0.1 V steps, and on a 10 mV grid for the inverse AM-AM, each an
    operating point. Then the OFDM envelope (see below).
 
-ampm_error_deg is the largest difference between the model's and the
-transistors' phase at the four closed-loop levels, each curve referenced at
-its lowest level (VDD 0.5 V). model_ampm_deg is the model's own AM-PM over
-0.4 to 1.2 V. The run folder keeps model_levels.txt, with VDD, the
-transistor amplitude and phase, and the model amplitude and phase at every
-level of both RF runs.
+ampm_error_deg is the largest of three comparisons of the model with the
+closed-loop runs, which the bench also prints on their own:
+
+====================== =========================================================
+Figure                 Comparison
+====================== =========================================================
+ampm_heldout_deg       phase at the four held-out levels, each curve referenced at 0.45 V
+ampm_curve_error_deg   phase at all six closed-loop levels, each curve referenced at 0.4 V
+ampm_range_error_deg   the model's AM-PM against the transistors' over the six levels
+====================== =========================================================
+
+The range comparison alone is not enough. A model whose phase at 0.4 V is
+2 deg high, toward the middle of the curve, changes its AM-PM by less than
+that, while the phase referenced at 0.4 V shows the full 2 deg (the model
+tests hold this case). check_ampm_deg is the transistors' AM-PM over the six
+closed-loop levels, and model_ampm_deg is the model's own AM-PM over 0.4 to
+1.2 V in 0.1 V steps. The run folder keeps model_levels.txt, with VDD,
+the transistor amplitude and phase, and the model amplitude and phase at
+every level of both RF runs.
 
 EVM
 ---
@@ -133,19 +148,26 @@ none reached it with the 52-carrier envelope (EVM stretch attempts record).
 Results
 -------
 
-From ``signoff sim signoff/priclasse.toml model --corner CORNER --samples 0``
-at commit d7e408c, on the model with the core extracted and the other
-blocks schematic. The CPU time is that of the whole bench at one thread,
-measured with two such runs at a time on the 8-core machine.
+From ``signoff sim signoff/priclasse.toml model --corner CORNER`` on the
+commit that brought the six closed-loop levels, on the model with the core
+extracted and the other blocks schematic. The time is the wall time of the
+whole bench at one thread, with two simulations of ours and others' runs
+sharing the 8-core machine. ss_cold and ff_cold have not been run with the
+six levels. With the four levels of 0.5 to 1.1 V they read 0.34 and
+0.18 deg (commit d7e408c).
 
-======== ============== ============== ====== ======== =========
-Corner   ampm_error_deg model_ampm_deg evm_db vrep_v   CPU (s)
-======== ============== ============== ====== ======== =========
-tt       0.27           4.41           -18.7  0.812    80
-ss_hot   0.37           4.60           -18.8  0.844    79
-ss_cold  0.34           3.81           -18.1  0.911    78
-ff_cold  0.18           4.73           -18.4  0.767    99
-======== ============== ============== ====== ======== =========
+======== ============== ======== ===== ===== ============== ====== ========
+Corner   ampm_error_deg held-out curve range model_ampm_deg evm_db time (s)
+======== ============== ======== ===== ===== ============== ====== ========
+tt       0.60           0.41     0.60  0.16  4.41           -18.7  110
+ss_hot   0.84           0.58     0.84  0.11  4.60           -18.8  109
+======== ============== ======== ===== ===== ============== ====== ========
+
+At both corners the worst is the curve comparison at VDD 0.69 V (0.7 V
+named), where the model's phase lies 0.6 to 0.8 deg below the
+transistors', referenced at 0.39 V. The transistors' AM-PM over the six
+closed-loop levels (check_ampm_deg) is 4.64 deg at tt and 4.76 deg at
+ss_hot.
 
 Coefficients fitted at tt: tau 4.23 ns (tracking corner 37.6 MHz), rate_up
 61.5 V/us, rate_down 100.3 V/us, rm1 1.061 ohm, rm2 0.955 ohm V, vt2
@@ -157,6 +179,7 @@ Planted fault
 
 tests/faults/large_match_cap.patch draws the match capacitor at RFOUT
 44.7 um square, about 3.0 pF in place of 1.2 pF. The fit follows the
-circuit, so ampm_error_deg stays small (0.21 deg at tt), but the model's
+circuit, so ampm_error_deg stays small (0.21 deg at tt with the four
+levels of commit d7e408c; not rerun with six), but the model's
 AM-PM rises from 4.41 deg to 10.0 deg at tt, over the specification's
 8 deg, and the project row model_ampm fails.
