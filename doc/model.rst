@@ -148,9 +148,9 @@ none reached it with the 52-carrier envelope (EVM stretch attempts record).
 Results
 -------
 
-From ``signoff sim signoff/priclasse.toml model --corner CORNER`` on the
-commit that brought the six closed-loop levels, on the model with the core
-extracted and the other blocks schematic. The time is the wall time of the
+From ``signoff sim signoff/priclasse.toml model --corner CORNER`` at
+commit f9c3f90, on the model with the core extracted and the other blocks
+schematic. The time is the wall time of the
 whole bench at one thread, with two simulations of ours and others' runs
 sharing the 8-core machine. ss_cold and ff_cold have not been run with the
 six levels. With the four levels of 0.5 to 1.1 V they read 0.34 and

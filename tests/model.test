@@ -139,7 +139,13 @@ test ampm-error-one-level {one level is no comparison} -body {
 set ::closed {{0.4 93.6 93.6} {0.45 94.4 94.4} {0.7 96.9 96.9} {0.9 97.7 97.7} {1.15 98.2 98.2} {1.2 98.3 98.3}}
 
 proc held_out {levels} {
-    lmap level $levels {expr {[lindex $level 0] in {0.45 0.7 0.9 1.15} ? $level : [continue]}}
+    set result {}
+    foreach level $levels {
+        if {[lindex $level 0] in {0.45 0.7 0.9 1.15}} {
+            lappend result $level
+        }
+    }
+    return $result
 }
 
 proc model_at {levels supply shift} {
