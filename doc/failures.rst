@@ -421,14 +421,21 @@ Detector gain set by the follower's gate capacitance (partly fixed)
    so the coupled fraction (0.74) moved with the cmim corner against the
    transistors. Two units of the coupling cmim now go from the follower
    gate to VSS, in the reference follower as well, and the nominal gain is
-   0.224. With ff transistors and wcs passives the error fell from 12.7% to
-   7.0%. With ss transistors and bcs passives it fell only from 18.0% to
-   15.2%, because most of that error is not in the detector. The detector
-   reads the positive peak of RFOUT, and the output network's harmonics
-   move the peak against the fundamental: the peak is 1.07 times the
-   fundamental at tt and 0.92 times at ss with bcs passives, while the
-   detector's own gain (DET minus DETREF over the peak) moves by under 2%
-   between them. Half the peak-to-peak swing stays within 3% of the
-   fundamental at all three, so a detector that reads both peaks, or an
-   output network whose harmonics hold over the cmim spread, is the next
-   attempt. It stays on the pending list.
+   0.224. RFOUT now sees about 0.06 pF through the divider in place of
+   about 0.02 pF, and the envelope bench at tt read 13.73 dBm and an AM-PM
+   of 4.75 deg, against 13.68 dBm and 4.71 deg before. With ff transistors
+   and wcs passives the error fell from 12.7% to 7.0%. With ss transistors
+   and bcs passives it fell only from 18.0% to 15.2%, because most of that
+   error is not in the detector. The detector reads the positive peak of
+   RFOUT, and the output network's harmonics move the peak against the
+   fundamental: the peak is 1.07 times the fundamental at tt, 1.00 times at
+   ss_hot and 0.92 times at ss with bcs passives, while the detector's own
+   gain (DET minus DETREF over the peak) moves by under 2% between tt and
+   the bcs crossing. The old detector's gain fell with ss transistors and
+   partly hid this at ss_hot, which now reads 8.7% against 5.7% before.
+   Over tt, ss_hot, ff_cold and the two passive crossings the peak lies
+   between 0.90 and 1.12 times the fundamental, and half the peak-to-peak
+   swing between 0.99 and 1.05 times, so a detector that reads both peaks,
+   or an output network whose harmonics hold over the cmim spread, is the
+   next attempt.
+   It stays on the pending list.
