@@ -90,8 +90,8 @@ or measure stops the bench with a non-zero exit. The runs are:
    VDD step.
 2. The RF path (driver, switch pair, output network, driven as in the
    envelope bench) at VDD 0.4, 0.6, 0.8, 1.0 and 1.2 V. VG comes from a
-   bench source at VDD + VREP through 16.5 ohm and 81 pF, the values of Riso
-   and Cbyp. Each level is 8 ns, read over its last 5 carrier periods.
+   bench source at VDD + VREP through 16.5 ohm, the value of Riso, with
+   the switch pair's own Cbyp. Each level is 8 ns, read over its last 5 carrier periods.
 3. The switch pair alone, 15 operating points for Ron and 45 AC points for
    the drain capacitance.
 4. The RF path with the gate loop closed at VDD 0.4, 0.45, 0.7, 0.9, 1.15
