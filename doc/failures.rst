@@ -539,7 +539,7 @@ Detector gain set by the follower's gate capacitance (partly fixed)
    so the coupled fraction (0.74) moved with the cmim corner against the
    transistors. Two units of the coupling cmim now go from the follower
    gate to VSS, in the reference follower as well, and the nominal gain is
-   0.224. RFOUT now sees about 0.06 pF through the divider in place of
+   0.219. RFOUT now sees about 0.06 pF through the divider in place of
    about 0.02 pF, and the envelope bench at tt read 13.73 dBm and an AM-PM
    of 4.75 deg, against 13.68 dBm and 4.71 deg before. With ff transistors
    and wcs passives the error fell from 12.7% to 7.0%. With ss transistors
@@ -557,3 +557,12 @@ Detector gain set by the follower's gate capacitance (partly fixed)
    or an output network whose harmonics hold over the cmim spread, is the
    next attempt.
    It stays on the pending list.
+
+Detector gain centred on the tt run alone
+   The nominal gain was first taken as 0.224, which gave the smallest
+   error at tt, but the tester bench at ss_hot then read 9.995% against
+   the 10% limit. From the levels that the envelope bench wrote at tt,
+   ss_hot, ss_cold, ff_cold and the six tt samples, the largest error over
+   all of them is smallest near 0.219 (about 6.7% at ss_hot, against
+   8.7% with 0.224), so the datasheet states 0.219. The gain stays one
+   untrimmed value for every part.

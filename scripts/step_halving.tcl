@@ -7,7 +7,7 @@ cd $root
 source [file join $root meas figures.tcl]
 
 figures::run {
-    set options [figures::options $argv {config signoff/priclasse.toml corner tt det-gain 0.224 reuse 0}]
+    set options [figures::options $argv {config signoff/priclasse.toml corner tt det-gain 0.219 reuse 0}]
     set corner [dict get $options corner]
 
     # two copies of the bench that differ in their step alone; copies, so that
