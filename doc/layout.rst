@@ -332,6 +332,14 @@ through a copy of the configuration that points at it), the row reads 4.03,
 5.20, 3.92 and 3.30 ohm at tt, ss_hot, ss_cold and ff_cold, over the limit
 at every corner, and LVS reports the row's floating gate net.
 
+tests/faults/open_bypass_via.patch leaves out the TopVia1 array that joins
+the VG spine to the TopMetal1 sheet of the Cbyp top plates, so Cbyp hangs
+off the cell unconnected. The switch pair's configuration plants it and
+expects the bypass impedance row (at most 2 ohm) to fail, which it does at
+every corner, where the gates then see only their own capacitance (``signoff
+run`` of a copy of the configuration with the fault, on the core of this
+record).
+
 tests/faults/half_miller_cap.patch draws the gate control's Miller
 capacitor xcc at 19.8 um a side instead of 28 um, which is half its area
 (0.59 pF for 1.18 pF), and changes the schematic to match. The drawn cell
