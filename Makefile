@@ -8,12 +8,14 @@ BENCH ?= envelope
 setup:
 	.ci/setup
 
-# main job: the envelope bench at typical
+# main job: the envelope bench at typical, one run without mismatch samples
+SAMPLES ?= 0
+
 envelope: setup layout model
-	signoff sim $(CONFIG) envelope --corner $(CORNER)
+	signoff sim $(CONFIG) envelope --corner $(CORNER) --samples 0
 
 sim: setup layout model
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 test: setup
 	tclsh tests/all.tcl

@@ -335,8 +335,8 @@ at every corner, and LVS reports the row's floating gate net.
 tests/faults/open_bypass_via.patch leaves out the TopVia1 array that joins
 the VG spine to the TopMetal1 sheet of the Cbyp top plates, so Cbyp hangs
 off the cell unconnected. The switch pair's configuration plants it and
-expects the bypass impedance row (at most 2 ohm) to fail, which it does at
-every corner, where the gates then see only their own capacitance (``signoff
+expects the bypass impedance row (at most 2 ohm) to fail. It reads 14.2 to
+15.4 ohm at the four corners, the gates' own capacitance alone (``signoff
 run`` of a copy of the configuration with the fault, on the core of this
 record).
 
