@@ -9,7 +9,9 @@ minor (a rating or margin is lost).
 
 Cases found while the envelope model, the decoder through the stock flow
 and the planted faults were built are numbered on from finding 19, each
-shown by the run it names.
+shown by the run it names. Findings 25 to 32 come from a review of the
+whole design as built, read as netlists, layout script, benches and
+waveforms, each checked against a CI run or the run named.
 
 .. list-table::
    :header-rows: 1
@@ -250,6 +252,86 @@ shown by the run it names.
        schematic together and remakes the layout; gate_control's own
        configuration passes DRC and LVS on the planted copy.
      - the fault half_miller_cap on ``loop_pm``
+   * - 25
+     - The cascode gate's bypass was no RF ground as drawn. Cbyp sat at
+       the far end of the gate control core, about 63 ohm of wire from
+       the VG port, and an envelope run at tt with both drawn cells
+       extracted with wire resistance read 1613 mV of VG ripple, 1.89 V
+       on MID and 11.58 dBm.
+     - blocker
+     - Cbyp moved into the switch pair's cell along M2's gate spine, with
+       VG and VSS on wide top-metal straps, so the gate charge circulates
+       inside one cell. Both drawn blocks are extracted with wire
+       resistance in their own configurations.
+     - switch_pair, with wire resistance: ``switch_bypass_impedance``
+       (0.74 to 0.86 ohm) and the planted fault open_bypass_via;
+       ``make rc-check``
+       (envelope at tt and ff_cold, both cells RC-extracted, in the drawn
+       core's document)
+   * - 26
+     - model_agreement compared the model with the transistors at 0.5 to
+       1.1 V only, while more than a third of the AM-PM lies between 0.4
+       and 0.5 V.
+     - major
+     - Closed-loop check levels that span the range, 0.45 and 1.15 V
+       among them, referenced at the lowest, and the model's AM-PM over
+       0.4 to 1.2 V against the transistors' over the same levels.
+     - model: ``model_agreement``; the end-segment case in the model tests
+   * - 27
+     - VDRV was an ideal source and the macro had no decoupling on it. Fed
+       through 1 nH and 0.2 ohm, the envelope bench at ss_hot read about
+       0.5 V of ripple on VDRV and about 2.5 dB less output.
+     - blocker
+     - Decoupling on VDRV beside the driver's last two stages, and VDRV
+       and VAUX fed through 1 nH and 0.2 ohm in every RF bench.
+     - envelope: ``vdrv_ripple`` at every corner, GSW edges printed
+   * - 28
+     - The corners tie VDRV and VAUX, so the level shifter's weakest legal
+       point (VDRV 1.08 V with VAUX 3.63 V, slow and cold) never ran. With
+       VAUX alone at 3.63 V at ss_cold no level shifter flipped.
+     - blocker
+     - The test path and start-up benches also run with VAUX at the other
+       end of its range from the corner's VDRV. The
+       level shifter's pull-downs are 32 um, twice the 16 um from which a
+       lone shifter flips at that point.
+     - testpath: ``testpath_dc_error_split_slow`` and ``_fast``,
+       ``testpath_break_before_make_split_slow`` and ``_fast``; startup:
+       ``startup_shifters_low_split_slow`` and ``_fast``
+   * - 29
+     - The amplifier is not in Class E operation. At tt and VDD 1.2 V the
+       drain is at 99% of its peak when GSW rises, and the same tuning
+       misses 12 dBm with ss transistors and bcs passives.
+     - major
+     - Not fixed here. The output network's retuning toward zero-voltage
+       switching comes with the second band.
+     - pending: ``crossing_pout_ss_bcs``
+   * - 30
+     - The detector's coupling cmim worked against the follower's gate
+       capacitance, so the passives' spread moved its gain (18.0% error
+       with ss transistors and bcs passives).
+     - major
+     - Two units of the coupling cmim from each follower gate to VSS, so the
+       coupled fraction is a ratio of cmim, and a nominal gain of 0.219.
+       With ss transistors and bcs passives the error is still over 10%,
+       because the output's harmonics move its peak against the
+       fundamental there (design failures note, model and detector).
+     - envelope: ``det_error`` at every corner; the crossings record;
+       pending: ``crossing_det_error``
+   * - 31
+     - The output network's capacitors were drawn as one 73 um and four
+       91 um squares, while the kit's cmim generator stops at 30 um.
+     - minor
+     - Not fixed here. The network is retuned with the second band, in
+       arrays of units no larger than 30 um.
+     - pending: ``output_network_units``
+   * - 32
+     - The production reading, VTEST through the mux onto the tester's
+       50 pF with RF on, was never simulated.
+     - minor
+     - A tester bench reads VTEST at five VDD steps with RF on, DETREF
+       first, then DET after the tester's relay has precharged the pin, and
+       prints the pin's drift over the reading window.
+     - tester: ``tester_reading`` at every corner
 
 Departures from the plan
 ------------------------
