@@ -13,11 +13,11 @@ Power Amplifier Design with Linearity Compensation* (chapters 4 and 5).
               VDRV                                   VDD (0.4 to 1.2 V)
                |                                       |
  RFIN --[rf_driver]-- GSW --[switch_pair]-- DRAIN --[output_network]-- RFOUT
-                              M1 lv, M2 hv                |   (50 ohm)
+        VDRV decap          M1 lv, M2 hv, Cbyp            |   (50 ohm)
                                   | VG                    |
  VDD sense --------------[gate_control]-- VREP     [peak_detector]
                           replica, Miller amp,            | DET, DETREF
-                          adder, Riso, Cbyp               |
+                          adder, Riso                     |
  TEN, TSEL[1:0] --[test_decoder]--[level_shifter x5]--[test_mux]-- VTEST
                                                  (DET, DETREF, VG, VREP)
 ```
@@ -108,22 +108,34 @@ is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure is on the pending list (signoff/pending).
 
 Each of these commands does the whole set-up on a fresh machine. The first
-runs the main job, the envelope bench at typical, which prints AM-PM, AM-AM,
-Pout and drain efficiency. The second runs the tests.
+runs the main job, one envelope run at typical without mismatch samples,
+which prints AM-PM, AM-AM, Pout and drain efficiency. The second runs the
+tests.
 
 ```
 make envelope
 make test
 ```
 
-`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner,
+Every RF bench feeds VDRV and VAUX through a bond wire of 1 nH and
+0.2 ohm, and VDD through 0.5 ohm with the macro's own decoupling. VSS is
+the substrate ground and is ideal in every bench. RFIN comes from a 50 ohm
+source with real edges, RFOUT drives 50 ohm, and VTEST the tester's 10 Mohm
+and 50 pF.
+
+`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner
+(`SAMPLES=6` adds the mismatch samples),
 `make signoff` runs every row at every corner, and `.ci/run` is the CI job.
 `make step-halving` reruns the envelope bench at half the time step.
 `make layout` draws the core into build/gds, and `signoff run
 signoff/switch_pair.toml` and `signoff run signoff/gate_control.toml`
-check it (doc/layout.rst). Every bench of signoff/priclasse.toml that
-holds the switch pair or the gate control simulates their extracted
-netlists, so `make layout` runs ahead of every simulation target.
+check it with wire resistance extracted (doc/layout.rst). Every bench of
+signoff/priclasse.toml that holds the switch pair or the gate control
+simulates their extracted netlists with capacitance only, so `make layout`
+runs ahead of every simulation target. `make rc-check` (outside CI, about
+40 minutes on four cores) reruns the envelope bench at tt and ff_cold with
+both drawn cells extracted with wire resistance as well, and writes the
+comparison into doc/layout.rst.
 
 `make model` compiles the envelope model (model/envelope.va) with OpenVAF
 into build/osdi, which every simulation loads, and `make sim BENCH=model`
@@ -194,4 +206,3 @@ the model bench's four 81 to 112 s. The flow takes about 35 s of CPU time
 and runs twice, once for the committed netlist's check and once in its
 bench. CI has not been run on 2 cores; by its CPU time it would need about
 80 minutes there, inside CI's limit of 120.
-minutes with other simulations on the machine (doc/attempts/ci_budget.rst).
