@@ -27,14 +27,22 @@ proc rc_check::rc_config {text} {
     set out {}
     set marked {}
     set in_cell 0
+    set in_bench 0
     foreach line [split $text "\n"] {
         if {[regexp {^\s*\[} $line]} {
             set in_cell [regexp {^\s*\[\[cell\]\]\s*$} $line]
+            set in_bench [regexp {^\s*\[\[bench\]\]\s*$} $line]
         }
         if {$in_cell && [regexp {^\s*parasitics\s*=} $line]} {
             error "a \[\[cell\]\] already sets parasitics: $line"
         }
         lappend out $line
+
+        # An envelope level takes about 3.5 minutes with wire resistance, so
+        # the nine levels pass signoff's default 30-minute limit at ff_cold.
+        if {$in_bench && [regexp {^\s*name\s*=\s*"envelope"\s*$} $line]} {
+            lappend out "minutes = 90"
+        }
         if {$in_cell && [regexp {^\s*name\s*=\s*"(switch_pair|gate_control_core)"\s*$} $line -> cell]} {
             lappend out "parasitics = \"rc\""
             lappend marked $cell
@@ -213,12 +221,13 @@ proc rc_check::main {arguments} {
     puts -nonewline $channel [rc_config $text]
     close $channel
 
-    # --reuse 1 rewrites the table from the runs already in build/rc
+    # --reuse 1 keeps every run of build/rc that has all its rows and
+    # reruns the others
     set commands {}
     foreach corner $corners {
         foreach {kind path} [list c $config rc $rc_config] {
             set out build/rc/${kind}_$corner
-            if {![dict get $options reuse]} {
+            if {![dict get $options reuse] || [catch {read_values $out/spec/values.csv $corner}]} {
                 file delete -force $out
                 lappend commands ${kind}_$corner \
                     "signoff sim $path envelope --corner $corner --samples 0 --out $out" $out.log
