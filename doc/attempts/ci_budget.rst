@@ -52,3 +52,14 @@ Outcome
    The modulated runs are still over 10 minutes each and stay on the
    pending list. CI has not been run on 2 cores; by its CPU time it would
    need about 75 minutes there.
+
+Later additions
+   The clean-clone CI of commit 4001d16 took 10853 s of CPU time (180.9
+   minutes) and 1841 s of wall time, with nothing else running. Three
+   things were added against the 9048 s of commit 06446a6: envelope levels
+   of 14 ns in place of 12 ns, which the VDRV bond wire's ringing at the
+   carrier's start needs at ss_cold (about a sixth more per envelope run,
+   334 to 442 s each), the tester bench (213 to 259 s at each corner) and
+   the split-rail runs of the testpath and start-up benches (54 to 81 s at
+   each of six). No new attempt to cut the time was made in that work, so
+   the budget stays on the pending list with these figures.
