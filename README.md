@@ -187,7 +187,7 @@ signoff/pending, which CI prints at the end of each run:
 - the switch pair's on-resistance with wire resistance, 3.16 ohm at ss_hot
   against the project's 3 ohm, and the layout fault aimed at that row,
   which cannot be judged while it misses;
-- Pout 0.45 dB lower when both drawn cells are extracted with wire
+- Pout 0.42 dB lower when both drawn cells are extracted with wire
   resistance (`make rc-check`, doc/layout.rst), against the 0.1 dB that
   allows the system benches to run with capacitance only;
 - the two crossings with the passives against the transistors that miss a
