@@ -43,7 +43,7 @@ proc bench::gate_offset {points supply} {
     return [bench::interpolate [lsort -real -index 0 $points] $supply]
 }
 
-# Compared levels {VDD transistor_deg model_deg}, checked and sorted by VDD.
+# Compared levels {VDD transistor_deg model_deg}, sorted by VDD.
 proc bench::compared {levels} {
     if {[llength $levels] < 2} {
         error "the AM-PM comparison needs two or more levels"
