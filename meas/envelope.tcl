@@ -16,7 +16,11 @@ proc envelope::measure {options} {
     }
     set levels [dict get $options levels]
     set load [dict get $options load]
-    set period [expr {1.0 / $figures::carrier}]
+    set carrier $figures::carrier
+    if {[dict exists $options carrier]} {
+        set carrier [figures::frequency [dict get $options carrier]]
+    }
+    set period [expr {1.0 / $carrier}]
 
     set supplies {}
     set amplitudes {}
@@ -32,6 +36,7 @@ proc envelope::measure {options} {
     set slowest_rise 0.0
     set slowest_fall 0.0
     set peaks [dict create drain_peak_v -Inf mid_peak_v -Inf m2_vdg_peak_v -Inf]
+    set switch_stress {}
 
     for {set level 0} {$level < $levels} {incr level} {
         set plot [raw::read [file join $directory env_$level.raw]]
@@ -40,12 +45,12 @@ proc envelope::measure {options} {
         set start [expr {$stop - [dict get $options periods] * $period}]
 
         # fundamentals against the drive
-        lassign [rf::fundamental $times [raw::vector $plot out] $figures::carrier $start $stop] amplitude output_phase
-        lassign [rf::fundamental $times [raw::vector $plot drive] $figures::carrier $start $stop] drive_amplitude drive_phase
+        lassign [rf::fundamental $times [raw::vector $plot out] $carrier $start $stop] amplitude output_phase
+        lassign [rf::fundamental $times [raw::vector $plot drive] $carrier $start $stop] drive_amplitude drive_phase
         # the same over the ten periods before: a level that has not settled moves
         set earlier [expr {$start - [dict get $options periods] * $period}]
-        lassign [rf::fundamental $times [raw::vector $plot out] $figures::carrier $earlier $start] - earlier_output
-        lassign [rf::fundamental $times [raw::vector $plot drive] $figures::carrier $earlier $start] - earlier_drive
+        lassign [rf::fundamental $times [raw::vector $plot out] $carrier $earlier $start] - earlier_output
+        lassign [rf::fundamental $times [raw::vector $plot drive] $carrier $earlier $start] - earlier_drive
         set drift [expr {abs([rf::wrap [expr {($output_phase - $drive_phase) - ($earlier_output - $earlier_drive)}]])}]
         if {$drift > $settle} {
             set settle $drift
@@ -82,6 +87,8 @@ proc envelope::measure {options} {
                 dict set peaks $name $peak
             }
         }
+        set switch_stress [rf::worst_stress $switch_stress \
+            [rf::switch_stress $times [raw::vector $plot bsw] [raw::vector $plot bswg] $first $stop]]
 
         # cascode gate ripple at the carrier, peak to peak over the window
         set ripple [rf::peak_to_peak $times [raw::vector $plot vg] $start $stop]
@@ -104,11 +111,13 @@ proc envelope::measure {options} {
             set slowest_fall $fall
         }
 
-        # full-scale level: rail currents, GSW duty
+        # full-scale level: rail currents, GSW duty, drain at turn-on
         if {$level == $levels - 1} {
             set iaux [rf::mean $times [raw::vector $plot iaux] $start $stop]
             set idrv [rf::mean $times [raw::vector $plot idrv] $start $stop]
             set full_scale_duty $duty
+            set turn_on [rf::turn_on_ratio $times $drain [raw::vector $plot gsw] \
+                [expr {0.5 * $vdrv}] $carrier $start $stop]
         }
     }
     if {[lindex $supplies end] != [lindex [lsort -real $supplies] end]} {
@@ -128,9 +137,10 @@ proc envelope::measure {options} {
         idrv_ma [expr {1e3 * $idrv}] \
         det_error_pct [rf::detector_error_pct $supplies $readings $amplitudes] \
         det_step_min_mv [expr {1e3 * [rf::smallest_step $supplies $raw_readings]}]]
-    dict for {name value} $peaks {
+    dict for {name value} [dict merge $peaks $switch_stress] {
         dict set figures $name $value
     }
+    dict set figures drain_turn_on_ratio $turn_on
     dict set figures gsw_rise_ps [expr {1e12 * $slowest_rise}]
     dict set figures gsw_fall_ps [expr {1e12 * $slowest_fall}]
     dict set figures gsw_duty_pct $full_scale_duty
@@ -158,7 +168,7 @@ proc envelope::write_levels {path rows} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     figures::run {
-        set options [figures::options $argv [list dir [figures::run_folder] levels 9 det-gain 0 periods 10 load 50]]
+        set options [figures::options $argv [list dir [figures::run_folder] levels 9 det-gain 0 periods 10 load 50 carrier $figures::carrier]]
         set table [file join [dict get $options dir] levels.txt]
         file delete $table
         set result [envelope::measure $options]

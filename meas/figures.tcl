@@ -23,6 +23,14 @@ proc figures::options {arguments defaults} {
     return $options
 }
 
+# A carrier given as an option: a positive number of hertz.
+proc figures::frequency {value} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "the carrier must be a positive frequency in Hz: $value"
+    }
+    return [expr {double($value)}]
+}
+
 # The run folder that signoff gives a post script, else the current one.
 proc figures::run_folder {} {
     if {[info exists ::env(SIGNOFF_DIR)]} {

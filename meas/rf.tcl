@@ -400,3 +400,130 @@ proc rf::sliding {times values frequency start stop} {
     }
     return $result
 }
+
+# Linear interpolation of a waveform at one time inside the samples.
+proc rf::value_at {times values time} {
+    set count [llength $times]
+    if {$count == 0 || $time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time is outside the data"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    if {$t1 <= $t0} {
+        return [lindex $values $high]
+    }
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Largest value over [start, stop], the interpolated end points included.
+proc rf::peak_between {times values start stop} {
+    set best [expr {max([rf::value_at $times $values $start], [rf::value_at $times $values $stop])}]
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop && $value > $best} {
+            set best $value
+        }
+    }
+    return $best
+}
+
+# Times at which a waveform crosses level upwards inside [start, stop].
+proc rf::rising_crossings {times values level start stop} {
+    set result {}
+    set count [llength $times]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set v0 [lindex $values $k]
+        set v1 [lindex $values [expr {$k + 1}]]
+        if {!($v0 < $level && $v1 >= $level)} {
+            continue
+        }
+        set t0 [lindex $times $k]
+        set t1 [lindex $times [expr {$k + 1}]]
+        set when [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        if {$when >= $start && $when <= $stop} {
+            lappend result $when
+        }
+    }
+    return $result
+}
+
+# Drain at the switch's turn-on as a fraction of the drain's peak over the
+# period that ends there, worst period of the window. Only rising gate
+# crossings with a whole period of the window before them count, so the
+# peak is always taken over a full cycle.
+proc rf::turn_on_ratio {times drain gate threshold frequency start stop} {
+    if {[llength $times] != [llength $drain] || [llength $times] != [llength $gate]} {
+        error "time, drain and gate lists differ in length"
+    }
+    if {![string is double -strict $frequency] || $frequency <= 0} {
+        error "the carrier must be a positive frequency: $frequency"
+    }
+    set period [expr {1.0 / $frequency}]
+    set worst ""
+    foreach crossing [rf::rising_crossings $times $gate $threshold $start $stop] {
+        set from [expr {$crossing - $period}]
+        if {$from < $start - 1e-15} {
+            continue
+        }
+        set peak [rf::peak_between $times $drain $from $crossing]
+        if {$peak <= 0} {
+            error "the drain's peak before the turn-on at $crossing is not positive"
+        }
+        set ratio [expr {[rf::value_at $times $drain $crossing] / $peak}]
+        if {$worst eq "" || $ratio > $worst} {
+            set worst $ratio
+        }
+    }
+    if {$worst eq ""} {
+        error "no rising gate crossing of [format %.3g $threshold] with a whole period before it in \[$start, $stop\]"
+    }
+    return $worst
+}
+
+# Band switch stress over [start, stop]: its drain bsw (to a source at VSS),
+# drain to gate and gate to drain, and the lowest drain, where the
+# drain-bulk junction turns on.
+proc rf::switch_stress {times bsw bswg start stop} {
+    if {[llength $bsw] != [llength $times] || [llength $bswg] != [llength $times]} {
+        error "time, bsw and bswg lists differ in length"
+    }
+    set drain_gate {}
+    set gate_drain {}
+    set negated {}
+    foreach drain $bsw gate $bswg {
+        lappend drain_gate [expr {$drain - $gate}]
+        lappend gate_drain [expr {$gate - $drain}]
+        lappend negated [expr {-$drain}]
+    }
+    return [dict create \
+        bsw_peak_v [rf::peak $times $bsw $start $stop] \
+        bsw_dg_peak_v [rf::peak $times $drain_gate $start $stop] \
+        bsw_gd_peak_v [rf::peak $times $gate_drain $start $stop] \
+        bsw_low_v [expr {-[rf::peak $times $negated $start $stop]}]]
+}
+
+# Worst of two stress dicts: the lowest for *_low_v, else the largest.
+proc rf::worst_stress {first second} {
+    set result $first
+    dict for {name value} $second {
+        if {![dict exists $result $name]} {
+            dict set result $name $value
+        } elseif {[string match *_low_v $name]} {
+            dict set result $name [expr {min([dict get $result $name], $value)}]
+        } else {
+            dict set result $name [expr {max([dict get $result $name], $value)}]
+        }
+    }
+    return $result
+}

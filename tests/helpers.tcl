@@ -9,6 +9,7 @@ source [file join $::root meas modulated.tcl]
 source [file join $::root meas halving.tcl]
 source [file join $::root meas margin.tcl]
 source [file join $::root meas tester.tcl]
+source [file join $::root meas bandchange.tcl]
 
 set ::pi [expr {acos(-1.0)}]
 
@@ -77,6 +78,22 @@ proc trapezoid {times high period rise fall high_fraction} {
     return $values
 }
 
+# Gate pulses between 0 and high, one per {rise fall} pair of 50% times,
+# each edge a linear ramp of the given length.
+proc gate_pulses {times pulses high ramp} {
+    set values {}
+    foreach time $times {
+        set level 0.0
+        foreach pulse $pulses {
+            lassign $pulse rise fall
+            set level [expr {$level + min(1.0, max(0.0, 0.5 + ($time - $rise) / $ramp)) \
+                - min(1.0, max(0.0, 0.5 + ($time - $fall) / $ramp))}]
+        }
+        lappend values [expr {$high * $level}]
+    }
+    return $values
+}
+
 proc constant {times value} {
     return [lrepeat [llength $times] $value]
 }
@@ -109,14 +126,16 @@ proc write_raw {path vectors} {
 # Nine envelope levels as the bench writes them, from envelope_levels.txt.
 proc write_envelope {directory {overrides {}}} {
     set spec [dict merge [case envelope_levels.txt] $overrides]
-    set frequency 2.6e9
+    set frequency [dict get $spec frequency]
     set period [expr {1.0 / $frequency}]
     set level 0
     foreach supply [dict get $spec supplies] phase [dict get $spec phases_deg] \
             excess [dict get $spec detector_excess] drift [dict get $spec drift_deg_per_ns] \
             ripple [dict get $spec gate_ripple_v] rail_ripple [dict get $spec vdrv_ripple_v] \
-            rise [dict get $spec gsw_rise] fall [dict get $spec gsw_fall] {
-        set times [uneven_times 8e-9 0.5e-12 3e-12 [expr {11 + $level}]]
+            rise [dict get $spec gsw_rise] fall [dict get $spec gsw_fall] \
+            drain_phase [dict get $spec drain_phase_deg] switch_peak [dict get $spec bsw_peak_v] \
+            switch_low [dict get $spec bsw_low_v] switch_gate [dict get $spec bsw_gate_v] {
+        set times [uneven_times [expr {20.8 / $frequency}] 0.5e-12 3e-12 [expr {11 + $level}]]
         set amplitude [expr {[dict get $spec amplitude_per_volt] * $supply}]
         set reading [expr {[dict get $spec detector_gain] * $amplitude * (1.0 + $excess)}]
         set gate [expr {$supply + [dict get $spec gate_base]}]
@@ -130,10 +149,15 @@ proc write_envelope {directory {overrides {}}} {
             i(iaux) [constant $times [dict get $spec aux_current]] \
             i(idrv) [constant $times [dict get $spec driver_current]] \
             v(detdiff) [constant $times $reading] \
-            v(drain) [sine $times [expr {[dict get $spec drain_peak] * $supply / 1.2 / 2.0}] $frequency 0.0 [expr {[dict get $spec drain_peak] * $supply / 1.2 / 2.0}]] \
+            v(drain) [sine $times [expr {[dict get $spec drain_peak] * $supply / 1.2 / 2.0}] $frequency $drain_phase [expr {[dict get $spec drain_peak] * $supply / 1.2 / 2.0}]] \
             v(mid) [sine $times [expr {[dict get $spec mid_peak] / 2.0}] $frequency 0.0 [expr {[dict get $spec mid_peak] / 2.0}]] \
             v(vg) [sine $times [expr {$ripple / 2.0}] $frequency 90.0 $gate] \
-            v(gsw) [trapezoid $times 1.2 $period $rise $fall [dict get $spec gsw_high]]]
+            v(gsw) [trapezoid $times 1.2 $period $rise $fall [dict get $spec gsw_high]] \
+            v(bsw) [sine $times [expr {($switch_peak - $switch_low) / 2.0}] $frequency 0.0 [expr {($switch_peak + $switch_low) / 2.0}]] \
+            v(bswg) [constant $times $switch_gate]]
+        foreach name [dict get $spec omit] {
+            dict unset vectors $name
+        }
         write_raw [file join $directory env_$level.raw] $vectors
         incr level
     }
@@ -204,4 +228,75 @@ proc figure {output name} {
 
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# BAND toggled up and down as the band-change bench writes it, from
+# band_change.txt: after each toggle the output's amplitude and phase step to
+# the new band's and their excess decays with its own time constant.
+proc write_band {directory {overrides {}}} {
+    set spec [dict merge [case band_change.txt] $overrides]
+    set frequency [dict get $spec frequency]
+    set omega [expr {2.0 * $::pi * $frequency}]
+    set up [dict get $spec toggle_up]
+    set down [dict get $spec toggle_down]
+    set ramp [dict get $spec band_ramp]
+    set times [uneven_times [dict get $spec stop] 0.5e-12 3e-12 [dict get $spec seed]]
+    set vectors [dict create time $times]
+    foreach name {out drive drain mid bsw bswg band} {
+        set $name {}
+    }
+    foreach time $times {
+        # output amplitude and phase of the band in force
+        if {$time < $up || $time >= $down} {
+            set state 0
+            set amplitude [dict get $spec amplitude_low]
+            set phase [dict get $spec phase_low_deg]
+            if {$time >= $down} {
+                set decay [expr {exp(-($time - $down) / [dict get $spec tau_down])}]
+                set amplitude [expr {$amplitude * (1.0 + [dict get $spec step_down] * $decay)}]
+                set excess [expr {[dict get $spec phase_step_down_deg] * exp(-($time - $down) / [dict get $spec phase_tau_down])}]
+            } else {
+                set excess 0.0
+            }
+        } else {
+            set state 1
+            set decay [expr {exp(-($time - $up) / [dict get $spec tau_up])}]
+            set amplitude [expr {[dict get $spec amplitude_high] * (1.0 + [dict get $spec step_up] * $decay)}]
+            set phase [dict get $spec phase_high_deg]
+            set excess [expr {[dict get $spec phase_step_up_deg] * exp(-($time - $up) / [dict get $spec phase_tau_up])}]
+        }
+        set drive_phase [dict get $spec drive_phase_deg]
+        if {[dict get $spec drive_follows]} {
+            set drive_phase [expr {$drive_phase + $excess}]
+        }
+        set carrier [expr {$omega * $time}]
+        lappend out [expr {$amplitude * cos($carrier + ($phase + $excess) * $::pi / 180.0)}]
+        lappend drive [expr {0.632 * cos($carrier + $drive_phase * $::pi / 180.0)}]
+
+        # stress nodes, each between its low and peak of the band in force
+        set swing [expr {0.5 * (1.0 + cos($carrier))}]
+        lappend drain [expr {[lindex [dict get $spec drain_peak_v] $state] * $swing}]
+        lappend mid [expr {[lindex [dict get $spec mid_peak_v] $state] * $swing}]
+        set low [lindex [dict get $spec bsw_low_v] $state]
+        lappend bsw [expr {$low + ([lindex [dict get $spec bsw_peak_v] $state] - $low) * $swing}]
+        lappend bswg [lindex [dict get $spec bsw_gate_v] $state]
+
+        # BAND, a ramp centred on each edge
+        set level 0.0
+        set sense 1
+        foreach edge [dict get $spec band_edges] {
+            set fraction [expr {min(1.0, max(0.0, 0.5 + ($time - $edge) / $ramp))}]
+            set level [expr {$level + $sense * $fraction}]
+            set sense [expr {-$sense}]
+        }
+        lappend band [expr {[dict get $spec band_high] * $level}]
+    }
+    foreach name {out drive drain mid bsw bswg band} {
+        dict set vectors v($name) [set $name]
+    }
+    foreach name [dict get $spec omit] {
+        dict unset vectors v($name)
+    }
+    write_raw [file join $directory band.raw] $vectors
+    return $spec
 }

@@ -179,8 +179,13 @@ test envelope-post-known {the envelope script reads known levels} -body {
         [near [figure $output gsw_duty_pct] 45.0 0.3] \
         [near [figure $output phase_settle_deg] 0.0 0.01] \
         [near [figure $output vg_ripple_mv] 50.0 0.1] \
-        [near [figure $output vdrv_ripple_mv] 40.0 0.1]
-} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+        [near [figure $output vdrv_ripple_mv] 40.0 0.1] \
+        [near [figure $output drain_turn_on_ratio] 0.97673 1e-3] \
+        [near [figure $output bsw_peak_v] 1.5 0.01] \
+        [near [figure $output bsw_dg_peak_v] 1.3 0.01] \
+        [near [figure $output bsw_gd_peak_v] 0.4 0.01] \
+        [near [figure $output bsw_low_v] -0.2 0.01]
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # The largest VDRV ripple of any level, whichever level holds it.
 test envelope-post-rail-ripple-both-orders {the worst VDRV ripple is found in either order} -body {
@@ -304,6 +309,151 @@ test modulated-post-known {the modulated script reads a phase drift across the s
     lassign [run_post modulated.tcl --dir $directory --start 0 --stop [expr {40 * $period}]] code output
     list $code [near [figure $output ampm_deg] 5.85 0.05]
 } -result {0 1}
+
+# drain at turn-on
+
+# Drain 1 - cos(wt), zero at every period's start and 2 at its middle; GSW's
+# rising 50% point at 60 deg reads (1 - cos 60)/2 = 0.25 and at 90 deg 0.5.
+# The falling 50% point lies 0.4 periods later (204 deg, 0.957).
+proc turn_on_case {rises {scale 1.0} {offset 0.0}} {
+    set period [expr {1 / 2.6e9}]
+    set times [uneven_times [expr {3.2 * $period}] 0.2e-12 1e-12 13]
+    set drain {}
+    foreach time $times {
+        lappend drain [expr {$offset + $scale * (1.0 - cos(2.0 * $::pi * 2.6e9 * $time))}]
+    }
+    set pulses [lmap rise $rises {list [expr {$rise * $period}] [expr {($rise + 0.4) * $period}]}]
+    set gate [gate_pulses $times $pulses 1.2 20e-12]
+    return [rf::turn_on_ratio $times $drain $gate 0.6 2.6e9 0.0 [expr {3 * $period}]]
+}
+
+test turn-on-known {GSW rising at 60 degrees reads the drain at a quarter of its peak} -body {
+    set ratio [turn_on_case [list [expr {1.0 / 6}] [expr {1 + 1.0 / 6}] [expr {2 + 1.0 / 6}]]]
+    list [near $ratio 0.25 1e-3] [near $ratio 0.957 0.1]
+} -result {1 0}
+
+test turn-on-edge-moved {GSW's edge moved from 60 to 90 degrees reads 0.25 more} -body {
+    set early [turn_on_case [list [expr {1.0 / 6}] [expr {1 + 1.0 / 6}] [expr {2 + 1.0 / 6}]]]
+    set late [turn_on_case {0.25 1.25 2.25}]
+    list [near $early 0.25 1e-3] [near $late 0.5 1e-3] [near [expr {$late - $early}] 0.25 1e-3]
+} -result {1 1 1}
+
+test turn-on-scale-offset {twice the drain reads the same ratio, 1 V of offset reads (0.5 + 1)/(2 + 1)} -body {
+    set rises [list [expr {1.0 / 6}] [expr {1 + 1.0 / 6}] [expr {2 + 1.0 / 6}]]
+    list [near [turn_on_case $rises 2.0] 0.25 1e-3] [near [turn_on_case $rises 1.0 1.0] 0.5 1e-3]
+} -result {1 1}
+
+# The first edge (120 deg, 0.75) has no whole period before it in the window
+# and is left out; of the other two the worse, 0.5, is taken in either order.
+test turn-on-worst-both-orders {the worst period is found in either order} -body {
+    set sixth [expr {1.0 / 6}]
+    list [format %.3f [turn_on_case [list [expr {1.0 / 3}] [expr {1 + $sixth}] 2.25]]] \
+        [format %.3f [turn_on_case [list [expr {1.0 / 3}] 1.25 [expr {2 + $sixth}]]]]
+} -result {0.500 0.500}
+
+test turn-on-no-crossing {a gate that never rises through the threshold fails} -body {
+    set times [uneven_times 1.2e-9 0.5e-12 3e-12 14]
+    rf::turn_on_ratio $times [sine $times 1.0 2.6e9 0.0 1.0] [constant $times 1.2] 0.6 2.6e9 0.0 1.2e-9
+} -returnCodes error -match glob -result {*no rising gate crossing*}
+
+test turn-on-no-whole-period {a rising edge with less than a period before it in the window fails} -body {
+    set period [expr {1 / 2.6e9}]
+    set times [uneven_times [expr {1.5 * $period}] 0.5e-12 3e-12 15]
+    set gate [gate_pulses $times [list [list [expr {0.5 * $period}] [expr {0.9 * $period}]]] 1.2 20e-12]
+    rf::turn_on_ratio $times [sine $times 1.0 2.6e9 0.0 1.0] $gate 0.6 2.6e9 0.0 [expr {1.5 * $period}]
+} -returnCodes error -match glob -result {*no rising gate crossing*}
+
+test turn-on-empty {empty waveforms fail} -body {
+    rf::turn_on_ratio {} {} {} 0.6 2.6e9 0.0 1e-9
+} -returnCodes error -match glob -result {*no rising gate crossing*}
+
+test raw-no-points {a raw file that holds no points fails} -body {
+    set directory [scratch no_points]
+    write_raw [file join $directory a.raw] {time {} v(drain) {} v(gsw) {}}
+    raw::read [file join $directory a.raw]
+} -returnCodes error -match glob -result {*holds no points*}
+
+# band switch stress
+
+# bsw from -0.2 to 1.5 V under a gate at 0.2 V at every level but one.
+test switch-stress-known {the band switch's peaks and its lowest drain} -body {
+    set times [uneven_times 1e-9 0.5e-12 3e-12 16]
+    set stress [rf::switch_stress $times [sine $times 0.85 2.6e9 0.0 0.65] [constant $times 0.2] 0.0 1e-9]
+    lmap {name expected} {bsw_peak_v 1.5 bsw_dg_peak_v 1.3 bsw_gd_peak_v 0.4 bsw_low_v -0.2} {
+        near [dict get $stress $name] $expected 1e-3
+    }
+} -result {1 1 1 1}
+
+test switch-stress-worst {the worst of two stress sets, lowest for the junction} -body {
+    rf::worst_stress {bsw_peak_v 1.5 bsw_low_v -0.2} {bsw_peak_v 1.2 bsw_low_v -0.4}
+} -result {bsw_peak_v 1.5 bsw_low_v -0.4}
+
+test envelope-post-switch-both-orders {the band switch's worst figures are found in either order} -body {
+    set peaks {1.5 2.3 1.5 1.5 1.5 1.5 1.5 1.5 1.9}
+    set lows {-0.2 -0.2 -0.3 -0.2 -0.2 -0.2 -0.45 -0.2 -0.2}
+    set gates {0.2 0.9 0.2 1.2 0.2 0.2 0.2 0.2 -0.6}
+    set results {}
+    foreach order {forward reverse} {
+        if {$order eq "reverse"} {
+            set peaks [lreverse $peaks]
+            set lows [lreverse $lows]
+            set gates [lreverse $gates]
+        }
+        set directory [scratch envelope_switch]
+        write_envelope $directory [dict create bsw_peak_v $peaks bsw_low_v $lows bsw_gate_v $gates]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output bsw_peak_v] 2.3 0.01] [near [figure $output bsw_dg_peak_v] 2.5 0.01] \
+            [near [figure $output bsw_gd_peak_v] 1.4 0.01] [near [figure $output bsw_low_v] -0.45 0.01]
+    }
+    set results
+} -result {0 1 1 1 1 0 1 1 1 1}
+
+test envelope-post-switch-missing {a level without bsw or bswg fails with no figure} -body {
+    set results {}
+    foreach name {bsw bswg} {
+        set directory [scratch envelope_switch_missing]
+        write_envelope $directory [dict create omit [list v($name)]]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [regexp -line {^\w+ = } $output] [string match "*vector $name is not*" $output]
+    }
+    set results
+} -result {1 0 1 1 0 1}
+
+# GSW's 50% point 18.75 ps after the drain's peak; only the last level counts,
+# even where an earlier level's drain sits higher at turn-on.
+test envelope-post-turn-on-last-level {drain_turn_on_ratio is taken at the highest VDD} -body {
+    set results {}
+    foreach phases {{0 0 0 0 0 0 0 0 -90} {0 0 0 -17.55 0 0 0 0 -90}} {
+        set directory [scratch envelope_turn_on]
+        write_envelope $directory [dict create drain_phase_deg $phases]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output drain_turn_on_ratio] 0.65077 1e-3]
+    }
+    set results
+} -result {0 1 0 1}
+
+# carrier
+
+test envelope-post-carrier {levels at 2.44 GHz read their known figures with --carrier 2.44e9 and wrong ones without} -body {
+    set directory [scratch envelope_carrier]
+    write_envelope $directory [dict create frequency 2.44e9]
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5 --carrier 2.44e9] code output
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] default_code default_output
+    list $code [near [figure $output ampm_deg] 4.0 0.02] [near [figure $output pout_dbm] 17.604 0.01] \
+        [near [figure $output gsw_duty_pct] 45.0 0.3] [near [figure $output drain_turn_on_ratio] 0.97948 1e-3] \
+        $default_code [near [figure $default_output pout_dbm] 17.604 0.05]
+} -result {0 1 1 1 1 0 0}
+
+test envelope-post-carrier-garbled {a carrier that is no positive number fails with no figure} -body {
+    set directory [scratch envelope_carrier_garbled]
+    write_envelope $directory
+    set results {}
+    foreach carrier {2.6GHz 0 -2.6e9} {
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5 --carrier $carrier] code output
+        lappend results $code [regexp -line {^\w+ = } $output]
+    }
+    set results
+} -result {1 0 1 0 1 0}
 
 # README margins
 test margin-at-most {an upper limit gives its distance above the figure} -body {
