@@ -107,16 +107,15 @@ proc bandchange::measure {options} {
 
     # settling after each toggle, until the next one or the run's end
     set toggles [bandchange::toggles $times [raw::vector $plot band]]
-    set figures [dict create]
     foreach toggle $toggles next [lrange $toggles 1 end] {
         lassign $toggle time sense
         set end [expr {$next eq "" ? $last : [lindex $next 0]}]
-        set settle [bandchange::settle $times $out $drive $carrier $time $end]
-        dict set figures [expr {$sense > 0 ? "band_settle_up_ns" : "band_settle_down_ns"}] [expr {1e9 * $settle}]
+        set settle($sense) [expr {1e9 * [bandchange::settle $times $out $drive $carrier $time $end]}]
     }
-    set figures [dict merge \
-        [dict create band_settle_ns [expr {max([dict get $figures band_settle_up_ns], [dict get $figures band_settle_down_ns])}]] \
-        $figures]
+    set figures [dict create \
+        band_settle_ns [expr {max($settle(1), $settle(-1))}] \
+        band_settle_up_ns $settle(1) \
+        band_settle_down_ns $settle(-1)]
 
     # device stress over the whole run
     dict set figures drain_peak_v [rf::peak $times [raw::vector $plot drain] $first $last]

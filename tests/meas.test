@@ -444,6 +444,17 @@ test envelope-post-carrier {levels at 2.44 GHz read their known figures with --c
         $default_code [near [figure $default_output pout_dbm] 17.604 0.05]
 } -result {0 1 1 1 1 0 0}
 
+# At 2.44 GHz the drain peaks 20 ps after GSW's 50% point, inside the last
+# 25 ps of the period before it, which a 2.6 GHz period leaves out.
+test envelope-post-carrier-turn-on {the turn-on period follows --carrier} -body {
+    set directory [scratch envelope_carrier_turn_on]
+    set phase [expr {-360.0 * 2.44e9 * 38.75e-12}]
+    write_envelope $directory [dict create frequency 2.44e9 drain_phase_deg [list 0 0 0 0 0 0 0 0 $phase]]
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5 --carrier 2.44e9] code output
+    set expected [expr {pow(cos(2.0 * $::pi * 2.44e9 * 10e-12), 2)}]
+    list $code [near [figure $output drain_turn_on_ratio] $expected 5e-4]
+} -result {0 1}
+
 test envelope-post-carrier-garbled {a carrier that is no positive number fails with no figure} -body {
     set directory [scratch envelope_carrier_garbled]
     write_envelope $directory
