@@ -1,7 +1,7 @@
 priclasse envelope bench: VDD stepped 0.4 to 1.2 V, test mode on DETREF
 .include $ROOT/cells/priclasse.spice
 
-xdut rfin rfout vddpin vdrv vaux 0 ten tsel0 tsel1 vtest priclasse
+xdut rfin rfout vddpin vdrv vaux 0 ten tsel0 tsel1 vtest band priclasse
 
 * drive from 50 ohm, 2.6 GHz trapezoid
 vrf rfsrc 0 pulse(-0.51 0.51 0 50p 50p 142.3p 384.615p)
@@ -28,6 +28,10 @@ vtsel0 tsel0src 0 dc {vdd}
 rtsel0 tsel0src tsel0 1k
 vtsel1 tsel1src 0 dc 0
 rtsel1 tsel1src tsel1 1k
+
+* BAND low: 2.6 GHz
+vband bandsrc 0 dc 0
+rband bandsrc band 1k
 rtester vtest 0 10meg
 ctester vtest 0 50p
 
@@ -43,7 +47,7 @@ rload rfout 0 50
 .control
 set num_threads=1
 set maxstep = 2p
-save v(rfout) v(rfsrc) v(vddpin) v(vdrv) i(vsupply) i(vaux) i(vdrv) v(xdut.det) v(xdut.detref) v(xdut.drain) v(xdut.mid) v(xdut.vg) v(xdut.gsw)
+save v(rfout) v(rfsrc) v(vddpin) v(vdrv) i(vsupply) i(vaux) i(vdrv) v(xdut.det) v(xdut.detref) v(xdut.drain) v(xdut.mid) v(xdut.vg) v(xdut.gsw) v(xdut.xband.x) v(xdut.xband.gate)
 
 * one operating point and 14 ns of carrier per level; the figures take the last
 * 10 periods, and phase_settle_deg compares them with the 10 periods before.
@@ -68,7 +72,9 @@ foreach level 0 1 2 3 4 5 6 7 8
   let mid = v(xdut.mid)
   let vg = v(xdut.vg)
   let gsw = v(xdut.gsw)
-  write env_{$level}.raw out drive vddpin vdrv idd iaux idrv detdiff drain mid vg gsw
+  let bsw = v(xdut.xband.x)
+  let bswg = v(xdut.xband.gate)
+  write env_{$level}.raw out drive vddpin vdrv idd iaux idrv detdiff drain mid vg gsw bsw bswg
   destroy all
 end
 .endc

@@ -33,10 +33,11 @@ rload rfout 0 50
 rten ten 0 1k
 rtsel0 tsel0 0 1k
 rtsel1 tsel1 0 1k
+rband band 0 1k
 rtester vtest 0 10meg
 ctester vtest 0 50p
 
-xdut rfin rfout vdd vdrv vaux 0 ten tsel0 tsel1 vtest priclasse
+xdut rfin rfout vdd vdrv vaux 0 ten tsel0 tsel1 vtest band priclasse
 
 * rshunt: 1 Tohm from every node to ground (3 pA at VAUX), so that the operating
 * point converges at the cold corners
@@ -46,7 +47,7 @@ xdut rfin rfout vdd vdrv vaux 0 ten tsel0 tsel1 vtest priclasse
 set num_threads=1
 save v(vdd) v(vaux) v(vdrv) v(xdut.vg) v(xdut.vrep) v(xdut.gsw) vsupply#branch vdrv#branch
 save v(vtest) v(xdut.det) v(xdut.detref) v(xdut.xmux.s2) v(xdut.xmux.s3) v(xdut.enh)
-save v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c0b) v(xdut.c1b) v(xdut.c2b) v(xdut.c3b)
+save v(xdut.bandh) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c0b) v(xdut.c1b) v(xdut.c2b) v(xdut.c3b)
 let complete = 1
 let settle_worst = 0
 let settle_vdrv_first = 0
@@ -132,7 +133,7 @@ foreach order $orders
         let powered = absent*(v(vaux) gt aux_level)
         let pin = v(vtest)
         let y_worst = abs(v(xdut.enh))
-        foreach gate c0 c1 c2 c3
+        foreach gate c0 c1 c2 c3 bandh
           let y_abs = abs(v(xdut.$gate))
           let y_worst = (y_worst + y_abs + abs(y_worst - y_abs))/2
         end

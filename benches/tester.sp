@@ -12,7 +12,7 @@ priclasse tester bench: VTEST read through the mux with RF on, DETREF then DET
 * relay is open. The drift over that window shows a bad precharge.
 .include $ROOT/cells/priclasse.spice
 
-xdut rfin rfout vddpin vdrv vaux 0 ten tsel0 tsel1 vtest priclasse
+xdut rfin rfout vddpin vdrv vaux 0 ten tsel0 tsel1 vtest band priclasse
 
 * drive from 50 ohm, 2.6 GHz trapezoid
 vrf rfsrc 0 pulse(-0.51 0.51 0 50p 50p 142.3p 384.615p)
@@ -39,6 +39,10 @@ vtsel0 tsel0src 0 pwl(0 {vdd} 7n {vdd} 7.1n 0)
 rtsel0 tsel0src tsel0 1k
 vtsel1 tsel1src 0 dc 0
 rtsel1 tsel1src tsel1 1k
+
+* BAND low: 2.6 GHz
+vband bandsrc 0 dc 0
+rband bandsrc band 1k
 rtester vtest 0 10meg
 ctester vtest 0 50p
 

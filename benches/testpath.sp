@@ -42,6 +42,10 @@ rtsel0 tsel0src tsel0 1k
 vtsel1 tsel1src 0 pwl(0 {s1a*vdd} 12u {s1a*vdd} 12.001u {s1b*vdd})
 rtsel1 tsel1src tsel1 1k
 
+* BAND low: 2.6 GHz
+vband bandsrc 0 dc 0
+rband bandsrc band 1k
+
 * tester input, 10 Mohm and 50 pF, held at the precharge level until 2 us
 rtester vtest 0 10meg
 ctester vtest 0 50p
@@ -50,7 +54,7 @@ vpre pre 0 dc {prek*vaux}
 bforce 0 vtest i=0.01*(v(pre)-v(vtest))*v(hold)
 vhold hold 0 pwl(0 1 1.999u 1 2u 0)
 
-xdut rfin rfout vdd vdrv vaux 0 ten tsel0 tsel1 vtest priclasse
+xdut rfin rfout vdd vdrv vaux 0 ten tsel0 tsel1 vtest band priclasse
 
 * rshunt: 100 Gohm from every node to ground (33 pA at VAUX, against the tester's
 * 330 nA), so that the operating point converges at every corner: with none the

@@ -4,12 +4,16 @@
 .subckt gate_control VDD VG VREP VAUX VSS
 xcore VDD VG VREP VAUX VSS tap tap gate_control_core
 .ends gate_control
-.subckt priclasse RFIN RFOUT VDD VDRV VAUX VSS TEN TSEL0 TSEL1 VTEST
+.subckt priclasse RFIN RFOUT VDD VDRV VAUX VSS TEN TSEL0 TSEL1 VTEST BAND
 
 * RF path
 xdrv RFIN GSW VDRV VSS rf_driver
 xsw GSW VG MID DRAIN VSS switch_pair
 xnet DRAIN VDD RFOUT VSS output_network
+
+* band select, low for 2.6 GHz
+xls5 BAND BANDH BANDHB VDRV VAUX VSS level_shifter
+xband DRAIN VDD BANDHB VAUX VSS band_switch
 
 * gate-bias tracking
 xgc VDD VG VREP VAUX VSS gate_control
@@ -30,4 +34,5 @@ xwdrain DRAIN VSS cparasitic c=25f
 xwrfout RFOUT VSS cparasitic c=30f
 xwvdd VDD VSS cparasitic c=40f
 xwvtest VTEST VSS cparasitic c=20f
+xwband BANDHB VSS cparasitic c=10f
 .ends priclasse

@@ -176,13 +176,14 @@ proc blocks::rf_deck {prefix levels stop closed} {
         set gate "vaux aux 0 {vaux}\nxgate vddpin vg vrep aux 0 tap tap gate_control_core\n"
     } else {
         set title "model fit: RF path, VG from the bench"
-        set gate "vgate gatesrc 0 dc 1.5\nrgate gatesrc vg 16.5\n"
+        set gate "vgate gatesrc 0 dc 1.5\nrgate gatesrc vg 16.5\nvaux aux 0 {vaux}\n"
     }
     set text [blocks::head $title]
     append text [string map [list @GATE@ $gate] {
 xdrv rfin gsw vdrv 0 rf_driver
 xsw gsw vg mid drain 0 switch_pair
 xnet drain vddpin rfout 0 output_network
+xband drain vddpin aux aux 0 band_switch
 @GATE@
 vrf rfsrc 0 pulse(-0.51 0.51 0 50p 50p 142.3p 384.615p)
 rrf rfsrc rfin 50

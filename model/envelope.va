@@ -24,11 +24,11 @@ module envelope(vdd, amplitude, phase);
 
     // output network at the carrier
     parameter real freq = 2.6e9 from (0:inf);
-    parameter real lfeed = 3e-9 from (0:inf);
+    parameter real lfeed = 1.5e-9 from (0:inf);
     parameter real lseries = 2e-9 from (0:inf);
     parameter real qcoil = 10 from (0:inf);
-    parameter real c0 = 8e-12 from (0:inf);
-    parameter real cshunt = 0.45e-12 from [0:inf);
+    parameter real c0 = 5.4e-12 from (0:inf);
+    parameter real cshunt = 0.9e-12 from [0:inf);
     parameter real cmatch = 1.2e-12 from [0:inf);
     parameter real rload = 50 from (0:inf);
 
