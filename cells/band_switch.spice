@@ -6,7 +6,7 @@
 * The gate stops one threshold under VAUX, so that the on switch's gate to
 * drain stays under 3.63 V when X swings below VSS at VAUX 3.63 V.
 xdrop top top VAUX VAUX sg13_hv_pmos w=8u l=0.45u ng=2 ; about 0.7 V at the sink's 8 uA
-xdrvp GATE SELB top VAUX sg13_hv_pmos w=8u l=0.45u ng=2 ; under 1 ns into the switch's gate
+xdrvp GATE SELB top VAUX sg13_hv_pmos w=8u l=0.45u ng=2 ; gate at 2 V 6.5 ns after a rising BAND at tt, slowed by the drop
 xdrvn GATE SELB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ; holds the gate within 0.25 V of VSS against the drain's swing through Cgd
 xsink GATE VSS VSS rhigh w=1u l=200u ; 290 kohm, pins the drop with the switch on
 

@@ -4,7 +4,7 @@
 * Lck 1.5 nH and L0 2 nH
 xcoil VDD DRAIN series RFOUT coil
 
-* C0 5.4 pF, leaves L0 26 ohm of inductive reactance, which the load
+* C0 5.4 pF, leaves L0 21 ohm of inductive reactance, which the load
 * capacitance cancels at the drain
 xc0_1 DRAIN series cap_cmim w=30u l=30u
 xc0_2 DRAIN series cap_cmim w=30u l=30u

@@ -566,3 +566,27 @@ Detector gain centred on the tt run alone
    all of them is smallest near 0.219 (about 6.7% at ss_hot, against
    8.7% with 0.224), so the datasheet states 0.219. The gain stays one
    untrimmed value for every part.
+
+Class E retune and band switch
+------------------------------
+
+Zero-voltage switching pulling AM-PM out of its limit
+   With Lck at 1.2 nH the drain was at 0.31 of its peak when GSW rose, and
+   the phase range over VDD 0.4, 0.8 and 1.2 V was 11.0 deg at tt (scratch
+   envelope runs, extracted core). Over 23 tunings of Lck, the linear shunt,
+   C0 and the RFOUT capacitor, the phase range rose as the ratio fell, and
+   no tuning reached 0.25 with a range under 9 deg. The network keeps Lck
+   1.5 nH with 0.9 pF of shunt (0.85 and 5.8 deg), and the row is pending
+   with three attempts in doc/attempts/drain_turn_on_ratio.rst.
+
+Band switch node swinging below VSS
+   With six 10 um fingers the on switch's drain swung down to -0.39 V at
+   VDD 1.2 V and tt (2.44 GHz scratch run), near its junction's turn-on.
+   Twenty fingers hold it to -0.13 V.
+
+Band switch gate to drain over 3.63 V
+   The gate driver first pulled the switch's gate to VAUX. With X swinging
+   0.18 V below VSS, gate to drain would reach 3.81 V at VAUX 3.63 V. The
+   driver's PMOS now hangs from a diode-connected PMOS, pinned by a 290 kohm
+   sink, so the gate sits about 0.8 V under VAUX (2.5 V at tt, 2.2 V at
+   ss_hot) and the wider switch keeps its resistance.

@@ -1,7 +1,8 @@
 # priclasse
 
 priclasse is a 2.6 GHz cascode Class E power amplifier macro on IHP SG13G2
-for the polar transmitter of a WLAN-class radio. The phase path drives the
+for the polar transmitter of a WLAN-class radio, with a second band at 2.412
+to 2.484 GHz selected by the BAND pin. The phase path drives the
 switch with a constant-envelope carrier, and the envelope modulator moves the
 drain supply VDD between 0.4 V and 1.2 V. A self-biased gate control holds
 the cascode gate at VDD plus a replica threshold (VG = VDD + VREP), so the
@@ -13,14 +14,20 @@ Power Amplifier Design with Linearity Compensation* (chapters 4 and 5).
               VDRV                                   VDD (0.4 to 1.2 V)
                |                                       |
  RFIN --[rf_driver]-- GSW --[switch_pair]-- DRAIN --[output_network]-- RFOUT
-        VDRV decap          M1 lv, M2 hv, Cbyp            |   (50 ohm)
-                                  | VG                    |
- VDD sense --------------[gate_control]-- VREP     [peak_detector]
-                          replica, Miller amp,            | DET, DETREF
-                          adder, Riso                     |
+        VDRV decap          M1 lv, M2 hv, Cbyp   |        |   (50 ohm)
+                                  | VG           |        |
+ VDD sense --------------[gate_control]   [band_switch]  [peak_detector]
+                          replica, Miller  0.22 pF, hv    | DET, DETREF
+                          amp, adder, Riso       |        |
+ BAND -------------------------[level_shifter]---+        |
  TEN, TSEL[1:0] --[test_decoder]--[level_shifter x5]--[test_mux]-- VTEST
                                                  (DET, DETREF, VG, VREP)
 ```
+
+With BAND low the network is tuned for 2.6 GHz. BAND high switches 0.22 pF
+from DRAIN to VSS through a thick-oxide switch, which retunes the network
+for 2.44 GHz, the centre of the 2.412 to 2.484 GHz channels, so that the
+drain switches there as it does at 2.6 GHz.
 
 ## Results
 
@@ -94,7 +101,7 @@ the row is missed.
 
 | Pin | Direction | Level | Use |
 |---|---|---|---|
-| RFIN | input | 50 ohm | 2.6 GHz constant-envelope drive, 0 dBm available |
+| RFIN | input | 50 ohm | 2.6 GHz or 2.412 to 2.484 GHz constant-envelope drive, 0 dBm available |
 | RFOUT | output | 50 ohm | RF output |
 | VDD | supply | 0.4 to 1.2 V | modulated drain supply, sensed by the gate control |
 | VDRV | supply | 1.2 V +-10% | driver rail and test decoder |
@@ -103,6 +110,7 @@ the row is missed.
 | TEN | input | VDRV CMOS | test enable, low in mission mode |
 | TSEL[1:0] | input | VDRV CMOS | test channel: 00 DET, 01 DETREF, 10 VG, 11 VREP |
 | VTEST | output | DC | test voltage, released when TEN is low |
+| BAND | input | VDRV CMOS | band select: low 2.6 GHz, high 2.412 to 2.484 GHz |
 
 ## Running it
 
