@@ -1,0 +1,60 @@
+priclasse band-change bench: BAND toggled up and down with RF on in mission mode, VDD 0.8 V
+.include $ROOT/cells/priclasse.spice
+
+xdut rfin rfout vddpin vdrv vaux 0 ten tsel0 tsel1 vtest band priclasse
+
+* drive from 50 ohm, 2.6 GHz trapezoid
+vrf rfsrc 0 pulse(-0.51 0.51 0 50p 50p 142.3p 384.615p)
+rrf rfsrc rfin 50
+
+* drain supply
+vsupply vsupply 0 dc 0.8
+rsupply vsupply vddpin 0.5
+
+* rails
+vdrv vdrvsrc 0 dc {vdd}
+vaux vauxsrc 0 dc {vaux}
+
+* bond wires
+lbdrv vdrvsrc vdrvb 1n
+rbdrv vdrvb vdrv 0.2
+lbaux vauxsrc vauxb 1n
+rbaux vauxb vaux 0.2
+
+* mission mode: TEN low, detector disabled but still on RFOUT
+vten tensrc 0 dc 0
+rten tensrc ten 1k
+vtsel0 tsel0src 0 dc 0
+rtsel0 tsel0src tsel0 1k
+vtsel1 tsel1src 0 dc 0
+rtsel1 tsel1src tsel1 1k
+
+* BAND low while the carrier starts, up at 14 ns and down at 129 ns
+* Each toggle is followed by 115 ns of carrier. The measurement needs the
+* settle time plus 20 periods (7.7 ns) after a toggle, so a settle time at the
+* 100 ns limit can still be decided.
+vband bandsrc 0 pulse(0 {vdd} 14n 100p 100p 115n 1u)
+rband bandsrc band 1k
+rtester vtest 0 10meg
+ctester vtest 0 50p
+
+rload rfout 0 50
+
+* rshunt: 1 Tohm from every node to ground (3 pA at VAUX), so that the operating
+* point converges at the cold corners
+.options method=gear reltol=1e-4 rshunt=1e12
+
+.control
+set num_threads=1
+save v(rfout) v(rfsrc) v(band) v(xdut.drain) v(xdut.mid) v(xdut.xband.x) v(xdut.xband.gate)
+tran 1p 244.2n 0 2p
+let out = v(rfout)
+let drive = v(rfsrc)
+let drain = v(xdut.drain)
+let mid = v(xdut.mid)
+let bsw = v(xdut.xband.x)
+let bswg = v(xdut.xband.gate)
+let band = v(band)
+write band.raw out drive drain mid bsw bswg band
+.endc
+.end
