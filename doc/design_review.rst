@@ -11,7 +11,8 @@ Cases found while the envelope model, the decoder through the stock flow
 and the planted faults were built are numbered on from finding 19, each
 shown by the run it names. Findings 25 to 32 come from a review of the
 whole design as built, read as netlists, layout script, benches and
-waveforms, each checked against a CI run or the run named.
+waveforms, each checked against a CI run or the run named. Findings 33
+to 36 came up while the second band was added.
 
 .. list-table::
    :header-rows: 1
@@ -302,9 +303,13 @@ waveforms, each checked against a CI run or the run named.
        drain is at 99% of its peak when GSW rises, and the same tuning
        misses 12 dBm with ss transistors and bcs passives.
      - major
-     - Not fixed here. The output network's retuning toward zero-voltage
-       switching comes with the second band.
-     - pending: ``crossing_pout_ss_bcs``
+     - Lck is 1.5 nH, resonating the drain's capacitance well above the
+       carrier, with 0.9 pF of linear shunt and C0 of 5.4 pF. The drain is
+       at 0.85 of its peak at turn-on and Pout is 0.5 dB higher at every
+       corner. Closer to zero-voltage switching AM-PM leaves its limit, so
+       the turn-on row stays pending with three recorded attempts.
+     - envelope: ``drain_turn_on_ratio`` at tt and printed at every
+       corner; pending: ``drain_turn_on_ratio``; the crossings record
    * - 30
      - The detector's coupling cmim worked against the follower's gate
        capacitance, so the passives' spread moved its gain (18.0% error
@@ -321,9 +326,9 @@ waveforms, each checked against a CI run or the run named.
      - The output network's capacitors were drawn as one 73 um and four
        91 um squares, while the kit's cmim generator stops at 30 um.
      - minor
-     - Not fixed here. The network is retuned with the second band, in
-       arrays of units no larger than 30 um.
-     - pending: ``output_network_units``
+     - Every network capacitor is now one cap_cmim of at most 30 um or an
+       array of 30 um units (C0 four, VDD decoupling 37).
+     - coil and envelope benches on the arrays
    * - 32
      - The production reading, VTEST through the mux onto the tester's
        50 pF with RF on, was never simulated.
@@ -332,6 +337,48 @@ waveforms, each checked against a CI run or the run named.
        first, then DET after the tester's relay has precharged the pin, and
        prints the pin's drift over the reading window.
      - tester: ``tester_reading`` at every corner
+   * - 33
+     - The second band. At 2.44 GHz the 2.6 GHz network switches the drain
+       earlier (0.76 of its peak at turn-on against 0.85) and its AM-PM
+       is 0.5 deg higher (scratch envelope runs at tt).
+     - major
+     - BAND, through its own level shifter, switches 0.22 pF from DRAIN to
+       VSS through twenty 10 um thick-oxide fingers, about the 13% more
+       drain capacitance that the lower carrier asks for.
+     - envelope_2g4: ``ampm_2g4``, ``amam_2g4``, ``pout_2g4``,
+       ``drain_eff_2g4``, ``det_error_2g4`` at every corner;
+       channels_2g4: the 2.412 and 2.484 GHz rows at tt
+   * - 34
+     - The band switch's drain node X floats when the switch is off. Held
+       at VSS, it would swing below VSS by most of the drain's swing and
+       forward its junction.
+     - major
+     - X is held at VDD, the drain's mean, through 29 kohm, so it swings
+       between about 0.2 V and the drain's peak.
+     - envelope at ff_cold: ``envelope_switch_junction`` and the switch
+       peak rows
+   * - 35
+     - The band switch's gate driven to VAUX puts 3.81 V from gate to
+       drain at VAUX 3.63 V, when the on switch's drain swings 0.18 V
+       below VSS.
+     - major
+     - The driver's PMOS hangs from a diode-connected PMOS pinned by a
+       290 kohm sink, so the gate sits about 0.8 V under VAUX, and the
+       switch is twenty fingers wide to keep its resistance.
+     - envelope_2g4 at ff_cold: ``envelope_2g4_switch_gate_drain`` and
+       the other switch rows
+   * - 36
+     - BAND may change with RF on. After the switch opens, X takes about
+       60 ns to return to within 20 mV of VDD, and meanwhile its junction
+       sees down to -0.39 V at ff_cold.
+     - minor
+     - The band-change bench toggles BAND both ways at VDD 0.8 V with the
+       2.6 GHz carrier on. On that carrier the change moves the output by
+       about 0.09 dB and 1.5 deg, and it settles within 2.3 ns at tt, so
+       the settle row sees the gate's edge rather than X's recovery, which
+       stays below the output's tolerances.
+     - bandchange: ``band_settle`` at tt; DRAIN, MID and switch peaks
+       at ff_cold
 
 Departures from the plan
 ------------------------
