@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# envelope bench figures from env_<level>.raw
+# envelope bench figures from env_<level>.raw, or <prefix>_<level>.raw
 
 source [file join [file dirname [info script]] figures.tcl]
 
@@ -21,6 +21,10 @@ proc envelope::measure {options} {
         set carrier [figures::frequency [dict get $options carrier]]
     }
     set period [expr {1.0 / $carrier}]
+    set prefix env
+    if {[dict exists $options prefix]} {
+        set prefix [dict get $options prefix]
+    }
 
     set supplies {}
     set amplitudes {}
@@ -39,7 +43,7 @@ proc envelope::measure {options} {
     set switch_stress {}
 
     for {set level 0} {$level < $levels} {incr level} {
-        set plot [raw::read [file join $directory env_$level.raw]]
+        set plot [raw::read [file join $directory ${prefix}_$level.raw]]
         set times [raw::vector $plot time]
         set stop [lindex $times end]
         set start [expr {$stop - [dict get $options periods] * $period}]
@@ -168,7 +172,7 @@ proc envelope::write_levels {path rows} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     figures::run {
-        set options [figures::options $argv [list dir [figures::run_folder] levels 9 det-gain 0 periods 10 load 50 carrier $figures::carrier]]
+        set options [figures::options $argv [list dir [figures::run_folder] levels 9 det-gain 0 periods 10 load 50 carrier $figures::carrier prefix env]]
         set table [file join [dict get $options dir] levels.txt]
         file delete $table
         set result [envelope::measure $options]

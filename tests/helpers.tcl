@@ -10,6 +10,7 @@ source [file join $::root meas halving.tcl]
 source [file join $::root meas margin.tcl]
 source [file join $::root meas tester.tcl]
 source [file join $::root meas bandchange.tcl]
+source [file join $::root meas channels.tcl]
 
 set ::pi [expr {acos(-1.0)}]
 
@@ -123,9 +124,10 @@ proc write_raw {path vectors} {
     close $channel
 }
 
-# Nine envelope levels as the bench writes them, from envelope_levels.txt.
-proc write_envelope {directory {overrides {}}} {
-    set spec [dict merge [case envelope_levels.txt] $overrides]
+# Nine envelope levels as the bench writes them, from envelope_levels.txt, or
+# the levels of another case into <prefix>_<level>.raw.
+proc write_envelope {directory {overrides {}} {prefix env} {levels envelope_levels.txt}} {
+    set spec [dict merge [case $levels] $overrides]
     set frequency [dict get $spec frequency]
     set period [expr {1.0 / $frequency}]
     set level 0
@@ -158,7 +160,7 @@ proc write_envelope {directory {overrides {}}} {
         foreach name [dict get $spec omit] {
             dict unset vectors $name
         }
-        write_raw [file join $directory env_$level.raw] $vectors
+        write_raw [file join $directory ${prefix}_$level.raw] $vectors
         incr level
     }
     return $spec

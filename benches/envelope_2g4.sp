@@ -1,0 +1,75 @@
+priclasse envelope bench at 2.44 GHz, BAND high: VDD stepped 0.4 to 1.2 V, test mode on DETREF
+.include $ROOT/cells/priclasse.spice
+
+xdut rfin rfout vddpin vdrv vaux 0 ten tsel0 tsel1 vtest band priclasse
+
+* drive from 50 ohm, 2.44 GHz trapezoid
+vrf rfsrc 0 pulse(-0.51 0.51 0 50p 50p 154.918p 409.836p)
+rrf rfsrc rfin 50
+
+* modulated drain supply
+vsupply vsupply 0 dc 1.2
+rsupply vsupply vddpin 0.5
+
+* rails
+vdrv vdrvsrc 0 dc {vdd}
+vaux vauxsrc 0 dc {vaux}
+
+* bond wires
+lbdrv vdrvsrc vdrvb 1n
+rbdrv vdrvb vdrv 0.2
+lbaux vauxsrc vauxb 1n
+rbaux vauxb vaux 0.2
+
+* tester: TEN high, TSEL 01 holds the mux on DETREF
+vten tensrc 0 dc {vdd}
+rten tensrc ten 1k
+vtsel0 tsel0src 0 dc {vdd}
+rtsel0 tsel0src tsel0 1k
+vtsel1 tsel1src 0 dc 0
+rtsel1 tsel1src tsel1 1k
+
+* BAND high: 2.4 GHz band
+vband bandsrc 0 dc {vdd}
+rband bandsrc band 1k
+rtester vtest 0 10meg
+ctester vtest 0 50p
+
+rload rfout 0 50
+
+* rshunt: 1 Tohm from every node to ground (3 pA at VAUX), so that the operating
+* point of each level converges under mismatch
+* noopiter: start each operating point with gmin stepping. With the flow's
+* decoder, gmin stepping after a failed first Newton attempt also failed at 5 of
+* the 18 ss levels, and the operating point fell back to a transient one.
+.options method=gear reltol=1e-4 rshunt=1e12 noopiter
+
+.control
+set num_threads=1
+set maxstep = 2p
+save v(rfout) v(rfsrc) v(vddpin) v(vdrv) i(vsupply) i(vaux) i(vdrv) v(xdut.det) v(xdut.detref) v(xdut.drain) v(xdut.mid) v(xdut.vg) v(xdut.gsw) v(xdut.xband.x) v(xdut.xband.gate)
+
+* 14 ns per level as in the 2.6 GHz bench, five levels 0.2 V apart
+foreach level 0 1 2 3 4
+  let supply = 0.4 + 0.2 * $level
+  alter vsupply dc = $&supply
+  tran 1p 14n 0 $maxstep
+  let out = v(rfout)
+  let drive = v(rfsrc)
+  let vddpin = v(vddpin)
+  let vdrv = v(vdrv)
+  let idd = -i(vsupply)
+  let iaux = -i(vaux)
+  let idrv = -i(vdrv)
+  let detdiff = v(xdut.det) - v(xdut.detref)
+  let drain = v(xdut.drain)
+  let mid = v(xdut.mid)
+  let vg = v(xdut.vg)
+  let gsw = v(xdut.gsw)
+  let bsw = v(xdut.xband.x)
+  let bswg = v(xdut.xband.gate)
+  write env_{$level}.raw out drive vddpin vdrv idd iaux idrv detdiff drain mid vg gsw bsw bswg
+  destroy all
+end
+.endc
+.end
