@@ -566,3 +566,16 @@ Detector gain centred on the tt run alone
    all of them is smallest near 0.219 (about 6.7% at ss_hot, against
    8.7% with 0.224), so the datasheet states 0.219. The gain stays one
    untrimmed value for every part.
+
+2.4 GHz band
+------------
+
+Detector error of 10.7% at 2.44 GHz with ss transistors and bcs passives (open)
+   The crossing runs of commit 8cc699e (make crossings, the retuned output
+   network with BAND high) read a detector error of 10.69% at 2.44 GHz
+   and 11.56% at 2.6 GHz at ss_hot_bcs, against 10%. Output power there
+   reads 12.32 dBm at 2.44 GHz and 11.80 dBm at 2.6 GHz. The cause is the
+   one found for the 2.6 GHz band above, because the detector reads RFOUT's
+   positive peak and the cmim spread moves the harmonics against the
+   fundamental. Every row of the band is met at tt, ss_hot, ss_cold and
+   ff_cold. Both crossing misses stay on the pending list.

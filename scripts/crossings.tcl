@@ -85,8 +85,15 @@ figures::run {
             puts $channel "The run left no table (see build/crossings/$name.log).\n"
             continue
         }
-        if {$name in $failed} {
-            puts $channel "The signoff run exited with an error, so some figures may be missing.\n"
+        set log ""
+        if {[file exists build/crossings/$name.log]} {
+            set log [read_file build/crossings/$name.log]
+        }
+        set silent [silent_benches $log $benches $name]
+        if {[llength $silent]} {
+            puts $channel "The run printed no figures for [join $silent {, }] (build/crossings/$name.log), so their rows are missing here.\n"
+        } elseif {$name in $failed} {
+            puts $channel "The signoff run exited non-zero, and every bench printed its figures.\n"
         }
         puts $channel ".. list-table::\n   :header-rows: 1\n"
         puts $channel "   * - Row\n     - Limit\n     - Figure\n     - Unit\n     - Status"

@@ -39,3 +39,15 @@ proc netlist_of {bench} {
         default {return "extracted core, other blocks schematic"}
     }
 }
+
+# The benches with no figure line ("BENCH CORNER: name=value, ...") in a
+# signoff sim log.
+proc silent_benches {log benches corner} {
+    set silent {}
+    foreach bench $benches {
+        if {![regexp -line "^$bench $corner: \\S+=" $log]} {
+            lappend silent $bench
+        }
+    }
+    return $silent
+}
