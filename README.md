@@ -139,6 +139,11 @@ the substrate ground and is ideal in every bench. RFIN comes from a 50 ohm
 source with real edges, RFOUT drives 50 ohm, and VTEST the tester's 10 Mohm
 and 50 pF.
 
+Every bench holds BAND low, except three. envelope_2g4 is the envelope
+bench at 2.44 GHz with BAND high and five VDD levels, channels_2g4 runs the
+same at 2.412 and 2.484 GHz at tt, and bandchange toggles BAND up and down
+with the 2.6 GHz carrier on at VDD 0.8 V, at tt and ff_cold.
+
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner
 (`SAMPLES=6` adds the mismatch samples),
 `make signoff` runs every row at every corner, and `.ci/run` is the CI job.
@@ -189,28 +194,35 @@ datasheet's curves and tables from a signoff run's folders
 ## What is not done yet
 
 Every row of the specification is built and every locked row is met at
-every corner on the extracted core. What is still short stands in
+every corner on the extracted core, with BAND low. The rows of the
+2.4 GHz band are met at every corner. What is still short stands in
 signoff/pending, which CI prints at the end of each run:
 
+- the drain's voltage at the switch's turn-on, 0.85 of its peak at tt
+  against the project's 0.25: closer to zero-voltage switching, AM-PM
+  leaves its limit (doc/attempts/drain_turn_on_ratio.rst);
 - the switch pair's on-resistance with wire resistance, 3.16 ohm at ss_hot
   against the project's 3 ohm, and the layout fault aimed at that row,
   which cannot be judged while it misses;
 - Pout 0.42 dB lower when both drawn cells are extracted with wire
-  resistance (`make rc-check`, doc/layout.rst), against the 0.1 dB that
-  allows the system benches to run with capacitance only;
-- the two crossings with the passives against the transistors that miss a
-  row (output power and detector error with ss transistors and bcs
-  passives, doc/crossings.rst);
-- the EVM stretch (-18.1 dB against -24, out of reach with VDD's 0.4 V
-  floor, doc/attempts/evm_stretch.rst);
-- the modulated bench's single runs of over 10 minutes, and CI's CPU and
-  wall time;
-- the output network's capacitors, still squares larger than the kit's
-  30 um cmim unit.
+  resistance (`make rc-check` on the circuits before the network's
+  retuning, doc/layout.rst), against the 0.1 dB that allows the system
+  benches to run with capacitance only;
+- the crossings with the passives against the transistors that miss a
+  row (output power at 2.6 GHz, and the detector error at both bands,
+  with ss transistors and bcs passives, doc/crossings.rst);
+- the EVM and AM-PM stretch rows (-18.1 dB against -24, out of reach with
+  VDD's 0.4 V floor, doc/attempts/evm_stretch.rst, and AM-PM at up to
+  6.4 deg against the stretch of 5 deg since the retuning);
+- the modulated and band-change benches' single runs of over 10 minutes,
+  and CI's CPU and wall time.
 
-The model's RF decks still feed VDRV from an ideal source, while the
-envelope bench feeds it through the bond wire. The stretch AM-PM of
-5 deg is met, at 4.95 deg at ff_cold.
+The envelope model covers the 2.6 GHz band only, with BAND low: its fit
+runs the RF path with the band switch off, and the 2.4 GHz band is judged
+on the transistors alone. Mismatch samples run in the 2.6 GHz envelope
+bench only. The band switch and the output network are schematics. The
+model's RF decks still feed VDRV from an ideal source, while the envelope
+bench feeds it through the bond wire.
 
 ## Continuous integration
 
