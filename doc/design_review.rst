@@ -12,7 +12,7 @@ and the planted faults were built are numbered on from finding 19, each
 shown by the run it names. Findings 25 to 32 come from a review of the
 whole design as built, read as netlists, layout script, benches and
 waveforms, each checked against a CI run or the run named. Findings 33
-to 36 came up while the second band was added.
+to 37 came up while the second band was added.
 
 .. list-table::
    :header-rows: 1
@@ -379,6 +379,14 @@ to 36 came up while the second band was added.
        stays below the output's tolerances.
      - bandchange: ``band_settle`` at tt; DRAIN, MID and switch peaks
        at ff_cold
+   * - 37
+     - The driver's self-bias set its first inverter's input with an rppd
+       against an rhigh, whose spreads differ. With bcs resistors at ss_hot
+       GSW's duty fell from 52% to 42%, and output power to 11.8 dBm.
+     - major
+     - Both resistors are rppd, so their ratio holds over the resistor
+       corners (12.72 dBm at that crossing in a scratch run).
+     - the crossings record: output power at ss_hot_bcs at both bands
 
 Departures from the plan
 ------------------------

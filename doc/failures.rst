@@ -591,6 +591,15 @@ Band switch gate to drain over 3.63 V
    sink, so the gate sits about 0.8 V under VAUX (2.5 V at tt, 2.2 V at
    ss_hot) and the wider switch keeps its resistance.
 
+Output power of 11.8 dBm with ss transistors and bcs passives
+   The crossing at ss_hot with bcs passives read 11.80 dBm after the
+   retune. With only the resistors at bcs it read 12.07 dBm, and with only
+   the capacitors 13.03 dBm (scratch envelope runs, three levels). The
+   driver's self-bias set the first inverter's input with a 2.5 kohm rppd
+   against a 10 kohm rhigh, and the two materials spread differently, so
+   GSW's duty fell from 52% to 42%. Both resistors are rppd now, and the
+   same crossing reads 12.72 dBm.
+
 2.4 GHz band
 ------------
 

@@ -37,7 +37,7 @@ MID's capacitance joins the drain's::
     Cd = cd1 / VDD^mj
 
 The switch is taken as a source ke VDD behind kr Ron at the carrier. The
-drain node carries kc Cd plus the 0.45 pF shunt capacitor, Lck to the
+drain node carries kc Cd plus the 0.9 pF shunt capacitor, Lck (1.5 nH) to the
 decoupled VDD, and the series branch of L0, C0 and the load (50 ohm with the
 1.2 pF match capacitor). The coils are modelled as in the schematic, each
 an inductor with half its loss in series and a parallel resistance for Q 10::
@@ -46,7 +46,9 @@ an inductor with half its loss in series and a parallel resistance for Q 10::
     Vout = Vdrain Zload / (ZL0 + ZC0 + Zload)
 
 The amplitude is abs(Vout), and the phase is arg(Vout) + ph0. The network
-values are the schematic's nominal ones. The MIM spread of a corner, and
+values are the schematic's nominal ones. The model covers the 2.6 GHz band
+with BAND low. Its RF decks hold the band switch off, and its capacitance
+goes into kc. The MIM spread of a corner, and
 everything else that the network equations leave out, goes into ke, kr, kc
 and ph0, which the fit takes at that corner.
 
@@ -177,9 +179,10 @@ and ph0 147.4 deg.
 Planted fault
 -------------
 
-tests/faults/large_match_cap.patch draws the match capacitor at RFOUT
-44.7 um square, about 3.0 pF in place of 1.2 pF. The fit follows the
-circuit, so ampm_error_deg stays small (0.21 deg at tt with the four
-levels of commit d7e408c; not rerun with six), but the model's
-AM-PM rises from 4.41 deg to 10.0 deg at tt, over the specification's
-8 deg, and the project row model_ampm fails.
+tests/faults/large_match_cap.patch draws the match capacitor at RFOUT as
+two 30 um cmim units, about 2.7 pF in place of 1.2 pF. The fit follows the
+circuit, so ampm_error_deg stays small (1.21 deg at tt), but the model's
+AM-PM rises from 7.04 deg to 10.6 deg at tt, over the specification's
+8 deg, and the project row model_ampm fails (``signoff sim`` of the model
+bench at tt on commit 3c90f93, with and without the patch, before the
+driver's self-bias resistor changed to rppd).
