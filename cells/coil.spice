@@ -3,7 +3,7 @@
 * Each coil is an ideal inductor in series with half its 2.6 GHz loss (its DC resistance), shunted by the resistance that makes its Q exactly 10 at 2.6 GHz.
 .subckt coil FEED1 FEED2 SERIES1 SERIES2
 .param omega={2*3.141592653589793*2.6e9}
-.param lfeed=1.5n
+.param lfeed=1.7n
 .param lseries=2n
 .param xfeed={omega*lfeed}
 .param xseries={omega*lseries}

@@ -1,7 +1,7 @@
 * Class E load network
 .subckt output_network DRAIN VDD RFOUT VSS
 
-* Lck 1.5 nH and L0 2 nH
+* Lck 1.7 nH and L0 2 nH
 xcoil VDD DRAIN series RFOUT coil
 
 * C0 5.4 pF, leaves L0 21 ohm of inductive reactance, which the load

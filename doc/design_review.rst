@@ -303,11 +303,12 @@ to 37 came up while the second band was added.
        drain is at 99% of its peak when GSW rises, and the same tuning
        misses 12 dBm with ss transistors and bcs passives.
      - major
-     - Lck is 1.5 nH, resonating the drain's capacitance well above the
+     - Lck is 1.7 nH, resonating the drain's capacitance above the
        carrier, with 0.9 pF of linear shunt and C0 of 5.4 pF. The drain is
-       at 0.85 of its peak at turn-on and Pout is 0.5 dB higher at every
-       corner. Closer to zero-voltage switching AM-PM leaves its limit, so
-       the turn-on row stays pending with three recorded attempts.
+       at about 0.9 of its peak at turn-on, with more output power and
+       efficiency than before. Closer to zero-voltage switching AM-PM, in
+       the modulated bench first, leaves its limit, so the turn-on row
+       stays pending with three recorded attempts.
      - envelope: ``drain_turn_on_ratio`` at tt and printed at every
        corner; pending: ``drain_turn_on_ratio``; the crossings record
    * - 30
@@ -340,7 +341,7 @@ to 37 came up while the second band was added.
    * - 33
      - The second band. At 2.44 GHz the 2.6 GHz network switches the drain
        earlier (0.76 of its peak at turn-on against 0.85) and its AM-PM
-       is 0.5 deg higher (scratch envelope runs at tt).
+       is 0.5 deg higher (scratch envelope runs at tt, Lck 1.5 nH).
      - major
      - BAND, through its own level shifter, switches 0.22 pF from DRAIN to
        VSS through twenty 10 um thick-oxide fingers, about the 13% more
@@ -370,7 +371,7 @@ to 37 came up while the second band was added.
    * - 36
      - BAND may change with RF on. After the switch opens, X takes about
        60 ns to return to within 20 mV of VDD, and meanwhile its junction
-       sees down to -0.39 V at ff_cold.
+       sees down to -0.39 V at ff_cold (band-change runs with Lck 1.5 nH).
      - minor
      - The band-change bench toggles BAND both ways at VDD 0.8 V with the
        2.6 GHz carrier on. On that carrier the change moves the output by

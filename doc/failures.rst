@@ -575,9 +575,15 @@ Zero-voltage switching pulling AM-PM out of its limit
    the phase range over VDD 0.4, 0.8 and 1.2 V was 11.0 deg at tt (scratch
    envelope runs, extracted core). Over 23 tunings of Lck, the linear shunt,
    C0 and the RFOUT capacitor, the phase range rose as the ratio fell, and
-   no tuning reached 0.25 with a range under 9 deg. The network keeps Lck
-   1.5 nH with 0.9 pF of shunt (0.85 and 5.8 deg), and the row is pending
+   no tuning reached 0.25 with a range under 9 deg. The row is pending
    with three attempts in doc/attempts/drain_turn_on_ratio.rst.
+
+AM-PM of 7.97 deg during the modulated sweep at ss_hot
+   With Lck 1.5 nH (0.85 and 5.8 deg in the envelope bench at tt) the
+   modulated bench read 7.97 deg at ss_hot, where the envelope bench read
+   6.06 deg. The phase on the way up lay about 2.5 deg above that on the
+   way down, from VG's lag behind VDD. Lck is now 1.7 nH, and the same
+   bench reads 6.64 deg (scratch run at ss_hot).
 
 Band switch node swinging below VSS
    With six 10 um fingers the on switch's drain swung down to -0.39 V at

@@ -37,7 +37,7 @@ MID's capacitance joins the drain's::
     Cd = cd1 / VDD^mj
 
 The switch is taken as a source ke VDD behind kr Ron at the carrier. The
-drain node carries kc Cd plus the 0.9 pF shunt capacitor, Lck (1.5 nH) to the
+drain node carries kc Cd plus the 0.9 pF shunt capacitor, Lck (1.7 nH) to the
 decoupled VDD, and the series branch of L0, C0 and the load (50 ohm with the
 1.2 pF match capacitor). The coils are modelled as in the schematic, each
 an inductor with half its loss in series and a parallel resistance for Q 10::

@@ -24,7 +24,7 @@ module envelope(vdd, amplitude, phase);
 
     // output network at the carrier
     parameter real freq = 2.6e9 from (0:inf);
-    parameter real lfeed = 1.5e-9 from (0:inf);
+    parameter real lfeed = 1.7e-9 from (0:inf);
     parameter real lseries = 2e-9 from (0:inf);
     parameter real qcoil = 10 from (0:inf);
     parameter real c0 = 5.4e-12 from (0:inf);

@@ -5,7 +5,7 @@ namespace eval fit {
 
     # network values of cells/output_network.spice and cells/coil.spice
     variable network {
-        freq 2.6e9 lfeed 1.5e-9 lseries 2e-9 qcoil 10 c0 5.4e-12
+        freq 2.6e9 lfeed 1.7e-9 lseries 2e-9 qcoil 10 c0 5.4e-12
         cshunt 0.9e-12 cmatch 1.2e-12 rload 50
     }
 }

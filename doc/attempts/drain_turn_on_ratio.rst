@@ -77,9 +77,17 @@ Outcome
    whichever part moves it, and the lowest ratio with a range under 8 deg
    at tt is 0.45. The corners and the mismatch samples add up to about
    0.5 deg to the tt figure, and the locked AM-PM row must hold at every
-   one of them. The network now uses Lck 1.5 nH, 0.9 pF of shunt, C0 of
-   four 30 um units (5.4 pF) and 1.2 pF at RFOUT, which read 0.827, 5.97 deg,
-   14.23 dBm and 40.4% in these runs (0.848 and 5.82 deg with the band
-   switch off). That is 0.5 dB more output power and about 4 points more
-   efficiency than before, with AM-PM about 2 deg inside its limit.
-   The row stays on the pending list with the figure of the CI run.
+   one of them. The network was first set to Lck 1.5 nH, 0.9 pF of shunt,
+   C0 of four 30 um units (5.4 pF) and 1.2 pF at RFOUT, which read 0.827,
+   5.97 deg, 14.23 dBm and 40.4% in these runs. Its envelope bench was met
+   at every corner and sample, but the modulated bench, where VDD sweeps
+   up and down, read 7.97 deg at ss_hot against 8. The output phase on the
+   way up lies about 2.5 deg above that on the way down, because VG lags
+   VDD by the gate loop's time constant, and a network nearer zero-voltage
+   switching turns that lag into more phase. With Lck 1.7 nH the same
+   bench reads 6.64 deg at ss_hot (1.8 nH 6.11 deg), and the three-level
+   runs at tt read 0.915, 5.30 deg, 14.00 dBm and 37.9% with the band
+   switch in place and off. Lck is 1.7 nH, which keeps 0.3 dB of the
+   output power gained over the old network and about 1.4 deg of margin
+   on the modulated row. The row stays on the pending list with the figure
+   of the CI run.
