@@ -208,9 +208,8 @@ signoff/pending, which CI prints at the end of each run:
   resistance (`make rc-check` on the circuits before the network's
   retuning, doc/layout.rst), against the 0.1 dB that allows the system
   benches to run with capacitance only;
-- the crossings with the passives against the transistors that miss a
-  row (output power at 2.6 GHz, and the detector error at both bands,
-  with ss transistors and bcs passives, doc/crossings.rst);
+- the detector error at both bands with ss transistors and bcs passives,
+  a crossing outside the sign-off corners (doc/crossings.rst);
 - the EVM and AM-PM stretch rows (-18.1 dB against -24, out of reach with
   VDD's 0.4 V floor, doc/attempts/evm_stretch.rst, and AM-PM at up to
   6.4 deg against the stretch of 5 deg since the retuning);
