@@ -12,10 +12,13 @@ xcin RFIN in cap_cmim w=26u l=26u
 * once the drive starts: it settles within about 5 ns here, against about 30 ns with
 * 10 and 40 kohm (scratch runs at tt, VDD held at 0.4 V).
 xrfb in1 in VSS rppd w=2u l=19u ; four of the 0.5 um strips in parallel, 2.5 kohm
-xroff in VDRV VSS rppd w=2u l=76u ; 10 kohm
+xroff in VDRV VSS rppd w=2u l=114u ; 15 kohm
 
-* xroff was rhigh, whose spread differs from rppd's. With bcs resistors the
-* ratio moved the GSW duty from 52% to 42% at ss_hot and cost 1.2 dB of Pout.
+* xroff was a 10 kohm rhigh, whose spread differs from rppd's. With bcs
+* resistors the ratio moved the GSW duty from 52% to 42% at ss_hot and cost
+* 1.2 dB of Pout. A 10 kohm rppd pulled too hard at ss_cold, where the duty
+* fell to 26%. At 15 kohm the duty is 52 to 55% at ss_cold, tt and the bcs
+* crossing (scratch envelope runs).
 
 * input inverter, wide p for equal edges from the 0.6 V input swing
 xp1 in1 in VDRV VDRV sg13_lv_pmos w=72u l=0.13u ng=9

@@ -386,7 +386,9 @@ to 37 came up while the second band was added.
        GSW's duty fell from 52% to 42%, and output power to 11.8 dBm.
      - major
      - Both resistors are rppd, so their ratio holds over the resistor
-       corners (12.72 dBm at that crossing in a scratch run).
+       corners, and the pull is 15 kohm in place of 10 kohm, which at
+       ss_cold pulled the duty down to 26% (13.09 dBm at that crossing in
+       a scratch run).
      - the crossings record: output power at ss_hot_bcs at both bands
 
 Departures from the plan

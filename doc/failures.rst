@@ -604,7 +604,17 @@ Output power of 11.8 dBm with ss transistors and bcs passives
    driver's self-bias set the first inverter's input with a 2.5 kohm rppd
    against a 10 kohm rhigh, and the two materials spread differently, so
    GSW's duty fell from 52% to 42%. Both resistors are rppd now, and the
-   same crossing reads 12.72 dBm.
+   same crossing reads 13.09 dBm.
+
+GSW duty of 26% at ss_cold with the pull in rppd
+   The first rppd pull kept the rhigh's 10 kohm. The crossing at ss_hot
+   with bcs passives then read 12.72 dBm, but the CI run of commit
+   faf6a58 read 8.47 dBm at ss_cold, with GSW's duty at 26% from VDD
+   0.6 V up, and the detector and tester rows far out. Cold and with wcs
+   resistors the rhigh had pulled less, which the old tuning relied on.
+   The pull is now 15 kohm of rppd, and scratch envelope runs read a duty
+   of 51.7% at ss_cold and 54.7% at ss_hot with bcs passives, and 13.67
+   and 13.09 dBm. GSW still rests low with no drive at ss_cold.
 
 2.4 GHz band
 ------------
