@@ -89,5 +89,7 @@ Outcome
    runs at tt read 0.915, 5.30 deg, 14.00 dBm and 37.9% with the band
    switch in place and off. Lck is 1.7 nH, which keeps 0.3 dB of the
    output power gained over the old network and about 1.4 deg of margin
-   on the modulated row. The row stays on the pending list with the figure
+   on the modulated row. With the driver's self-bias pull then changed to
+   15 kohm of rppd (design failures, GSW duty), the modulated bench reads
+   5.63 deg at ss_hot. The row stays on the pending list with the figure
    of the CI run.
