@@ -321,8 +321,8 @@ to 37 came up while the second band was added.
        With ss transistors and bcs passives the error is still over 10%,
        because the output's harmonics move its peak against the
        fundamental there (design failures note, model and detector).
-     - envelope: ``det_error`` at every corner; the crossings record;
-       pending: ``crossing_det_error``
+     - envelope: ``det_error`` at every corner; the crossings record,
+       met at every crossing once the driver's duty held (finding 37)
    * - 31
      - The output network's capacitors were drawn as one 73 um and four
        91 um squares, while the kit's cmim generator stops at 30 um.
@@ -389,7 +389,8 @@ to 37 came up while the second band was added.
        corners, and the pull is 15 kohm in place of 10 kohm, which at
        ss_cold pulled the duty down to 26% (13.09 dBm at that crossing in
        a scratch run).
-     - the crossings record: output power at ss_hot_bcs at both bands
+     - the crossings record: output power and detector error at
+       ss_hot_bcs at both bands
 
 Departures from the plan
 ------------------------

@@ -628,6 +628,8 @@ Detector error of 10.7% at 2.44 GHz with ss transistors and bcs passives (open)
    positive peak and the cmim spread moves the harmonics against the
    fundamental. Every row of the band is met at tt, ss_hot, ss_cold and
    ff_cold. With the driver's self-bias in rppd and Lck 1.7 nH (crossing
-   runs of commit 8f80dfc) the detector reads 10.68% at 2.44 GHz and
-   11.08% at 2.6 GHz there, and output power 12.70 and 12.57 dBm, which
-   meets its row. The detector error stays on the pending list.
+   runs of commit 8f80dfc) the detector read 10.68% at 2.44 GHz and
+   11.08% at 2.6 GHz there, and output power 12.70 and 12.57 dBm. With the
+   pull at 15 kohm (crossing runs of commit 49f112a) GSW's duty holds
+   there, and the detector reads 8.48% and 8.71%, output power 13.08 and
+   13.09 dBm, so both rows are met at that crossing.

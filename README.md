@@ -208,8 +208,6 @@ signoff/pending, which CI prints at the end of each run:
   resistance (`make rc-check` on the circuits before the network's
   retuning, doc/layout.rst), against the 0.1 dB that allows the system
   benches to run with capacitance only;
-- the detector error at both bands with ss transistors and bcs passives,
-  a crossing outside the sign-off corners (doc/crossings.rst);
 - the EVM and AM-PM stretch rows (-18.1 dB against -24, out of reach with
   VDD's 0.4 V floor, doc/attempts/evm_stretch.rst, and AM-PM at up to
   6.4 deg against the stretch of 5 deg since the retuning);
