@@ -150,31 +150,23 @@ none reached it with the 52-carrier envelope (EVM stretch attempts record).
 Results
 -------
 
-From ``signoff sim signoff/priclasse.toml model --corner CORNER`` at
-commit f9c3f90, on the model with the core extracted and the other blocks
-schematic. The time is the wall time of the
-whole bench at one thread, with two simulations of ours and others' runs
-sharing the 8-core machine. ss_cold and ff_cold have not been run with the
-six levels. With the four levels of 0.5 to 1.1 V they read 0.34 and
-0.18 deg (commit d7e408c).
+From the model bench of the clean-clone CI run of commit 53e61d4
+(2026-12-24), on the model fitted with the core extracted and the other
+blocks schematic, with Lck 1.7 nH and the band switch off. The time is the
+wall time of the whole bench at one thread in that run.
 
 ======== ============== ======== ===== ===== ============== ====== ========
 Corner   ampm_error_deg held-out curve range model_ampm_deg evm_db time (s)
 ======== ============== ======== ===== ===== ============== ====== ========
-tt       0.60           0.41     0.60  0.16  4.41           -18.7  110
-ss_hot   0.84           0.58     0.84  0.11  4.60           -18.8  109
+tt       0.63           0.41     0.63  0.13  4.81           -18.7  129
+ss_hot   0.94           0.62     0.94  0.09  4.54           -18.9  123
+ss_cold  0.81           0.55     0.81  0.09  4.06           -18.1  121
+ff_cold  0.39           0.27     0.39  0.16  5.24           -18.4  151
 ======== ============== ======== ===== ===== ============== ====== ========
 
-At both corners the worst is the curve comparison at VDD 0.69 V (0.7 V
-named), where the model's phase lies 0.6 to 0.8 deg below the
-transistors', referenced at 0.39 V. The transistors' AM-PM over the six
-closed-loop levels (check_ampm_deg) is 4.64 deg at tt and 4.76 deg at
-ss_hot.
-
-Coefficients fitted at tt: tau 4.23 ns (tracking corner 37.6 MHz), rate_up
-61.5 V/us, rate_down 100.3 V/us, rm1 1.061 ohm, rm2 0.955 ohm V, vt2
-0.770 V, kmid 0.122, cd1 1.653 pF, mj 0.102, ke 1.344, kr 3.924, kc 1.054
-and ph0 147.4 deg.
+At every corner the worst is the curve comparison. The transistors' AM-PM
+over the six closed-loop levels (check_ampm_deg) is 5.01 deg at tt, 4.68 at
+ss_hot, 4.22 at ss_cold and 5.50 at ff_cold.
 
 Planted fault
 -------------

@@ -63,3 +63,19 @@ Later additions
    the split-rail runs of the testpath and start-up benches (54 to 81 s at
    each of six). No new attempt to cut the time was made in that work, so
    the budget stays on the pending list with these figures.
+
+Second band
+   The clean-clone CI of commit 53e61d4 took 11602 s of CPU time (193.4
+   minutes) and 2107 s of wall time, with nothing else running. Against
+   commit 4001d16 it adds the 2.4 GHz envelope bench at four corners (168
+   to 209 s each), its edge-channel bench at tt (346 s) and the
+   band-change bench at tt and ff_cold (603 and 733 s), about 2350 s in
+   all, while the modulated and tester runs were shorter than before.
+
+Attempt 4: a looser relative tolerance
+   The envelope bench at tt on the retuned network ran once with
+   ``reltol=1e-3`` in place of ``1e-4`` (scratch run, commit 78b38f3). Every
+   figure agreed to within 0.002 deg and 0.001 dB, but the run took 394 s
+   of wall time and 325 s of CPU time against 355 s of wall time for the
+   bench as it is, both on a loaded machine, so no saving could be shown.
+   Not adopted. The budget stays on the pending list.
