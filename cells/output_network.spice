@@ -16,7 +16,7 @@ xc0_4 DRAIN series cap_cmim w=30u l=30u
 xcshunt DRAIN VSS cap_cmim w=24.5u l=24.5u
 
 * 1.2 pF at the load, takes 50 ohm down to about 26 ohm at the drain with L0
-* Each 0.2 pF more gave under 0.15 dB of Pout and 0.7 deg more AM-PM at ss_hot.
+* With Lck 1.2 nH, 1.63 pF gave 0.4 dB more Pout and 0.9 deg more AM-PM at tt.
 xcmatch RFOUT VSS cap_cmim w=28.3u l=28.3u
 
 * VDD decoupling, 50 pF in 30 um units
