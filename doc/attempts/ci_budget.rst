@@ -70,7 +70,9 @@ Second band
    commit 4001d16 it adds the 2.4 GHz envelope bench at four corners (168
    to 209 s each), its edge-channel bench at tt (346 s) and the
    band-change bench at tt and ff_cold (603 and 733 s), about 2350 s in
-   all, while the modulated and tester runs were shorter than before.
+   all, while the modulated and tester runs were shorter than before. The
+   next clean-clone run, of commit 72bde3b with the same circuits, took
+   12803 s (213.4 minutes) and 2283 s.
 
 Attempt 4: a looser relative tolerance
    The envelope bench at tt on the retuned network ran once with
