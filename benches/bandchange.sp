@@ -56,5 +56,6 @@ let bsw = v(xdut.xband.x)
 let bswg = v(xdut.xband.gate)
 let band = v(band)
 write band.raw out drive drain mid bsw bswg band
+rusage time
 .endc
 .end

@@ -75,5 +75,6 @@ foreach channel lo hi
   end
   alter @vrf[pulse] = [ -0.51 0.51 0 50p 50p 151.288p 402.576p ]
 end
+rusage time
 .endc
 .end

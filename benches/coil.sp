@@ -11,5 +11,6 @@ let lck_q = imag(v(lck)) / real(v(lck))
 let l0_q = imag(v(l0)) / real(v(l0))
 echo "lck_q = $&lck_q"
 echo "l0_q = $&l0_q"
+rusage time
 .endc
 .end

@@ -77,5 +77,6 @@ foreach level 0 1 2 3 4 5 6 7 8
   write env_{$level}.raw out drive vddpin vdrv idd iaux idrv detdiff drain mid vg gsw bsw bswg
   destroy all
 end
+rusage time
 .endc
 .end

@@ -71,5 +71,6 @@ foreach level 0 1 2 3 4
   write env_{$level}.raw out drive vddpin vdrv idd iaux idrv detdiff drain mid vg gsw bsw bswg
   destroy all
 end
+rusage time
 .endc
 .end

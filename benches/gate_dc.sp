@@ -12,5 +12,6 @@ set num_threads=1
 op
 let vg_error_mv = 1e3 * abs(v(vg) - v(vdd) - v(vrep))
 echo "vg_error_mv = $&vg_error_mv"
+rusage time
 .endc
 .end

@@ -165,5 +165,6 @@ if complete = 1
   echo "ugf_mhz = $&ugf_mhz"
   echo "track_bw_mhz = $&track_bw_mhz"
 end
+rusage time
 .endc
 .end

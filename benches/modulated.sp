@@ -48,5 +48,6 @@ tran 1p 220n 0 2p
 let out = v(rfout)
 let drive = v(rfsrc)
 write mod.raw out drive
+rusage time
 .endc
 .end

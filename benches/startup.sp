@@ -219,5 +219,6 @@ if complete = 1
   echo "gsw_idle_mv = $&gsw_idle_mv"
   echo "vg_peak_v = $&vg_worst"
 end
+rusage time
 .endc
 .end

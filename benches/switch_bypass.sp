@@ -17,5 +17,6 @@ set num_threads=1
 ac lin 1 2.6e9 2.6e9
 let zgate_ohm = mag(v(vg))
 echo "zgate_ohm = $&zgate_ohm"
+rusage time
 .endc
 .end

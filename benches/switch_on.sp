@@ -10,5 +10,6 @@ set num_threads=1
 op
 let ron_ohm = -0.1 / i(vdrain)
 echo "ron_ohm = $&ron_ohm"
+rusage time
 .endc
 .end

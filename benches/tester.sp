@@ -70,5 +70,6 @@ foreach level 0 1 2 3 4
   write tester_{$level}.raw out vddpin vtest det detref
   destroy all
 end
+rusage time
 .endc
 .end

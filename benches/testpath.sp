@@ -270,5 +270,6 @@ if complete = 1
   echo "hv_gate_peak_v = $&hv_gate_worst"
   echo "break_gap_ns = $&gap_worst"
 end
+rusage time
 .endc
 .end

@@ -119,6 +119,7 @@ meas tran slope_down min slope from=120n to=250n
 meas tran gate_low avg v(vg) from=10n to=20n
 meas tran gate_high avg v(vg) from=100n to=120n
 echo "step up_v_s $&slope_up down_v_s $&slope_down low $&gate_low high $&gate_high"
+rusage time
 .endc
 .end
 }]
@@ -160,7 +161,7 @@ set num_threads=1
         append text "let cap = imag(-i(vdrain) / v(drain)) / (2 * pi * 2.6e9)\n"
         append text "echo \"cap vdd $supply vg $gate v $drain f \$&cap\"\ndestroy all\n"
     }
-    append text ".endc\n.end\n"
+    append text "rusage time\n.endc\n.end\n"
     return $text
 }
 
@@ -210,7 +211,7 @@ save v(rfout) v(rfsrc) v(vddpin) v(drain) v(vg)
         append text "write ${prefix}_$index.raw out drive vddpin drain vg\ndestroy all\n"
         incr index
     }
-    append text ".endc\n.end\n"
+    append text "rusage time\n.endc\n.end\n"
     return $text
 }
 
@@ -262,7 +263,7 @@ proc blocks::static_deck {params supplies} {
         append text "let level_amplitude = v(amplitude)\nlet level_phase = v(phase)\n"
         append text "echo \"static vdd $supply amplitude \$&level_amplitude phase \$&level_phase\"\ndestroy all\n"
     }
-    append text ".endc\n.end\n"
+    append text "rusage time\n.endc\n.end\n"
     return $text
 }
 
@@ -279,6 +280,6 @@ proc blocks::evm_deck {params pwl stop step} {
     append text ".control\nset num_threads=1\n"
     append text "tran $step $stop 0 $step\n"
     append text "let envelope_amplitude = v(amplitude)\nlet envelope_phase = v(phase)\nlet envelope_vdd = v(vdd)\n"
-    append text "write model_evm.raw envelope_amplitude envelope_phase envelope_vdd\n.endc\n.end\n"
+    append text "write model_evm.raw envelope_amplitude envelope_phase envelope_vdd\nrusage time\n.endc\n.end\n"
     return $text
 }

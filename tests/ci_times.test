@@ -1,0 +1,84 @@
+# CI timing table: analysis times, tool names, wall times and the longest run
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $::root scripts ci_times.tcl]
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+test analysis-sum {every report in a log is added} -body {
+    ci_times::analysis_seconds "a = 1\nTotal analysis time (seconds) = 3.5\nx\nTotal analysis time (seconds) = 1.25\n"
+} -result 4.75
+
+test analysis-none {a log without a report gives -1, not 0} -body {
+    ci_times::analysis_seconds "Total elapsed time (seconds) = 9\nlck_q = 10\n"
+} -result -1
+
+test analysis-garbled {an unreadable report fails} -body {
+    ci_times::analysis_seconds "Total analysis time (seconds) = soon\n"
+} -returnCodes error -match glob -result {unreadable analysis time*}
+
+test tool-stdbuf {stdbuf and its option are passed over} -body {
+    ci_times::tool "cd /x/y && stdbuf -oL ngspice -b /x/y/run.sp"
+} -result ngspice
+
+test tool-command {a command bench names its own tool} -body {
+    ci_times::tool "cd /x && /usr/bin/tclsh model/fit.tcl"
+} -result tclsh
+
+test tool-garbled {a command line without the cd fails} -body {
+    ci_times::tool "ngspice -b run.sp"
+} -returnCodes error -match glob -result {unreadable command line*}
+
+test groups-longest-both-orders {the longest run is found whichever comes first} -body {
+    set short {p/spec/envelope/tt/run.log ngspice 120 118.0}
+    set long {p/spec/envelope/ff_cold/run.log ngspice 300 290.0}
+    list [ci_times::groups [list $short $long]] [ci_times::groups [list $long $short]]
+} -result {{{p/spec/envelope 2 420 408.0 p/spec/envelope/ff_cold/run.log 300}} {{p/spec/envelope 2 420 408.0 p/spec/envelope/ff_cold/run.log 300}}}
+
+test runs-folder {wall from the log's creation to its last change, CPU from its report} -setup {
+    set folder [makeDirectory times]
+    write_text [file join $folder p spec coil tt run.log] "Total analysis time (seconds) = 2.5\n"
+    write_text [file join $folder p spec coil tt run.log.cmd] "cd /p && stdbuf -oL ngspice -b run.sp\n"
+    set born [lindex [exec stat -c %W [file join $folder p spec coil tt run.log]] 0]
+    file mtime [file join $folder p spec coil tt run.log] [expr {$born + 37}]
+} -body {
+    ci_times::runs $folder
+} -cleanup {
+    removeDirectory times
+} -result {{p/spec/coil/tt/run.log ngspice 37 2.5}}
+
+test runs-command-bench {a command bench takes the analysis times of its own decks' logs} -setup {
+    set folder [makeDirectory times]
+    write_text [file join $folder p spec model tt run.log] "fit done\n"
+    write_text [file join $folder p spec model tt run.log.cmd] "cd /p && tclsh model/fit.tcl\n"
+    write_text [file join $folder p spec model tt rf.log] "Total analysis time (seconds) = 4\n"
+    write_text [file join $folder p spec model tt loop.log] "Total analysis time (seconds) = 6\n"
+} -body {
+    lindex [ci_times::runs $folder] 0 3
+} -cleanup {
+    removeDirectory times
+} -result 10.0
+
+test runs-missing-log {a .cmd without its log fails} -setup {
+    set folder [makeDirectory times]
+    write_text [file join $folder p spec coil tt run.log.cmd] "cd /p && ngspice -b run.sp\n"
+} -body {
+    ci_times::runs $folder
+} -cleanup {
+    removeDirectory times
+} -returnCodes error -match glob -result {no log beside*}
+
+test runs-empty {a folder without any tool run fails} -setup {
+    set folder [makeDirectory times]
+} -body {
+    ci_times::runs $folder
+} -cleanup {
+    removeDirectory times
+} -returnCodes error -match glob -result {no tool run under*}
+
+cleanupTests
