@@ -1,7 +1,7 @@
 priclasse band-change bench: BAND toggled up and down with RF on in mission mode, VDD 0.8 V
 .include $ROOT/cells/priclasse.spice
 
-xdut rfin rfout vddpin vdrv vaux 0 ten tsel0 tsel1 vtest band priclasse
+xdut rfin rfout vddpin vdrv vaux 0 vtest band ch0 ch1 ch2 ch3 deten priclasse_analog
 
 * drive from 50 ohm, 2.6 GHz trapezoid
 vrf rfsrc 0 pulse(-0.51 0.51 0 50p 50p 142.3p 384.615p)
@@ -21,13 +21,13 @@ rbdrv vdrvb vdrv 0.2
 lbaux vauxsrc vauxb 1n
 rbaux vauxb vaux 0.2
 
-* mission mode: TEN low, detector disabled but still on RFOUT
-vten tensrc 0 dc 0
-rten tensrc ten 1k
-vtsel0 tsel0src 0 dc 0
-rtsel0 tsel0src tsel0 1k
-vtsel1 tsel1src 0 dc 0
-rtsel1 tsel1src tsel1 1k
+* test decoder's outputs in mission mode (TEN low): every channel and the
+* detector enable low, through 1 kohm to VSS
+rch0 ch0 0 1k
+rch1 ch1 0 1k
+rch2 ch2 0 1k
+rch3 ch3 0 1k
+rdeten deten 0 1k
 
 * BAND low while the carrier starts, up at 14 ns and down at 129 ns
 * Each toggle is followed by 115 ns of carrier. The measurement needs the

@@ -1,7 +1,7 @@
 priclasse edge channels of the 2.4 GHz band, 2.412 and 2.484 GHz, BAND high: VDD stepped 0.4 to 1.2 V
 .include $ROOT/cells/priclasse.spice
 
-xdut rfin rfout vddpin vdrv vaux 0 ten tsel0 tsel1 vtest band priclasse
+xdut rfin rfout vddpin vdrv vaux 0 vtest band ch0 ch1 ch2 ch3 deten priclasse_analog
 
 * drive from 50 ohm, 2.412 GHz trapezoid, moved to 2.484 GHz after the first sweep
 vrf rfsrc 0 pulse(-0.51 0.51 0 50p 50p 157.297p 414.594p)
@@ -21,13 +21,13 @@ rbdrv vdrvb vdrv 0.2
 lbaux vauxsrc vauxb 1n
 rbaux vauxb vaux 0.2
 
-* tester: TEN high, TSEL 01 holds the mux on DETREF
-vten tensrc 0 dc {vdd}
-rten tensrc ten 1k
-vtsel0 tsel0src 0 dc {vdd}
-rtsel0 tsel0src tsel0 1k
-vtsel1 tsel1src 0 dc 0
-rtsel1 tsel1src tsel1 1k
+* test decoder's outputs for TEN high, TSEL 01 (mux on DETREF, detector on),
+* through 1 kohm from the macro's VDRV and VSS
+rch0 ch0 0 1k
+rch1 vdrv ch1 1k
+rch2 ch2 0 1k
+rch3 ch3 0 1k
+rdeten vdrv deten 1k
 
 * BAND high: 2.4 GHz band
 vband bandsrc 0 dc {vdd}

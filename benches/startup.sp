@@ -45,9 +45,9 @@ xdut rfin rfout vdd vdrv vaux 0 ten tsel0 tsel1 vtest band priclasse
 
 .control
 set num_threads=1
-save v(vdd) v(vaux) v(vdrv) v(xdut.vg) v(xdut.vrep) v(xdut.gsw) vsupply#branch vdrv#branch
-save v(vtest) v(xdut.det) v(xdut.detref) v(xdut.xmux.s2) v(xdut.xmux.s3) v(xdut.enh)
-save v(xdut.bandh) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c0b) v(xdut.c1b) v(xdut.c2b) v(xdut.c3b)
+save v(vdd) v(vaux) v(vdrv) v(xdut.xanalog.vg) v(xdut.xanalog.vrep) v(xdut.xanalog.gsw) vsupply#branch vdrv#branch
+save v(vtest) v(xdut.xanalog.det) v(xdut.xanalog.detref) v(xdut.xanalog.xmux.s2) v(xdut.xanalog.xmux.s3) v(xdut.xanalog.enh)
+save v(xdut.xanalog.bandh) v(xdut.xanalog.c0) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.c3) v(xdut.xanalog.c0b) v(xdut.xanalog.c1b) v(xdut.xanalog.c2b) v(xdut.xanalog.c3b)
 let complete = 1
 let settle_worst = 0
 let settle_vdrv_first = 0
@@ -88,7 +88,7 @@ foreach order $orders
       * settling from VAUX at 90 %
       let aux_end = v(vaux)[length(v(vaux)) - 1]
       let aux_level = 0.9*aux_end
-      let error = abs(v(xdut.vg) - v(vdd) - v(xdut.vrep))
+      let error = abs(v(xdut.xanalog.vg) - v(vdd) - v(xdut.xanalog.vrep))
       let aux_ready = -1
       let last_excursion = -1
       let error_end = 1
@@ -97,7 +97,7 @@ foreach order $orders
       let error_before = error*(time lt 19.9u)
       meas tran last_excursion when error_before=0.02 cross=last
       meas tran error_end avg error from=24u to=25u
-      meas tran vg_peak max v(xdut.vg)
+      meas tran vg_peak max v(xdut.xanalog.vg)
       if vg_peak gt vg_worst
         let vg_worst = vg_peak
       end
@@ -132,32 +132,32 @@ foreach order $orders
         let absent = v(vdrv) lt 1
         let powered = absent*(v(vaux) gt aux_level)
         let pin = v(vtest)
-        let y_worst = abs(v(xdut.enh))
+        let y_worst = abs(v(xdut.xanalog.enh))
         foreach gate c0 c1 c2 c3 bandh
-          let y_abs = abs(v(xdut.$gate))
+          let y_abs = abs(v(xdut.xanalog.$gate))
           let y_worst = (y_worst + y_abs + abs(y_worst - y_abs))/2
         end
         let vgs_worst = -10*powered
         foreach channel 0 1 2 3
           if $channel = 0
-            let input = v(xdut.det)
-            let gate_n = v(xdut.c0)
-            let gate_p = v(xdut.c0b)
+            let input = v(xdut.xanalog.det)
+            let gate_n = v(xdut.xanalog.c0)
+            let gate_p = v(xdut.xanalog.c0b)
           end
           if $channel = 1
-            let input = v(xdut.detref)
-            let gate_n = v(xdut.c1)
-            let gate_p = v(xdut.c1b)
+            let input = v(xdut.xanalog.detref)
+            let gate_n = v(xdut.xanalog.c1)
+            let gate_p = v(xdut.xanalog.c1b)
           end
           if $channel = 2
-            let input = v(xdut.xmux.s2)
-            let gate_n = v(xdut.c2)
-            let gate_p = v(xdut.c2b)
+            let input = v(xdut.xanalog.xmux.s2)
+            let gate_n = v(xdut.xanalog.c2)
+            let gate_p = v(xdut.xanalog.c2b)
           end
           if $channel = 3
-            let input = v(xdut.xmux.s3)
-            let gate_n = v(xdut.c3)
-            let gate_p = v(xdut.c3b)
+            let input = v(xdut.xanalog.xmux.s3)
+            let gate_n = v(xdut.xanalog.c3)
+            let gate_p = v(xdut.xanalog.c3b)
           end
           let low_side = (pin + input - abs(pin - input))/2
           let high_side = (pin + input + abs(pin - input))/2
@@ -185,7 +185,7 @@ foreach order $orders
       let gsw_idle = 1e3
       meas tran idd_idle avg idd from=24u to=25u
       meas tran idrv_idle avg idrv from=24u to=25u
-      meas tran gsw_idle max v(xdut.gsw) from=24u to=25u
+      meas tran gsw_idle max v(xdut.xanalog.gsw) from=24u to=25u
       echo "$order_name, VDD $level V, VAUX ramp $ramp: idle VDD $&idd_idle A, VDRV $&idrv_idle A, GSW $&gsw_idle V"
       if idd_idle gt idd_worst
         let idd_worst = idd_idle

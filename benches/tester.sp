@@ -47,7 +47,7 @@ rtester vtest 0 10meg
 ctester vtest 0 50p
 
 * the tester's force relay, 10 ohm onto DET's present value while hold is 1
-bforce 0 vtest i=0.1*(v(xdut.det)-v(vtest))*v(hold)
+bforce 0 vtest i=0.1*(v(xdut.xanalog.det)-v(vtest))*v(hold)
 vhold hold 0 pwl(0 0 7n 0 7.01n 1 10n 1 10.01n 0)
 
 rload rfout 0 50
@@ -56,7 +56,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-save v(rfout) v(vddpin) v(vtest) v(xdut.det) v(xdut.detref)
+save v(rfout) v(vddpin) v(vtest) v(xdut.xanalog.det) v(xdut.xanalog.detref)
 
 foreach level 0 1 2 3 4
   let supply = 0.4 + 0.2 * $level
@@ -65,8 +65,8 @@ foreach level 0 1 2 3 4
   let out = v(rfout)
   let vddpin = v(vddpin)
   let vtest = v(vtest)
-  let det = v(xdut.det)
-  let detref = v(xdut.detref)
+  let det = v(xdut.xanalog.det)
+  let detref = v(xdut.xanalog.detref)
   write tester_{$level}.raw out vddpin vtest det detref
   destroy all
 end

@@ -63,8 +63,8 @@ xdut rfin rfout vdd vdrv vaux 0 ten tsel0 tsel1 vtest band priclasse
 
 .control
 set num_threads=1
-save v(vtest) v(vdd) v(vaux) v(xdut.det) v(xdut.detref) v(xdut.vg) v(xdut.vrep) vaux#branch
-save v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c0b) v(xdut.c1b) v(xdut.c2b) v(xdut.c3b) v(xdut.enh) v(xdut.enhb)
+save v(vtest) v(vdd) v(vaux) v(xdut.xanalog.det) v(xdut.xanalog.detref) v(xdut.xanalog.vg) v(xdut.xanalog.vrep) vaux#branch
+save v(xdut.xanalog.c0) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.c3) v(xdut.xanalog.c0b) v(xdut.xanalog.c1b) v(xdut.xanalog.c2b) v(xdut.xanalog.c3b) v(xdut.xanalog.enh) v(xdut.xanalog.enhb)
 let complete = 1
 let error_worst = 0
 let settle_worst = 0
@@ -110,16 +110,16 @@ foreach level $levels
 
       * the selected node
       if $channel = 0
-        let node = v(xdut.det)
+        let node = v(xdut.xanalog.det)
       end
       if $channel = 1
-        let node = v(xdut.detref)
+        let node = v(xdut.xanalog.detref)
       end
       if $channel = 2
-        let node = v(xdut.vg)
+        let node = v(xdut.xanalog.vg)
       end
       if $channel = 3
-        let node = v(xdut.vrep)
+        let node = v(xdut.xanalog.vrep)
       end
 
       * DC error at 12 us
@@ -151,8 +151,8 @@ foreach level $levels
 
       * VG against its value before the first toggle
       let vg_rest = 0
-      meas tran vg_rest avg v(xdut.vg) from=1.5u to=1.99u
-      let vg_off = abs(v(xdut.vg) - vg_rest)
+      meas tran vg_rest avg v(xdut.xanalog.vg) from=1.5u to=1.99u
+      let vg_off = abs(v(xdut.xanalog.vg) - vg_rest)
       let disturb = 0
       meas tran disturb max vg_off from=2u to=18u
       if disturb gt disturb_worst
@@ -209,15 +209,15 @@ foreach level $levels
         set oldbar = c3b
         set nextbar = c0b
       end
-      let old_p_gate = v(vaux) - v(xdut.$oldbar)
-      let new_p_gate = v(vaux) - v(xdut.$nextbar)
+      let old_p_gate = v(vaux) - v(xdut.xanalog.$oldbar)
+      let new_p_gate = v(vaux) - v(xdut.xanalog.$nextbar)
       let old_n_off = -1
       let old_p_off = -1
       let new_n_on = -1
       let new_p_on = -1
-      meas tran old_n_off when v(xdut.c$channel)=0.6 fall=1 from=12u to=13u
+      meas tran old_n_off when v(xdut.xanalog.c$channel)=0.6 fall=1 from=12u to=13u
       meas tran old_p_off when old_p_gate=0.6 fall=1 from=12u to=13u
-      meas tran new_n_on when v(xdut.c$nextch)=0.6 rise=1 from=12u to=13u
+      meas tran new_n_on when v(xdut.xanalog.c$nextch)=0.6 rise=1 from=12u to=13u
       meas tran new_p_on when new_p_gate=0.6 rise=1 from=12u to=13u
       if old_n_off lt 0 | old_p_off lt 0 | new_n_on lt 0 | new_p_on lt 0
         let complete = 0
@@ -240,7 +240,7 @@ foreach level $levels
 
       * largest swing on the thick-oxide gates that the level shifters drive
       foreach gate c0 c1 c2 c3 c0b c1b c2b c3b enh enhb
-        let gate_peak = vecmax(v(xdut.$gate))
+        let gate_peak = vecmax(v(xdut.xanalog.$gate))
         if gate_peak gt hv_gate_worst
           let hv_gate_worst = gate_peak
         end

@@ -4,7 +4,11 @@
 .subckt gate_control VDD VG VREP VAUX VSS
 xcore VDD VG VREP VAUX VSS tap tap gate_control_core
 .ends gate_control
-.subckt priclasse RFIN RFOUT VDD VDRV VAUX VSS TEN TSEL0 TSEL1 VTEST BAND
+
+* Every analog block, with the test decoder's outputs as ports. The RF benches,
+* where no decoder input moves, hold these ports at the decoder's levels and
+* leave out its 92 static transistors.
+.subckt priclasse_analog RFIN RFOUT VDD VDRV VAUX VSS VTEST BAND CH0 CH1 CH2 CH3 DETEN
 
 * RF path
 xdrv RFIN GSW VDRV VSS rf_driver
@@ -19,7 +23,6 @@ xband DRAIN VDD BANDHB VAUX VSS band_switch
 xgc VDD VG VREP VAUX VSS gate_control
 
 * test path
-xdec TEN TSEL0 TSEL1 CH0 CH1 CH2 CH3 DETEN VDRV VSS test_decoder
 xls0 CH0 C0 C0B VDRV VAUX VSS level_shifter
 xls1 CH1 C1 C1B VDRV VAUX VSS level_shifter
 xls2 CH2 C2 C2B VDRV VAUX VSS level_shifter
@@ -35,4 +38,10 @@ xwrfout RFOUT VSS cparasitic c=30f
 xwvdd VDD VSS cparasitic c=40f
 xwvtest VTEST VSS cparasitic c=20f
 xwband BANDHB VSS cparasitic c=10f
+.ends priclasse_analog
+
+* the macro: the analog blocks and the test decoder
+.subckt priclasse RFIN RFOUT VDD VDRV VAUX VSS TEN TSEL0 TSEL1 VTEST BAND
+xanalog RFIN RFOUT VDD VDRV VAUX VSS VTEST BAND CH0 CH1 CH2 CH3 DETEN priclasse_analog
+xdec TEN TSEL0 TSEL1 CH0 CH1 CH2 CH3 DETEN VDRV VSS test_decoder
 .ends priclasse
