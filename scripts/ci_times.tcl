@@ -55,7 +55,8 @@ proc ci_times::read_file {path} {
     return $text
 }
 
-# One row a tool run: {run tool wall cpu}. run is the log's folder below root.
+# One row a tool run: {run tool wall cpu start}. run is the log's folder below
+# root, and start the log's creation in seconds from the first run's.
 # An ngspice run's cpu is its own analysis time. A command bench's decks write
 # logs of their own in its folder, with no .cmd beside them, and their analysis
 # times go to the folder's first run of another tool. -1 where none is reported.
@@ -89,13 +90,14 @@ proc ci_times::runs {root} {
             }
             set name [string range $folder [string length $root] end]
             set name [string trimleft "$name/[file tail $log]" /]
-            lappend found [list $name $tool [expr {$change - $birth}] $cpu]
+            lappend found [list $name $tool [expr {$change - $birth}] $cpu $birth]
         }
     }
     if {![llength $found]} {
         error "no tool run under $root"
     }
-    return $found
+    set first [tcl::mathfunc::min {*}[lmap row $found {lindex $row 4}]]
+    lmap row $found {lreplace $row 4 4 [expr {[lindex $row 4] - $first}]}
 }
 
 # Total and longest run of each group, where a group is the run's name up to
@@ -129,10 +131,10 @@ proc ci_times::groups {rows} {
 }
 
 proc ci_times::table {rows} {
-    set lines [list "| Run | Tool | Wall (s) | CPU (s) |" "|---|---|---|---|"]
-    foreach row $rows {
-        lassign $row name tool wall cpu
-        lappend lines "| $name | $tool | $wall | [expr {$cpu < 0 ? "not reported" : [format %.0f $cpu]}] |"
+    set lines [list "| Run | Tool | Start (s) | Wall (s) | CPU (s) |" "|---|---|---|---|---|"]
+    foreach row [lsort -integer -index 4 $rows] {
+        lassign $row name tool wall cpu start
+        lappend lines "| $name | $tool | $start | $wall | [expr {$cpu < 0 ? "not reported" : [format %.0f $cpu]}] |"
     }
     set wall 0
     set cpu 0.0
@@ -142,7 +144,7 @@ proc ci_times::table {rows} {
             set cpu [expr {$cpu + [lindex $row 3]}]
         }
     }
-    lappend lines "| all [llength $rows] runs | | $wall | [format %.0f $cpu] |"
+    lappend lines "| all [llength $rows] runs | | | $wall | [format %.0f $cpu] |"
     lappend lines "" "| Bench | Runs | Wall (s) | CPU (s) | Longest run | Its wall (s) |" "|---|---|---|---|---|---|"
     foreach group [groups $rows] {
         lassign $group name count walls cpus longest longest_wall

@@ -50,7 +50,7 @@ test runs-folder {wall from the log's creation to its last change, CPU from its 
     ci_times::runs $folder
 } -cleanup {
     removeDirectory times
-} -result {{p/spec/coil/tt/run.log ngspice 37 2.5}}
+} -result {{p/spec/coil/tt/run.log ngspice 37 2.5 0}}
 
 test runs-command-bench {a command bench takes the analysis times of its own decks' logs} -setup {
     set folder [makeDirectory times]
@@ -63,6 +63,22 @@ test runs-command-bench {a command bench takes the analysis times of its own dec
 } -cleanup {
     removeDirectory times
 } -result 10.0
+
+test runs-start-order {start times count from the first run, whichever folder it is in} -setup {
+    set folder [makeDirectory times]
+    foreach corner {tt ff_cold} {
+        write_text [file join $folder p spec coil $corner run.log] "Total analysis time (seconds) = 1\n"
+        write_text [file join $folder p spec coil $corner run.log.cmd] "cd /p && ngspice -b run.sp\n"
+    }
+    set born [lindex [exec stat -c %W [file join $folder p spec coil tt run.log]] 0]
+    set late [lindex [exec stat -c %W [file join $folder p spec coil ff_cold run.log]] 0]
+} -body {
+    # both logs are made within a second, so the starts are 0 and the difference
+    set starts [lmap row [ci_times::runs $folder] {lindex $row 4}]
+    list [lsort -integer $starts] [expr {abs($late - $born)}]
+} -cleanup {
+    removeDirectory times
+} -match glob -result {{0 [01]} [01]}
 
 test runs-missing-log {a .cmd without its log fails} -setup {
     set folder [makeDirectory times]
