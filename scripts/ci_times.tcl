@@ -153,10 +153,96 @@ proc ci_times::table {rows} {
     join $lines "\n"
 }
 
+# The run table that .ci/run prints, read back from a CI log: {run {wall cpu}}
+proc ci_times::from_log {text} {
+    set rows {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        if {[string match "| Run | Tool | Start (s) | Wall (s) | CPU (s) |" $line]} {
+            if {$inside || [dict size $rows]} {
+                error "the CI log holds the run table twice"
+            }
+            set inside 1
+            continue
+        }
+        if {!$inside || [string match "|---*" $line]} {
+            continue
+        }
+        if {[string match "| all *" $line]} {
+            set inside 0
+            continue
+        }
+        if {[string trim $line] eq ""} {
+            error "the run table ends without its total line"
+        }
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        lassign $cells name tool start wall cpu
+        if {[llength $cells] != 5 || ![string is integer -strict $wall]
+            || !([string is double -strict $cpu] || $cpu eq "not reported")} {
+            error "unreadable run table line: $line"
+        }
+        dict set rows $name [list $wall [expr {$cpu eq "not reported" ? -1 : $cpu}]]
+    }
+    if {$inside || ![dict size $rows]} {
+        error "the CI log holds no whole run table"
+    }
+    return $rows
+}
+
+# reStructuredText table of the runs of two CI logs, before and after
+proc ci_times::compare {before after} {
+    set names [dict keys $before]
+    foreach name [dict keys $after] {
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
+    set show {{value} {expr {$value eq "" ? "" : $value < 0 ? "n/r" : [format %.0f $value]}}}
+    set lines {}
+    set totals {0 0 0 0}
+    foreach name $names {
+        set cells [list $name]
+        foreach side [list $before $after] index {0 2} {
+            if {[dict exists $side $name]} {
+                lassign [dict get $side $name] wall cpu
+                lset totals $index [expr {[lindex $totals $index] + $wall}]
+                if {$cpu >= 0} {
+                    lset totals [expr {$index + 1}] [expr {[lindex $totals [expr {$index + 1}]] + $cpu}]
+                }
+                lappend cells [apply $show $wall] [apply $show $cpu]
+            } else {
+                lappend cells "" ""
+            }
+        }
+        lappend lines $cells
+    }
+    lappend lines [list "all runs" {*}[lmap total $totals {format %.0f $total}]]
+    set header {Run {Wall before} {CPU before} {Wall after} {CPU after}}
+    set widths [lmap cell $header {string length $cell}]
+    foreach cells $lines {
+        set widths [lmap width $widths cell $cells {expr {max($width, [string length $cell])}}]
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] " "]
+    set out [list $rule [format_cells $header $widths] $rule]
+    foreach cells $lines {
+        lappend out [format_cells $cells $widths]
+    }
+    lappend out $rule
+    join $out "\n"
+}
+
+proc ci_times::format_cells {cells widths} {
+    string trimright [join [lmap cell $cells width $widths {format "%-${width}s" $cell}] " "]
+}
+
 if {[info script] eq $::argv0} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh scripts/ci_times.tcl SIGNOFF_FOLDER"
+    if {[llength $argv] == 3 && [lindex $argv 0] eq "--compare"} {
+        puts [ci_times::compare [ci_times::from_log [ci_times::read_file [lindex $argv 1]]] \
+                  [ci_times::from_log [ci_times::read_file [lindex $argv 2]]]]
+    } elseif {[llength $argv] == 1} {
+        puts [ci_times::table [ci_times::runs [file normalize [lindex $argv 0]]]]
+    } else {
+        puts stderr "usage: tclsh scripts/ci_times.tcl SIGNOFF_FOLDER | --compare BEFORE_LOG AFTER_LOG"
         exit 2
     }
-    puts [ci_times::table [ci_times::runs [file normalize [lindex $argv 0]]]]
 }

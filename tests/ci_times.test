@@ -97,4 +97,29 @@ test runs-empty {a folder without any tool run fails} -setup {
     removeDirectory times
 } -returnCodes error -match glob -result {no tool run under*}
 
+set ::log_table "ci: start\n| Run | Tool | Start (s) | Wall (s) | CPU (s) |\n|---|---|---|---|---|\n| p/spec/envelope/tt/run.log | ngspice | 0 | 300 | 290 |\n| p/spec/logic/tt/run.log | tclsh | 5 | 20 | not reported |\n| all 2 runs | | | 320 | 290 |\n\n| Bench | Runs |\n"
+
+test log-read {the run table comes back from a CI log} -body {
+    ci_times::from_log $::log_table
+} -result {p/spec/envelope/tt/run.log {300 290} p/spec/logic/tt/run.log {20 -1}}
+
+test log-garbled {a run table line that is no number fails} -body {
+    ci_times::from_log [string map {"| 300 |" "| soon |"} $::log_table]
+} -returnCodes error -match glob -result {unreadable run table line*}
+
+test log-cut {a table without its total line fails} -body {
+    ci_times::from_log [string range $::log_table 0 [string first "| all" $::log_table]-1]
+} -returnCodes error -match glob -result {*without its total line*}
+
+test log-missing {a log without the table fails} -body {
+    ci_times::from_log "ci: wall time 10 s\n"
+} -returnCodes error -match glob -result {*no whole run table*}
+
+test compare-sides {before and after stay in their own columns, with totals, and a run of one side only} -body {
+    set lines [lrange [split [ci_times::compare {a {300 290} b {20 -1}} {a {100 95.4} c {7 6}}] "\n"] 3 6]
+    set words [lmap line $lines {regexp -all -inline {\S+} $line}]
+    # the lone 'after' run sits under the after column of run a
+    list $words [expr {[string first 7 [lindex $lines 2]] == [string first 100 [lindex $lines 0]]}]
+} -result {{{a 300 290 100 95} {b 20 n/r} {c 7 6} {all runs 320 290 107 101}} 1}
+
 cleanupTests
