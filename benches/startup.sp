@@ -77,6 +77,8 @@ foreach order $orders
       alterparam vaux_first = $order
       alterparam level = $level
       alterparam ramp = $ramp
+      * reset starts the analysis time anew, so the last circuit's is printed first
+      rusage time
       reset
       tran 10n 25u 0 20n
       let finished = time[length(time) - 1] gt 24.99u

@@ -100,6 +100,8 @@ foreach level $levels
       alterparam s0b = $&b0
       alterparam s1b = $&b1
       alterparam prek = $pre
+      * reset starts the analysis time anew, so the last circuit's is printed first
+      rusage time
       reset
       tran 5n 18u 0 20n
       let finished = time[length(time) - 1] gt 17.99u
