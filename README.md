@@ -164,6 +164,28 @@ the substrate ground and is ideal in every bench. RFIN comes from a 50 ohm
 source with real edges, RFOUT drives 50 ohm, and VTEST the tester's 10 Mohm
 and 50 pF.
 
+cells/priclasse.spice holds the top level in two parts.
+priclasse_analog contains every analog block and takes the test decoder's
+five outputs (CH0 to CH3 and DETEN) as ports, and priclasse adds the
+decoder to it. The decoder's 92 transistors are static whenever TEN and
+TSEL hold still, yet ngspice evaluates them at every 2 ps step of an RF
+run, and took about 30% of an envelope level's time (CI budget record).
+So each bench in which no decoder input moves instantiates priclasse_analog and holds the five ports
+through 1 kohm at the levels that the decoder gives for that bench's TEN
+and TSEL, high from the macro's VDRV and low to VSS. The benches in which
+the logic acts keep the whole macro.
+
+| Bench | Top level | TEN, TSEL | Decoder outputs |
+|---|---|---|---|
+| envelope, envelope_2g4, channels_2g4 | priclasse_analog | high, 01 (DETREF) | CH1 and DETEN high, the rest low |
+| modulated, bandchange | priclasse_analog | low (mission mode) | all low |
+| tester | priclasse | TSEL moves from 01 to 00 | from the decoder |
+| testpath | priclasse | TEN and TSEL move | from the decoder |
+| startup | priclasse | held, while VDRV and VAUX ramp | from the decoder, which powers up with VDRV |
+
+The loop, coil and model benches and the drawn cells' own benches
+simulate single blocks.
+
 Every bench holds BAND low, except three. envelope_2g4 is the envelope
 bench at 2.44 GHz with BAND high and five VDD levels, channels_2g4 runs the
 same at 2.412 and 2.484 GHz at tt, and bandchange toggles BAND up and down
