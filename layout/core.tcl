@@ -5,7 +5,9 @@ set m1_finger 20
 set m1_fingers 40
 set m2_finger 30
 set m2_fingers 60
-set bus_height 10
+set bus_height(vss) 20
+set bus_height(mid) 10
+set bus_height(drain) 20
 set gate_strap 1.5
 set spine_width 4
 set vg_spine_width 6
@@ -31,11 +33,32 @@ set bypass_gap 3
 set strip_width(0.13) 0.30
 set strip_width(0.45) 0.38
 
-# Metals over each strip above Metal1, outer (even) strips and inner ones.
-# Only M2's drain strips get Metal4 and Metal5, because the same metals on
-# its source strips too tripled the DRAIN to MID capacitance (1.34 pF).
-set strip_metals(0.13) {{metal2 metal3 metal4 metal5} {metal2 metal3 metal4 metal5}}
-set strip_metals(0.45) {{metal2 metal3} {metal2 metal3 metal4 metal5}}
+# Metals over each strip above Metal1
+set strip_metals {metal2 metal3 metal4 metal5}
+
+# On M2's strips, Metal4 and Metal5 cover only the half of the finger next to
+# the strip's own bus, where its current is largest, and widen there. Drain
+# and source then never carry them side by side: on both over the full
+# length they tripled the DRAIN to MID capacitance (1.34 pF).
+set thick_reach(0.13) 1.0
+set thick_reach(0.45) 0.5
+set thick_width(0.13) 0.30
+set thick_width(0.45) 0.8
+
+# Between a row and its bus only one net's strips run, at twice the pitch,
+# so every metal widens there
+set lead_width(0.13) 0.6
+set lead_width(0.45) 1.2
+
+# Source and drain contacts in segments. Magic's resistance extraction puts
+# one node at the centre of each unbroken row of contact cuts or vias, with
+# about 0.75 ohm through a diffusion contact row whatever its length, so a
+# finger's whole current entered its strip at the middle. The middle segment
+# is the generator's own contact (diffcov 20, its smallest); the gaps stay
+# wider than the distance over which Magic merges cuts read back from GDS.
+set contact_segments(0.13) 3
+set contact_segments(0.45) 3
+set contact_gap 2.2
 
 # The kit's generator puts fingers at L + 0.38 um
 proc pitch {length} {
@@ -73,7 +96,8 @@ proc finger_row {name device finger fingers length cy} {
     box values [expr {-$half_width}] [expr {$cy - $half_height}] \
         [expr {-$half_width}] [expr {$cy - $half_height}]
     magic::gencell sg13g2::$device $name w $finger l $length nf $fingers \
-        conn_gates 1 viagate 0 guard 1 botc 1 gtc 0 full_metal 0
+        conn_gates 1 viagate 0 guard 1 botc 1 gtc 0 full_metal 0 \
+        diffcov 20 viasrc 0 viadrn 0
     set strips {}
     for {set k 0} {$k <= $fingers} {incr k} {
         lappend strips [expr {($k - $fingers / 2.0) * [pitch $length]}]
@@ -81,29 +105,93 @@ proc finger_row {name device finger fingers length cy} {
     return $strips
 }
 
+# Contact segments along a finger, from the bottom: the generator's middle
+# contact and an equal number above and below it
+proc segments {length finger cy} {
+    global contact_segments contact_gap
+    set extent [expr {$finger / 2.0 - 0.07}]
+    set middle [expr {0.2 * $extent}]
+    set outer [expr {($contact_segments($length) - 1) / 2}]
+    set step [expr {($extent - $middle - $outer * $contact_gap) / $outer}]
+    set result {}
+    for {set k $outer} {$k > 0} {incr k -1} {
+        set y2 [expr {$cy - $middle - ($k - 1) * ($step + $contact_gap) - $contact_gap}]
+        lappend result [list [expr {$y2 - $step}] $y2 outer]
+    }
+    lappend result [list [expr {$cy - $middle}] [expr {$cy + $middle}] middle]
+    for {set k 1} {$k <= $outer} {incr k} {
+        set y1 [expr {$cy + $middle + $k * $contact_gap + ($k - 1) * $step}]
+        lappend result [list $y1 [expr {$y1 + $step}] outer]
+    }
+    return $result
+}
+
+# The contacts that the generator leaves out, Via1 over every segment, and
+# Metal1 along the whole strip at the width that the generator draws over a
+# contact. Via1 stays 0.06 um inside each segment's ends for the Metal1 end
+# cap (V1.c1).
+proc contacts {length strips finger cy} {
+    set type [expr {$length < 0.4 ? "ndiffc" : "hvndiffc"}]
+    set half_metal [expr {$length < 0.4 ? 0.15 : 0.13}]
+    set extent [expr {$finger / 2.0 - 0.07}]
+    foreach x $strips {
+        rect metal1 [expr {$x - $half_metal}] [expr {$cy - $extent}] [expr {$x + $half_metal}] [expr {$cy + $extent}]
+        foreach segment [segments $length $finger $cy] {
+            lassign $segment y1 y2 kind
+            if {$kind eq "outer"} {
+                rect $type [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+            }
+            rect m2c [expr {$x - 0.1}] [expr {$y1 + 0.06}] [expr {$x + 0.1}] [expr {$y2 - 0.06}]
+        }
+    }
+}
+
 # Upper metals over every contacted strip, stretched to the bus above
-# (up) or below (down). Even strips are the outer ones.
+# (up) or below (down), with the via stack over each contact segment.
+# Even strips are the outer ones.
 proc strips {length strips finger cy even_to odd_to bus_below bus_above} {
-    global strip_width strip_metals
-    set half [expr {$strip_width($length) / 2.0}]
+    global strip_width strip_metals thick_reach thick_width lead_width
     set bottom [expr {$cy - $finger / 2.0 + 0.07}]
     set top [expr {$cy + $finger / 2.0 - 0.07}]
     set k 0
     foreach x $strips {
         set way [expr {$k % 2 ? $odd_to : $even_to}]
-        set metals [lindex $strip_metals($length) [expr {$k % 2}]]
-        set x1 [expr {$x - $half}]
-        set x2 [expr {$x + $half}]
-        foreach layer $metals {
+        set spans {}
+        foreach layer $strip_metals {
+            set reach 1.0
+            set width $strip_width($length)
+            if {$layer in {metal4 metal5}} {
+                set reach $thick_reach($length)
+                set width $thick_width($length)
+            }
+
+            # a short metal stops 0.3 um before the middle, clear of the other net's
+            set inset [expr {$reach < 1.0 ? 0.3 : 0.0}]
             if {$way eq "up"} {
-                rect $layer $x1 $bottom $x2 $bus_above
+                set span [list [expr {$top - $reach * ($top - $bottom) + $inset}] $bus_above]
             } else {
-                rect $layer $x1 $bus_below $x2 $top
+                set span [list $bus_below [expr {$bottom + $reach * ($top - $bottom) - $inset}]]
+            }
+            rect $layer [expr {$x - $width / 2.0}] [lindex $span 0] [expr {$x + $width / 2.0}] [lindex $span 1]
+            dict set spans $layer $span
+
+            set lead [expr {$lead_width($length) / 2.0}]
+            if {$way eq "up"} {
+                rect $layer [expr {$x - $lead}] [expr {$top + 0.3}] [expr {$x + $lead}] $bus_above
+            } else {
+                rect $layer [expr {$x - $lead}] $bus_below [expr {$x + $lead}] [expr {$bottom - 0.3}]
             }
         }
+        set half [expr {$strip_width($length) / 2.0}]
         foreach via {m3c via3 via4} layer {metal3 metal4 metal5} {
-            if {$layer in $metals} {
-                rect $via $x1 [expr {$bottom + 0.05}] $x2 [expr {$top - 0.05}]
+            lassign [dict get $spans $layer] low high
+            foreach segment [segments $length $finger $cy] {
+                lassign $segment y1 y2
+                set y1 [expr {max($y1, $low) + 0.05}]
+                set y2 [expr {min($y2, $high) - 0.05}]
+                if {$y2 - $y1 > 0.4} {
+                    rect $via [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+                }
             }
         }
         incr k
@@ -153,14 +241,14 @@ set right_spine [expr {$half_span + 1.0 + $vg_spine_width}]
 
 # rows and buses from the bottom: each bus, then the finger row above it
 set y 0
-foreach {bus row finger} [list bus_vss_low a $m1_finger bus_mid_low b $m2_finger \
-        bus_drain c $m2_finger bus_mid_high d $m1_finger] {
-    set $bus [list $y [expr {$y + $bus_height}]]
-    set y [expr {$y + $bus_height + 1.2 + $finger / 2.0}]
+foreach {bus net row finger} [list bus_vss_low vss a $m1_finger bus_mid_low mid b $m2_finger \
+        bus_drain drain c $m2_finger bus_mid_high mid d $m1_finger] {
+    set $bus [list $y [expr {$y + $bus_height($net)}]]
+    set y [expr {$y + $bus_height($net) + 1.2 + $finger / 2.0}]
     set cy($row) $y
     set y [expr {$y + $finger / 2.0 + 0.70 + $gate_strap + 0.5}]
 }
-set bus_vss_high [list $y [expr {$y + $bus_height}]]
+set bus_vss_high [list $y [expr {$y + $bus_height(vss)}]]
 
 # M1 rows, sources on the outer strips
 set strips_a [finger_row m1_low sg13_lv_nmos $m1_finger $m1_row_fingers 0.13 $cy(a)]
@@ -169,6 +257,11 @@ set strips_d [finger_row m1_high sg13_lv_nmos $m1_finger $m1_row_fingers 0.13 $c
 # M2 rows, drains on the inner strips
 set strips_b [finger_row m2_low sg13_hv_nmos $m2_finger $m2_row_fingers 0.45 $cy(b)]
 set strips_c [finger_row m2_high sg13_hv_nmos $m2_finger $m2_row_fingers 0.45 $cy(c)]
+
+contacts 0.13 $strips_a $m1_finger $cy(a)
+contacts 0.13 $strips_d $m1_finger $cy(d)
+contacts 0.45 $strips_b $m2_finger $cy(b)
+contacts 0.45 $strips_c $m2_finger $cy(c)
 
 strips 0.13 $strips_a $m1_finger $cy(a) down up [lindex $bus_vss_low 1] [lindex $bus_mid_low 0]
 strips 0.45 $strips_b $m2_finger $cy(b) down up [lindex $bus_mid_low 1] [lindex $bus_drain 0]
