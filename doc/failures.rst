@@ -430,15 +430,39 @@ Thick strips on M2 raised MID's peak
    wiring from the on-resistance but tripled the DRAIN to MID capacitance
    (0.48 to 1.34 pF), and the envelope bench at tt read a MID peak of
    1.48 V (1.26 V before). Only the drain strips carry Metal4 and Metal5,
-   0.38 um wide.
+   0.38 um wide. Since commit 6128445 drain and source strips both carry
+   them, each over the half of the finger next to its own bus.
 
-On-resistance over 3 ohm at ss_hot with wire resistance (open)
-   With wire resistance the on-resistance reads 3.16 ohm at ss_hot (2.74
-   ohm with capacitance only). Of the 0.42 ohm of wiring, about 0.3 ohm sits
-   between each finger's terminal and its strip (about 2 ohm per strip in
-   the extracted netlist), which wider metal does not lower. It is on the
-   pending list with the planted fault that needs this row; more M1 and M2
-   fingers, with the RF benches rerun, are the next attempt.
+On-resistance over 3 ohm at ss_hot with wire resistance
+   With wire resistance the on-resistance read 3.16 ohm at ss_hot (2.74
+   ohm with capacitance only). Magic's resistance extraction gives each
+   unbroken row of contact cuts one node at its centre and about 0.75 ohm
+   whatever its length, so each finger's current entered its strip at the
+   middle of the finger. The contacts and via stacks are now drawn in
+   three segments, Metal4 and Metal5 on M2's strips cover the half of the
+   finger next to their bus, 0.8 um wide, the strips widen between row and
+   bus, and the VSS and DRAIN buses are 20 um tall. The row reads 2.991 ohm
+   at ss_hot (signoff run signoff/switch_pair.toml, commit 6128445).
+
+Shorter fingers raised the on-resistance
+   M1 as 80 fingers of 10 um cut the extracted wiring by 0.012 ohm, but
+   the kit's model gave the narrower fingers 0.028 ohm more of channel
+   resistance at tt, and the row read 3.027 ohm at ss_hot. With M2 as 90
+   fingers of 20 um as well it read 3.005 ohm. The finger plan is
+   unchanged.
+
+Generator contact under the drawn segments
+   The generator clamps diffcov at 20%, so with diffcov 1 it still drew a
+   contact over a fifth of each strip's length at its middle, whose cuts
+   overlapped those of the drawn segments (Cnt.b, CntB.a1 and CntB.b in
+   DRC). The generator's contact is now the middle segment, and the script
+   draws only the outer ones.
+
+Tapered Metal4 shorted DRAIN and MID
+   With the drain strips' Metal4 starting at the finger's middle where the
+   source strips' ended, the two met across the gap between strips, and
+   LVS found DRAIN and MID shorted. Each short metal now stops 0.3 um
+   before the middle.
 
 VREP moved by the wiring of xrdrop (fixed, rerun pending)
    With wire resistance the gate_dc bench read VG 42 mV above its
@@ -453,9 +477,12 @@ VREP moved by the wiring of xrdrop (fixed, rerun pending)
 Pout 0.45 dB lower with wire resistance (open)
    The envelope bench with both cells extracted with wire resistance read
    Pout 0.45 dB and drain efficiency 2.9 points lower than with capacitance
-   only, at tt and ff_cold. With only the switch pair so extracted it read
-   0.41 dB lower, where its 0.42 ohm of on-resistance accounts for 0.1 dB.
-   The rest is not yet located.
+   only, at tt and ff_cold. One-level runs at VDD 1.2 V with parts of the
+   switch pair's wiring shorted in turn put 0.37 of 0.43 dB in the strips
+   and buses, about 1 dB per ohm of the switch's path, where the ideal
+   Class E figure gives 0.23 dB per ohm, and 0.06 dB in M2's gate wiring.
+   The layout of commit 6128445 reads 0.29 dB. Three attempts are recorded
+   in doc/attempts/rc_envelope_pout.rst.
 
 Driver rail and split rails
 ---------------------------

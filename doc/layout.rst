@@ -23,34 +23,53 @@ the bottom, with a bus between every two rows. M1 has 20 um fingers and M2
 30 um fingers. Cbyp, the cascode gate's RF bypass, is drawn in the same
 cell, on the right of M2's gate spine, so that the charge that M2's gates
 take and give back every carrier period runs between the gates and Cbyp
-through wide metal inside one cell. The cell is 425 um wide and 166 um
+through wide metal inside one cell. The cell is 425 um wide and 196 um
 tall, and Cbyp takes 381 um of the width.
 
-============ ===================================================
-Bus          Rows it collects
-============ ===================================================
-VSS (bottom) sources of the lower M1 row
-MID          drains of the lower M1 row, sources of the lower M2
-DRAIN        drains of both M2 rows
-MID          sources of the upper M2, drains of the upper M1
-VSS (top)    sources of the upper M1 row
-============ ===================================================
+============ ========= ===================================================
+Bus          Height    Rows it collects
+============ ========= ===================================================
+VSS (bottom) 20 um     sources of the lower M1 row
+MID          10 um     drains of the lower M1 row, sources of the lower M2
+DRAIN        20 um     drains of both M2 rows
+MID          10 um     sources of the upper M2, drains of the upper M1
+VSS (top)    20 um     sources of the upper M1 row
+============ ========= ===================================================
 
 Every row has its gate plate on top. The generator's guard ring is left
 open at the top (``gtc 0 full_metal 0``), because a closed ring traps the
-Metal1 gate bar. Each contacted strip carries upper metals with vias along
-its whole length and runs up or down into its bus. The M1 strips carry
-Metal2 to Metal5. M2's drain strips carry Metal2 to Metal5 and its source
-strips Metal2 and Metal3 only. With Metal4 and Metal5 on both, and both
-0.55 um wide, the strips side by side raised the DRAIN to MID capacitance
-from 0.48 pF to 1.34 pF, and the envelope bench at tt (capacitance only)
-read a MID peak of 1.48 V against 1.26 V at b56d077, so the source strips
-were left thin. The two VSS buses and
-the two MID buses are joined by TopMetal2 straps that cross the DRAIN bus.
-GSW reaches the M1 rows from a spine on the left and VG reaches the M2 rows
-from one on the right. Every ring is tied to VSS by metal, the lower M1
-ring through 0.2 um stubs into its bus and the others through a via stack
-beside the row up to the TopMetal2 VSS strap.
+Metal1 gate bar. Each contacted strip carries Metal2 to Metal5 and runs up
+or down into its bus. Between a row and its bus only one net's strips run,
+so there every metal of a strip widens to 0.6 um (M1) or 1.2 um (M2). On
+M2's strips, Metal4 and Metal5 cover only the half of the finger next to
+the strip's own bus, where the strip's current is largest, and are 0.8 um
+wide there. A drain strip and its neighbouring source strip then never
+carry Metal4 and Metal5 side by side. With both on both strips over the
+whole finger, 0.55 um wide, the DRAIN to MID capacitance went from 0.48 pF
+to 1.34 pF, and the envelope bench at tt (capacitance only) read a MID
+peak of 1.48 V against 1.26 V at b56d077. It is 0.49 pF as drawn now.
+
+The source and drain contacts of every strip, and the via stacks above
+them, are drawn in three segments with 2.2 um gaps. Magic's resistance
+extraction gives each unbroken row of contact cuts or vias one node at its
+centre, and a diffusion contact row reads about 0.75 ohm whatever its
+length. With one row along the finger, the whole current of a finger
+entered its strip at the middle, through that 0.75 ohm, half a finger away
+from the bus. The middle segment is the generator's own contact at its
+smallest coverage (``diffcov 20``), with its vias left out (``viasrc 0
+viadrn 0``). The script draws the outer contacts, Via1 over all three and
+Metal1 along the whole strip. The gaps are wider than the 2.1 um over
+which Magic merges cuts that it reads back from GDS, because signoff
+extracts the GDS and not the .mag. The gaps cost an M1 strip 12 of its 58
+contact cuts and an M2 strip 13 of 88, at 17 ohm a cut, which the real
+contact resistance hardly notices (about 0.1 ohm more a strip, with some
+40 to 60 strips in parallel in each device).
+
+The two VSS buses and the two MID buses are joined by TopMetal2 straps
+that cross the DRAIN bus. GSW reaches the M1 rows from a spine on the left
+and VG reaches the M2 rows from one on the right. Every ring is tied to
+VSS by metal, the lower M1 ring through 0.2 um stubs into its bus and the
+others through a via stack beside the row up to the TopMetal2 VSS strap.
 
 Cbyp is one array of 12 by 5 cmim units of 30 um. Its top plates and the
 VG spine share one TopMetal1 sheet, and the spine reaches the sheet through
@@ -71,27 +90,33 @@ per square, typical).
 =========== ================================================== ======== ========= =============
 Conductor   Drawn                                              Rating   Carries   Resistance
 =========== ================================================== ======== ========= =============
-M1 strip    0.3 um of Metal1 to Metal5                         2.7 mA   2.6 mA    1.2 ohm
-M2 drain    0.3 um of Metal1, 0.38 um of Metal2 to Metal5      3.3 mA   1.7 mA    1.5 ohm
-M2 source   0.3 um of Metal1, 0.38 um of Metal2 and Metal3     1.8 mA   1.7 mA    2.6 ohm
-Bus         10 um of Metal2 to TopMetal1                       230 mA   150 mA    0.03 ohm
-VSS strap   20 um of TopMetal2, 166 um long                    300 mA   75 mA     0.09 ohm
-MID strap   4 um of TopMetal2, 98 um long                      60 mA    imbalance 0.27 ohm
+M1 strip    0.3 um of Metal1 to Metal5, 0.6 um beside the row  2.7 mA   2.6 mA    1.2 ohm
+M2 strip    0.38 um of Metal2 and Metal3, 0.8 um of Metal4     4.7 mA   1.7 mA    2.4 ohm
+            and Metal5 over the half at the bus, 1.2 um beside
+            the row
+Bus         10 or 20 um of Metal2 to TopMetal1                 230 mA   150 mA    0.03 ohm
+VSS strap   20 um of TopMetal2, 196 um long                    300 mA   75 mA     0.11 ohm
+MID strap   4 um of TopMetal2, 108 um long                     60 mA    imbalance 0.30 ohm
 Gate strap  1.5 um of Metal1, one for each row                 1.5 mA   gate AC   2 ohm
-GSW spine   4 um of Metal1 to Metal3, 123 um long              20 mA    gate AC   1.0 ohm
-VG spine    6 um of Metal1 to Metal5, 45 um long               54 mA    gate AC   0.14 ohm
+GSW spine   4 um of Metal1 to Metal3, 133 um long              20 mA    gate AC   1.0 ohm
+VG spine    6 um of Metal1 to Metal5, 55 um long               54 mA    gate AC   0.17 ohm
 VG sheet    TopMetal1 over Cbyp, 388 by 159 um                 2.4 A    gate AC   0.04 ohm
-VSS sheet   Metal5 under Cbyp, 381 by 166 um                   330 mA   gate AC   0.2 ohm
+VSS sheet   Metal5 under Cbyp, 381 by 196 um                   390 mA   gate AC   0.17 ohm
 =========== ================================================== ======== ========= =============
 
 The resistances are hand figures from the sheet resistance, end to end
-along each conductor's longer side. Vias are
-left out of them. The strip currents are averages at VDD 1.2 V (about 52 mA
-of drain current over 20 M1 drain strips and 30 M2 drain strips). The upper
-M1 row returns its half of the source current to the VSS port through the
-VSS strap and the Metal5 sheet. The gates draw no DC current, only the
-charge of each carrier period, so the gate straps stay on Metal1 and leave
-Metal2 free for the strips that cross them.
+along each conductor's longer side, for the 10 um bus where there are two
+heights. Vias are left out of them. The ratings of the strips are those of
+the metals at the bus end. The M2 strip's end-to-end figure is higher than
+with Metal4 and Metal5 along the whole finger, but a strip's current
+builds up towards its bus, so the thick half carries most of it. The strip
+currents are averages at VDD 1.2 V (about 52 mA of drain current over 20 M1
+drain strips and 30 M2 drain strips), and drain and source strips of M2
+now carry the same metals. The upper M1 row returns its half of the source
+current to the VSS port through the VSS strap and the Metal5 sheet. The
+gates draw no DC current, only the charge of each carrier period, so the
+gate straps stay on Metal1 and leave Metal2 free for the strips that cross
+them.
 
 The MID, DRAIN and VSS ports are labelled over the whole length of their
 buses, and VG on the lower end of its spine, next to the lower M2 row's
@@ -171,7 +196,11 @@ Finger plan
 -----------
 
 Every finger becomes one instance in the extracted netlist. The finger
-counts follow the schematic, which keeps few wide fingers.
+counts follow the schematic, which keeps few wide fingers. Shorter fingers
+do not lower the switch's on-resistance in the kit's models. M1 as 80
+fingers of 10 um reads 2.045 ohm at tt with capacitance only, against
+2.017 ohm as drawn, and more than its wiring gains back
+(doc/attempts/rc_envelope_pout.rst, attempt 2).
 
 ============== ====================== ========= ===========================
 Device         Type                   Total     Drawn
@@ -222,27 +251,27 @@ about 30 s. ``make rc-check`` compares the two (next section).
 ================= ========= ===== ===== ========= ====== ============ =========
 Cell              DRC       LVS   MOS   Resistors MIM    Wiring       Wire R
 ================= ========= ===== ===== ========= ====== ============ =========
-switch_pair       0 errors  match 100   0         60     2174 fF      2168
+switch_pair       0 errors  match 100   0         60     2197 fF      2028
 gate_control_core 0 errors  match 42    17        26     1314 fF      661
 ================= ========= ===== ===== ========= ====== ============ =========
 
 Wire R is the count of wiring resistors in the netlist with wire
-resistance. The switch pair's largest couplings are 941 fF between MID and
-VSS, from the M1 strips side by side on four metals, 485 fF between VG and
-VSS, which adds to Cbyp, and 482 fF between DRAIN and MID from the M2
+resistance. The switch pair's largest couplings are 944 fF between MID and
+VSS, from the M1 strips side by side on four metals, 484 fF between VG and
+VSS, which adds to Cbyp, and 494 fF between DRAIN and MID from the M2
 strips.
 
 Figures of ``signoff run`` on both configurations, with wire resistance
 (RC) and, from a copy of each configuration without it, with capacitance
-only (C), on the drawn core as committed with this record:
+only (C), on the tree of commit 6128445:
 
 ====================== ======= ========= ========= ========= =========
 Bench row              Netlist tt        ss_hot    ss_cold   ff_cold
 ====================== ======= ========= ========= ========= =========
 on-resistance          C       2.017 ohm 2.742 ohm 2.022 ohm 1.594 ohm
-on-resistance          RC      2.435 ohm 3.161 ohm 2.438 ohm 2.011 ohm
+on-resistance          RC      2.265 ohm 2.991 ohm 2.269 ohm 1.842 ohm
 bypass at 2.6 GHz      C       0.714 ohm 0.653 ohm 0.653 ohm 0.786 ohm
-bypass at 2.6 GHz      RC      0.792 ohm 0.739 ohm 0.739 ohm 0.857 ohm
+bypass at 2.6 GHz      RC      0.781 ohm 0.727 ohm 0.727 ohm 0.847 ohm
 VG DC error            RC      0.84 mV   0.87 mV   0.75 mV   0.83 mV
 ====================== ======= ========= ========= ========= =========
 
@@ -253,15 +282,20 @@ switch's on phase, with VG at 1.9 V through 1 Mohm, and one ampere of AC
 into the VG port reads the impedance from M2's gate spine to the VSS port,
 with Cbyp and M2's gates in parallel.
 
-The on-resistance row (at most 3 ohm) misses at ss_hot with wire
-resistance, by 0.16 ohm, and stands in signoff/pending. The wiring adds
-0.42 ohm at every corner. Most of it is not in the strips and buses. In the
-extracted netlist each finger's source and drain terminal reaches its strip
-through about 2 ohm (the contact rows), and over the 42 M1 and 62 M2 strips
-that sums to about 0.3 ohm. Metal4 and Metal5 on M2's drain strips, wider
-M2 strips, the full-length port labels, the wider VSS strap and the Metal5
-sheet under Cbyp took the wiring from 0.54 ohm (the cell as drawn at
-b56d077) to 0.42 ohm. The rest would need more fingers.
+The on-resistance row (at most 3 ohm) is met at every corner with wire
+resistance, with 0.009 ohm to spare at ss_hot. The wiring adds 0.248 ohm
+at every corner. It added 0.54 ohm on the cell as drawn at b56d077 and
+0.42 ohm on that of commit 5e44b5d, where the row read 3.161 ohm at ss_hot.
+Of those 0.42 ohm, 0.15 ohm sat in the resistor (about 0.9 ohm) through
+which each strip's one contact row reached its metal in the extracted
+netlist, and most of the rest in the half finger that the current then
+ran from the finger's middle to the bus. The contacts in segments took the
+wiring to 0.29 ohm, the tapered and widened Metal4 and Metal5 to 0.27 ohm,
+and the 20 um VSS and DRAIN buses with the wider leads to 0.25 ohm. These
+steps are scratch extractions, each figured by a linear solution of the
+extracted network with every finger replaced by its on-resistance at tt.
+On the committed cell that solution reads 0.246 ohm of wiring, where the
+bench reads 0.248 ohm.
 
 The loop bench at tt, run once with both cells extracted with wire
 resistance, before the xrdrop and track change above (``signoff sim`` on the copy that ``make rc-check`` writes),
@@ -271,9 +305,11 @@ large-signal tracking at 20 MHz and 4.36 mV of DC error, against 59.7 deg,
 rows (50 deg, 20 MHz, -3 dB, 20 mV). The other corners were not run with
 wire resistance.
 
-The loss of a Class E stage is about 1.365 Ron/R of the output power, with
-R the network's drain load of about 26 ohm. The 0.42 ohm of wiring then
-costs 2.2% of the output power, 0.096 dB, inside the 0.1 dB set for it.
+The loss of an ideal Class E stage is about 1.365 Ron/R of the output
+power, with R the network's drain load of about 26 ohm, which would put
+0.42 ohm of wiring at 0.1 dB. This stage turns on with its drain near its
+peak, and at VDD 1.2 V and tt each ohm in the switch's path costs it about
+1 dB of Pout (doc/attempts/rc_envelope_pout.rst).
 
 Envelope with wire resistance
 -----------------------------
@@ -294,14 +330,19 @@ their tolerances. Pout is still 0.42 dB lower with wire resistance, and
 drain efficiency 2.1 points lower, at both corners. An envelope run at tt
 with only the switch pair extracted with wire resistance (``signoff sim``
 on a copy of the configuration, commit a97f06d) read 0.41 dB less Pout,
-so nearly all of the loss sits in the switch pair, far more than the
-0.1 dB that its extra 0.42 ohm of on-resistance accounts for. Where it
-sits (the gate wiring of M1 and M2 or the strips at RF) is not yet known,
-and the difference stands in signoff/pending. The circuits of this run are
-those of the CI run of commit 4001d16. Taken from that run's worst Pout
-(12.86 dBm at ss_hot), the same loss would leave about 12.4 dBm at ss_hot,
-above the specification's 12 dBm, but no run with wire resistance was made
-at ss_hot.
+so nearly all of the loss sits in the switch pair. The circuits of the
+table are those of the CI run of commit 4001d16. Taken from that run's
+worst Pout (12.86 dBm at ss_hot), the same loss would leave about 12.4 dBm
+at ss_hot, above the specification's 12 dBm, but no run with wire
+resistance was made at ss_hot.
+
+One-level runs of the envelope bench at VDD 1.2 V and tt, with parts of
+the switch pair's wiring shorted in turn (doc/attempts/rc_envelope_pout.rst),
+put 0.37 of 0.43 dB in the strips and buses of DRAIN, MID and VSS, in
+proportion to the on-resistance that each adds, and 0.06 dB in M2's gate
+wiring. With the layout of commit 6128445 the same runs read 0.29 dB, and
+the difference stands in signoff/pending. ``make rc-check`` has not been
+rerun on it, so the table below is still that of commit 67e3193.
 
 .. rc-check: begin, generated by scripts/rc_check.tcl (make rc-check)
 
@@ -330,20 +371,18 @@ the row's last strip, short of the VG spine, so that row's 30 fingers have
 no gate connection. (The spine now reaches the TopMetal1 sheet over its
 whole length, so cutting the spine itself no longer parts a row from VG.)
 The switch pair's configuration plants it in a copy, remakes the layout and
-expects the on-resistance row to fail. signoff cannot judge it while that
-row misses at ss_hot without the fault, so it stands in signoff/pending.
-Planted by hand (the patched script drawn into a scratch folder and checked
-through a copy of the configuration that points at it), the row reads 4.03,
-5.20, 3.92 and 3.30 ohm at tt, ss_hot, ss_cold and ff_cold, over the limit
-at every corner, and LVS reports the row's floating gate net.
+expects the on-resistance row to fail. In ``signoff run
+signoff/switch_pair.toml`` on commit 6128445 the planted copy reads 3.78,
+4.95, 3.67 and 3.05 ohm at tt, ss_hot, ss_cold and ff_cold, over the limit
+at every corner. At ff_cold it is over by only 0.05 ohm, because the fast
+corner's clean figure is 1.84 ohm and the other M2 row still conducts.
 
 tests/faults/open_bypass_via.patch leaves out the TopVia1 array that joins
 the VG spine to the TopMetal1 sheet of the Cbyp top plates, so Cbyp hangs
 off the cell unconnected. The switch pair's configuration plants it and
-expects the bypass impedance row (at most 2 ohm) to fail. It reads 14.2 to
-15.4 ohm at the four corners, the gates' own capacitance alone (``signoff
-run`` of a copy of the configuration with the fault, on the core of this
-record).
+expects the bypass impedance row (at most 2 ohm) to fail. The same run
+reads 14.75, 15.37, 15.21 and 14.16 ohm at the four corners, the gates' own
+capacitance alone.
 
 tests/faults/half_miller_cap.patch draws the gate control's Miller
 capacitor xcc at 19.8 um a side instead of 28 um, which is half its area
