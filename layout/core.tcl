@@ -112,6 +112,9 @@ proc segments {length finger cy} {
     set extent [expr {$finger / 2.0 - 0.07}]
     set middle [expr {0.2 * $extent}]
     set outer [expr {($contact_segments($length) - 1) / 2}]
+    if {$outer < 1 || $contact_segments($length) % 2 == 0} {
+        error "contact_segments($length) must be odd and at least 3"
+    }
     set step [expr {($extent - $middle - $outer * $contact_gap) / $outer}]
     set result {}
     for {set k $outer} {$k > 0} {incr k -1} {
