@@ -25,6 +25,13 @@ proc envelope::measure {options} {
     if {[dict exists $options prefix]} {
         set prefix [dict get $options prefix]
     }
+    set driver 0
+    if {[dict exists $options driver]} {
+        set driver [dict get $options driver]
+        if {$driver ni {0 1}} {
+            error "--driver takes 0 or 1: $driver"
+        }
+    }
 
     set supplies {}
     set amplitudes {}
@@ -41,6 +48,8 @@ proc envelope::measure {options} {
     set slowest_fall 0.0
     set peaks [dict create drain_peak_v -Inf mid_peak_v -Inf m2_vdg_peak_v -Inf]
     set switch_stress {}
+    set switch_mean ""
+    set switch_offset ""
 
     for {set level 0} {$level < $levels} {incr level} {
         set plot [raw::read [file join $directory ${prefix}_$level.raw]]
@@ -91,8 +100,25 @@ proc envelope::measure {options} {
                 dict set peaks $name $peak
             }
         }
+        set bsw [raw::vector $plot bsw]
+        set bswg [raw::vector $plot bswg]
         set switch_stress [rf::worst_stress $switch_stress \
-            [rf::switch_stress $times [raw::vector $plot bsw] [raw::vector $plot bswg] $first $stop]]
+            [rf::switch_stress $times $bsw $bswg $first $stop]]
+        if {$driver} {
+            set switch_stress [rf::worst_stress $switch_stress \
+                [rf::driver_stress $times [raw::vector $plot vaux] [raw::vector $plot selb] \
+                    [raw::vector $plot bswtop] $bswg $first $stop]]
+        }
+
+        # band switch state: X's mean, and its mean less VDD's, farthest out
+        set mean [rf::mean $times $bsw $start $stop]
+        if {$switch_mean eq "" || abs($mean) > abs($switch_mean)} {
+            set switch_mean $mean
+        }
+        set offset [expr {$mean - [lindex $supplies end]}]
+        if {$switch_offset eq "" || abs($offset) > abs($switch_offset)} {
+            set switch_offset $offset
+        }
 
         # cascode gate ripple at the carrier, peak to peak over the window
         set ripple [rf::peak_to_peak $times [raw::vector $plot vg] $start $stop]
@@ -144,6 +170,8 @@ proc envelope::measure {options} {
     dict for {name value} [dict merge $peaks $switch_stress] {
         dict set figures $name $value
     }
+    dict set figures bsw_mean_v $switch_mean
+    dict set figures bsw_mean_to_vdd_v $switch_offset
     dict set figures drain_turn_on_ratio $turn_on
     dict set figures gsw_rise_ps [expr {1e12 * $slowest_rise}]
     dict set figures gsw_fall_ps [expr {1e12 * $slowest_fall}]
@@ -172,7 +200,7 @@ proc envelope::write_levels {path rows} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     figures::run {
-        set options [figures::options $argv [list dir [figures::run_folder] levels 9 det-gain 0 periods 10 load 50 carrier $figures::carrier prefix env]]
+        set options [figures::options $argv [list dir [figures::run_folder] levels 9 det-gain 0 periods 10 load 50 carrier $figures::carrier prefix env driver 1]]
         set table [file join [dict get $options dir] levels.txt]
         file delete $table
         set result [envelope::measure $options]

@@ -527,3 +527,61 @@ proc rf::worst_stress {first second} {
     }
     return $result
 }
+
+# Band switch gate driver over [start, stop]: the largest VGS, VDS and VGD
+# magnitudes of its three devices. xdrop runs from VAUX to top with its gate
+# on top, xdrvp from top to the switch's gate under SELB, and xdrvn from the
+# switch's gate to VSS under SELB.
+proc rf::driver_stress {times vaux selb top gate start stop} {
+    foreach {name values} [list vaux $vaux selb $selb top $top gate $gate] {
+        if {[llength $values] != [llength $times]} {
+            error "time and $name lists differ in length"
+        }
+    }
+    set vgs {}
+    set vds {}
+    set vgd {}
+    foreach supply $vaux select $selb drop $top drive $gate {
+        set dropped [expr {abs($supply - $drop)}]
+        lappend vgs [expr {max($dropped, abs($select - $drop), abs($select))}]
+        lappend vds [expr {max($dropped, abs($drive - $drop), abs($drive))}]
+        lappend vgd [expr {abs($select - $drive)}]
+    }
+    return [dict create \
+        bsw_driver_vgs_peak_v [rf::peak $times $vgs $start $stop] \
+        bsw_driver_vds_peak_v [rf::peak $times $vds $start $stop] \
+        bsw_driver_vgd_peak_v [rf::peak $times $vgd $start $stop]]
+}
+
+# Mean of each whole period from start until stop, as a list of
+# {centre mean}, walking the samples once as rf::sliding does.
+proc rf::period_means {times values frequency start stop} {
+    if {[llength $times] != [llength $values]} {
+        error "time and value lists differ in length"
+    }
+    if {[lindex $times 0] > $start + 1e-15 || [lindex $times end] < $stop - 1e-15} {
+        error "the window \[$start, $stop\] is outside the data \[[lindex $times 0], [lindex $times end]\]"
+    }
+    set period [expr {1.0 / $frequency}]
+    set count [expr {int(floor(($stop - $start) / $period + 1e-9))}]
+    if {$count < 1} {
+        error "the window holds no whole period"
+    }
+    set result {}
+    set index 0
+    set total [llength $times]
+    for {set window 0} {$window < $count} {incr window} {
+        set from [expr {$start + $window * $period}]
+        set to [expr {$from + $period}]
+        while {$index < $total - 1 && [lindex $times [expr {$index + 1}]] <= $from} {
+            incr index
+        }
+        set last $index
+        while {$last < $total - 1 && [lindex $times $last] < $to} {
+            incr last
+        }
+        set mean [rf::mean [lrange $times $index $last] [lrange $values $index $last] $from $to]
+        lappend result [list [expr {$from + $period / 2.0}] $mean]
+    }
+    return $result
+}

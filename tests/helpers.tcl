@@ -136,7 +136,8 @@ proc write_envelope {directory {overrides {}} {prefix env} {levels envelope_leve
             ripple [dict get $spec gate_ripple_v] rail_ripple [dict get $spec vdrv_ripple_v] \
             rise [dict get $spec gsw_rise] fall [dict get $spec gsw_fall] \
             drain_phase [dict get $spec drain_phase_deg] switch_peak [dict get $spec bsw_peak_v] \
-            switch_low [dict get $spec bsw_low_v] switch_gate [dict get $spec bsw_gate_v] {
+            switch_low [dict get $spec bsw_low_v] switch_gate [dict get $spec bsw_gate_v] \
+            select [dict get $spec selb_v] drop [dict get $spec bswtop_v] {
         set times [uneven_times [expr {20.8 / $frequency}] 0.5e-12 3e-12 [expr {11 + $level}]]
         set amplitude [expr {[dict get $spec amplitude_per_volt] * $supply}]
         set reading [expr {[dict get $spec detector_gain] * $amplitude * (1.0 + $excess)}]
@@ -156,7 +157,10 @@ proc write_envelope {directory {overrides {}} {prefix env} {levels envelope_leve
             v(vg) [sine $times [expr {$ripple / 2.0}] $frequency 90.0 $gate] \
             v(gsw) [trapezoid $times 1.2 $period $rise $fall [dict get $spec gsw_high]] \
             v(bsw) [sine $times [expr {($switch_peak - $switch_low) / 2.0}] $frequency 0.0 [expr {($switch_peak + $switch_low) / 2.0}]] \
-            v(bswg) [constant $times $switch_gate]]
+            v(bswg) [constant $times $switch_gate] \
+            v(vaux) [constant $times [dict get $spec vaux_v]] \
+            v(selb) [constant $times $select] \
+            v(bswtop) [constant $times $drop]]
         foreach name [dict get $spec omit] {
             dict unset vectors $name
         }
@@ -232,6 +236,27 @@ proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
 
+# X's mean as it leaves the old band's mean for the new one: the difference
+# decays with bsw_tau_up or bsw_tau_down, none when that is zero.
+proc band_switch_excess {spec time state} {
+    set means {}
+    foreach low [dict get $spec bsw_low_v] peak [dict get $spec bsw_peak_v] {
+        lappend means [expr {0.5 * ($low + $peak)}]
+    }
+    if {$state} {
+        set since [expr {$time - [dict get $spec toggle_up]}]
+        set tau [dict get $spec bsw_tau_up]
+    } else {
+        set since [expr {$time - [dict get $spec toggle_down]}]
+        set tau [dict get $spec bsw_tau_down]
+    }
+    if {$since < 0 || $tau <= 0} {
+        return 0.0
+    }
+    set step [expr {[lindex $means [expr {1 - $state}]] - [lindex $means $state]}]
+    return [expr {$step * exp(-$since / $tau)}]
+}
+
 # BAND toggled up and down as the band-change bench writes it, from
 # band_change.txt: after each toggle the output's amplitude and phase step to
 # the new band's and their excess decays with its own time constant.
@@ -280,7 +305,8 @@ proc write_band {directory {overrides {}}} {
         lappend drain [expr {[lindex [dict get $spec drain_peak_v] $state] * $swing}]
         lappend mid [expr {[lindex [dict get $spec mid_peak_v] $state] * $swing}]
         set low [lindex [dict get $spec bsw_low_v] $state]
-        lappend bsw [expr {$low + ([lindex [dict get $spec bsw_peak_v] $state] - $low) * $swing}]
+        lappend bsw [expr {$low + ([lindex [dict get $spec bsw_peak_v] $state] - $low) * $swing \
+            + [band_switch_excess $spec $time $state]}]
         lappend bswg [lindex [dict get $spec bsw_gate_v] $state]
 
         # BAND, a ramp centred on each edge

@@ -184,8 +184,13 @@ test envelope-post-known {the envelope script reads known levels} -body {
         [near [figure $output bsw_peak_v] 1.5 0.01] \
         [near [figure $output bsw_dg_peak_v] 1.3 0.01] \
         [near [figure $output bsw_gd_peak_v] 0.4 0.01] \
-        [near [figure $output bsw_low_v] -0.2 0.01]
-} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+        [near [figure $output bsw_low_v] -0.2 0.01] \
+        [near [figure $output bsw_mean_v] 0.65 1e-3] \
+        [near [figure $output bsw_mean_to_vdd_v] -0.55 1e-3] \
+        [near [figure $output bsw_driver_vgs_peak_v] 3.6 1e-6] \
+        [near [figure $output bsw_driver_vds_peak_v] 2.7 1e-6] \
+        [near [figure $output bsw_driver_vgd_peak_v] 3.4 1e-6]
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # The largest VDRV ripple of any level, whichever level holds it.
 test envelope-post-rail-ripple-both-orders {the worst VDRV ripple is found in either order} -body {
@@ -418,6 +423,138 @@ test envelope-post-switch-missing {a level without bsw or bswg fails with no fig
     }
     set results
 } -result {1 0 1 1 0 1}
+
+# X's mean per level, each with a 0.9 V swing about it.
+proc switch_at_means {means} {
+    set peaks [lmap mean $means {expr {$mean + 0.9}}]
+    set lows [lmap mean $means {expr {$mean - 0.9}}]
+    return [dict create bsw_peak_v $peaks bsw_low_v $lows]
+}
+
+# Off: X at VDD plus an offset; on: X at VSS plus an offset. The farthest
+# keeps its sign, whichever end of the sweep it sits at.
+test envelope-post-switch-mean-both-orders {X's mean against VDD and VSS, farthest level in either order} -body {
+    set supplies {0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2}
+    set offsets {0.01 0.02 -0.01 -0.08 0.0 0.03 0.05 0.0 0.01}
+    set on_means {0.01 0.0 -0.04 0.02 0.01 0.0 0.0 0.03 0.0}
+    set results {}
+    foreach order {forward reverse} {
+        if {$order eq "reverse"} {
+            set offsets [lreverse $offsets]
+            set on_means [lreverse $on_means]
+        }
+        set directory [scratch envelope_switch_mean]
+        write_envelope $directory [switch_at_means [lmap supply $supplies offset $offsets {expr {$supply + $offset}}]]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output bsw_mean_to_vdd_v] -0.08 1e-3]
+        write_envelope $directory [switch_at_means $on_means]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output bsw_mean_v] -0.04 1e-3]
+    }
+    set results
+} -result {0 1 0 1 0 1 0 1}
+
+# A switch stuck on with BAND low reads X's mean at VSS, so its offset from
+# VDD is the whole of VDD at the top level.
+test envelope-post-switch-stuck {X held at VSS reads minus VDD against VDD} -body {
+    set directory [scratch envelope_switch_stuck]
+    write_envelope $directory [switch_at_means [lrepeat 9 0.0]]
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+    list $code [near [figure $output bsw_mean_to_vdd_v] -1.2 1e-3] [near [figure $output bsw_mean_v] 0.0 1e-3]
+} -result {0 1 1}
+
+# gate driver stress
+
+# 2.6 GHz band: SELB at VAUX, the drop on, the switch's gate near VSS.
+# 2.4 GHz band: SELB at VSS, the gate at the drop. Last, a drop that has
+# taken most of VAUX, which only xdrop's own terms show.
+test driver-stress-known {each device's VGS, VDS and VGD, the largest of the three} -body {
+    set times [uneven_times 1e-9 0.5e-12 3e-12 17]
+    set low [rf::driver_stress $times [constant $times 3.6] [constant $times 3.6] [constant $times 2.9] \
+        [sine $times 0.2 2.6e9 0.0] 0.0 1e-9]
+    set high [rf::driver_stress $times [constant $times 3.6] [constant $times 0.0] [constant $times 2.9] \
+        [sine $times 0.05 2.6e9 0.0 2.9] 0.0 1e-9]
+    set drop [rf::driver_stress $times [constant $times 3.6] [constant $times 0.5] [constant $times 0.4] \
+        [constant $times 0.45] 0.0 1e-9]
+    set results {}
+    foreach stress [list $low $high $drop] expected {{3.6 3.1 3.8} {2.9 2.95 2.95} {3.2 3.2 0.05}} {
+        foreach name {bsw_driver_vgs_peak_v bsw_driver_vds_peak_v bsw_driver_vgd_peak_v} value $expected {
+            lappend results [near [dict get $stress $name] $value 1e-3]
+        }
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1 1}
+
+test driver-stress-lengths {a driver vector of the wrong length fails} -body {
+    set times {0.0 1e-9 2e-9}
+    rf::driver_stress $times {3.6 3.6 3.6} {3.6 3.6} {2.9 2.9 2.9} {0.0 0.0 0.0} 0.0 2e-9
+} -returnCodes error -match glob -result {*selb*}
+
+test envelope-post-driver-both-orders {the driver's worst level is found in either order} -body {
+    set selects {3.6 3.6 3.6 3.75 3.6 3.6 3.6 3.6 3.6}
+    set drops {2.9 2.9 2.9 2.9 2.9 2.9 3.1 2.9 2.9}
+    set results {}
+    foreach order {forward reverse} {
+        if {$order eq "reverse"} {
+            set selects [lreverse $selects]
+            set drops [lreverse $drops]
+        }
+        set directory [scratch envelope_driver]
+        write_envelope $directory [dict create selb_v $selects bswtop_v $drops]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output bsw_driver_vgs_peak_v] 3.75 1e-6] \
+            [near [figure $output bsw_driver_vds_peak_v] 2.9 1e-6] \
+            [near [figure $output bsw_driver_vgd_peak_v] 3.55 1e-6]
+    }
+    set results
+} -result {0 1 1 1 0 1 1 1}
+
+test envelope-post-driver-missing {a level without VAUX, SELB or the drop fails with no figure} -body {
+    set results {}
+    foreach name {vaux selb bswtop} {
+        set directory [scratch envelope_driver_missing]
+        write_envelope $directory [dict create omit [list v($name)]]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [regexp -line {^\w+ = } $output] [string match "*vector $name is not*" $output]
+    }
+    set results
+} -result {1 0 1 1 0 1 1 0 1}
+
+test envelope-post-driver-option {--driver 0 reads no driver vector, and a garbled value fails} -body {
+    set directory [scratch envelope_driver_option]
+    write_envelope $directory [dict create omit {v(vaux) v(selb) v(bswtop)}]
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5 --driver 0] code output
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5 --driver yes] garbled_code garbled_output
+    list $code [regexp -line {^bsw_driver_\w+ = } $output] [near [figure $output bsw_mean_v] 0.65 1e-3] \
+        $garbled_code [regexp -line {^\w+ = } $garbled_output]
+} -result {0 0 1 1 0}
+
+# period means
+
+# A ramp of 1 V/ns on an uneven grid: each period's mean is its centre's value.
+test period-means-known {each period's mean of a ramp is the ramp at its centre} -body {
+    set times [uneven_times 2e-9 0.5e-12 3e-12 18]
+    set ramp [lmap time $times {expr {1e9 * $time}}]
+    set means [rf::period_means $times $ramp 2.6e9 0.1e-9 1.9e-9]
+    set period [expr {1.0 / 2.6e9}]
+    set results [llength $means]
+    foreach window $means {
+        lassign $window centre mean
+        lappend results [near $mean [expr {1e9 * $centre}] 1e-9]
+    }
+    lsort -unique [lrange $results 1 end]
+} -result 1
+
+test period-means-count {whole periods only, from the window's start} -body {
+    set times [uneven_times 2e-9 0.5e-12 3e-12 18]
+    set means [rf::period_means $times [constant $times 0.5] 2.6e9 0.1e-9 1.9e-9]
+    list [llength $means] [format %.4e [lindex $means 0 0]]
+} -result {4 2.9231e-10}
+
+test period-means-outside {a window past the data fails} -body {
+    set times [uneven_times 2e-9 0.5e-12 3e-12 18]
+    rf::period_means $times [constant $times 0.5] 2.6e9 0.1e-9 3e-9
+} -returnCodes error -match glob -result {*outside the data*}
 
 # GSW's 50% point 18.75 ps after the drain's peak; only the last level counts,
 # even where an earlier level's drain sits higher at turn-on.
