@@ -2,43 +2,63 @@
 
 .subckt band_switch DRAIN VDD SELB VAUX VSS
 
+* select divider
+* SELB swings to VAUX, and fed straight to the driver it put VAUX plus its
+* ripple across xdrvn's gate (3.65 V at ff_cold in a scratch run) and VAUX plus
+* the gate's bounce from gate to drain. The driver takes 0.8 of SELB instead,
+* which still turns xdrvn fully on and leaves xdrvp off, since its source sits
+* a threshold under VAUX. Each resistor and capacitor of the lower leg is
+* repeated from the upper one, so the ratio holds at every corner.
+xrsel1 SELB SD VSS rhigh w=1u l=68u ; 100 kohm, 7 uA from VAUX with BAND low
+xrsel2 SD sel2 VSS rhigh w=1u l=68u ; four in series, 0.8 of SELB at SD
+xrsel3 sel2 sel3 VSS rhigh w=1u l=68u
+xrsel4 sel3 sel4 VSS rhigh w=1u l=68u
+xrsel5 sel4 VSS VSS rhigh w=1u l=68u
+xcsel1 SELB SD cap_cmim w=13u l=13u ; four in parallel, 1 pF across xrsel1, so SD follows an edge at once
+xcsel2 SELB SD cap_cmim w=13u l=13u
+xcsel3 SELB SD cap_cmim w=13u l=13u
+xcsel4 SELB SD cap_cmim w=13u l=13u
+xcsel5 SD VSS cap_cmim w=10u l=10u ; 0.16 pF, with the driver's gates a quarter of the upper leg
+
 * gate driver, VAUX domain
 * The gate stops one threshold under VAUX, so that the on switch's gate to
-* drain stays under 3.63 V when X swings below VSS at VAUX 3.63 V.
-xdrop top top VAUX VAUX sg13_hv_pmos w=8u l=0.45u ng=2 ; about 0.7 V at the sink's 8 uA
-xdrvp GATE SELB top VAUX sg13_hv_pmos w=8u l=0.45u ng=2 ; gate at 2 V 6.5 ns after a rising BAND at tt, slowed by the drop
-xdrvn GATE SELB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ; holds the gate within 0.25 V of VSS against the drain's swing through Cgd
-xsink GATE VSS VSS rhigh w=1u l=200u ; 290 kohm, pins the drop with the switch on
+* drain stays under 3.63 V when X swings below VSS at VAUX 3.63 V. The sink
+* hangs from the drop in both bands, so that with the switch off xdrvp holds
+* only VAUX less the drop from source to drain.
+xdrop top top VAUX VAUX sg13_hv_pmos w=16u l=0.5u ng=2 ; rated length, about 0.7 V at the sink's 10 uA
+xdrvp GATE SD top VAUX sg13_hv_pmos w=16u l=0.5u ng=2 ; rated length, twice the 8 um of L 0.45 um for the larger gate
+xdrvn GATE SD VSS VSS sg13_hv_nmos w=16u l=0.6u ng=2 ; rated length, holds the off gate within 0.1 V of VSS against X's swing
+xsink top VSS VSS rhigh w=1u l=200u ; 290 kohm, pins the drop
 
 * switched capacitor
 * With 0.22 pF more at the drain, the 2.44 GHz band switches as the 2.6 GHz
 * band does (same drain voltage at turn-on, within 0.03 of the peak).
 xcadd DRAIN X cap_cmim w=12u l=12u ; 0.22 pF
-xsw1 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 ; twenty fingers, X within 0.2 V of VSS when on
-xsw2 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw3 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw4 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw5 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw6 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw7 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw8 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw9 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw10 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw11 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw12 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw13 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw14 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw15 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw16 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw17 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw18 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw19 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xsw20 X GATE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
+xsw1 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1 ; rated length, twenty fingers, 1.35 times the 10 um at 0.45 um for the same resistance
+xsw2 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw3 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw4 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw5 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw6 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw7 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw8 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw9 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw10 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw11 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw12 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw13 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw14 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw15 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw16 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw17 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw18 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw19 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
+xsw20 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
 
 * off-state bias
 * X sits at VDD, the drain's mean, so that with the switch off it swings
 * between about 0 and the drain's peak and its junction stays off
-xrbias X VDD VSS rhigh w=1u l=20u ; 29 kohm, 10 ns with X's capacitance after a band change
+xrbias X VDD VSS rhigh w=1u l=7u ; 10 kohm, X back within 50 mV of VDD about 15 ns after the switch opens
 
 * wire load
 xwx X VSS cparasitic c=10f
