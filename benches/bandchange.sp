@@ -29,11 +29,11 @@ rch2 ch2 0 1k
 rch3 ch3 0 1k
 rdeten deten 0 1k
 
-* BAND low while the carrier starts, up at 14 ns and down at 44 ns, then 40 ns
+* BAND low while the carrier starts, up at 14 ns and down at 44 ns, then 50 ns
 * of carrier to the end. After each toggle the measurement needs the settle
 * time, ten settled periods and ten periods of steady state that agree with
 * the ten before them, so these windows decide settle times up to about 22 ns
-* after the rise and 32 ns after the fall. That is stricter than the rows'
+* after the rise and 42 ns after the fall. That is stricter than the rows'
 * 100 ns: a slower settling reads as undecided and fails. The fall gets the
 * longer window because X returns to VDD through xrbias.
 vband bandsrc 0 pulse(0 {vdd} 14n 100p 100p 30n 1u)
@@ -50,7 +50,7 @@ rload rfout 0 50
 .control
 set num_threads=1
 save v(rfout) v(rfsrc) v(band) v(xdut.drain) v(xdut.mid) v(xdut.xband.x) v(xdut.xband.gate)
-tran 1p 84.2n 0 2p
+tran 1p 94.2n 0 2p
 let out = v(rfout)
 let drive = v(rfsrc)
 let drain = v(xdut.drain)

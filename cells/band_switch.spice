@@ -24,11 +24,21 @@ xcsel5 SD VSS cap_cmim w=10u l=10u ; 0.16 pF, with the driver's gates a quarter 
 * The gate stops one threshold under VAUX, so that the on switch's gate to
 * drain stays under 3.63 V when X swings below VSS at VAUX 3.63 V. The sink
 * hangs from the drop in both bands, so that with the switch off xdrvp holds
-* only VAUX less the drop from source to drain.
+* only VAUX less the drop from source to drain (3.53 V at ff_cold with the
+* sink on the gate, scratch run).
 xdrop top top VAUX VAUX sg13_hv_pmos w=16u l=0.5u ng=2 ; rated length, about 0.7 V at the sink's 10 uA
 xdrvp GATE SD top VAUX sg13_hv_pmos w=16u l=0.5u ng=2 ; rated length, twice the 8 um of L 0.45 um for the larger gate
-xdrvn GATE SD VSS VSS sg13_hv_nmos w=16u l=0.6u ng=2 ; rated length, holds the off gate within 0.1 V of VSS against X's swing
+xdrvn PULL SD VSS VSS sg13_hv_nmos w=16u l=0.6u ng=2 ; rated length, as wide as xdrvp
 xsink top VSS VSS rhigh w=1u l=200u ; 290 kohm, pins the drop
+
+* slow turn-off
+* The switch is let go over about 10 ns, so that its channel charge drains to
+* VSS through the channel itself. Let go in 1.3 ns, that charge pulled X to
+* -0.61 V at tt in the band-change bench, and the rated length's larger
+* channel made it worse than the 0.45 um switch's -0.38 V. The pull-up stays
+* direct, so the switch still closes within a few ns.
+xrgate GATE PULL VSS rppd w=1u l=14u ; 4 kohm, with the gate's 1.8 pF about 7 ns
+xcgate GATE VSS cap_cmim w=26u l=26u ; 1 pF, holds the off gate against X's swing through Cgd, since xrgate parts it from xdrvn
 
 * switched capacitor
 * With 0.22 pF more at the drain, the 2.44 GHz band switches as the 2.6 GHz
@@ -58,7 +68,7 @@ xsw20 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
 * off-state bias
 * X sits at VDD, the drain's mean, so that with the switch off it swings
 * between about 0 and the drain's peak and its junction stays off
-xrbias X VDD VSS rhigh w=1u l=7u ; 10 kohm, X back within 50 mV of VDD about 15 ns after the switch opens
+xrbias X VDD VSS rhigh w=1u l=7u ; 10 kohm, X within 50 mV of VDD 25 ns after BAND falls (tt), against about 60 ns with 29 kohm
 
 * wire load
 xwx X VSS cparasitic c=10f

@@ -106,8 +106,8 @@ proc envelope::measure {options} {
             [rf::switch_stress $times $bsw $bswg $first $stop]]
         if {$driver} {
             set switch_stress [rf::worst_stress $switch_stress \
-                [rf::driver_stress $times [raw::vector $plot vaux] [raw::vector $plot selb] \
-                    [raw::vector $plot bswtop] $bswg $first $stop]]
+                [rf::driver_stress $times [raw::vector $plot vaux] [raw::vector $plot bswsel] \
+                    [raw::vector $plot bswtop] $bswg [raw::vector $plot bswpull] $first $stop]]
         }
 
         # band switch state: X's mean, and its mean less VDD's, farthest out

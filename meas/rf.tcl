@@ -529,11 +529,11 @@ proc rf::worst_stress {first second} {
 }
 
 # Band switch gate driver over [start, stop]: the largest VGS, VDS and VGD
-# magnitudes of its three devices. xdrop runs from VAUX to top with its gate
-# on top, xdrvp from top to the switch's gate under SELB, and xdrvn from the
-# switch's gate to VSS under SELB.
-proc rf::driver_stress {times vaux selb top gate start stop} {
-    foreach {name values} [list vaux $vaux selb $selb top $top gate $gate] {
+# magnitudes of its three devices, whose gates share select. xdrop runs from
+# VAUX to top with its gate on top, xdrvp from top to the switch's gate, and
+# xdrvn from pull, which reaches the gate through a resistor, to VSS.
+proc rf::driver_stress {times vaux select top gate pull start stop} {
+    foreach {name values} [list vaux $vaux select $select top $top gate $gate pull $pull] {
         if {[llength $values] != [llength $times]} {
             error "time and $name lists differ in length"
         }
@@ -541,11 +541,11 @@ proc rf::driver_stress {times vaux selb top gate start stop} {
     set vgs {}
     set vds {}
     set vgd {}
-    foreach supply $vaux select $selb drop $top drive $gate {
+    foreach supply $vaux on $select drop $top drive $gate sink $pull {
         set dropped [expr {abs($supply - $drop)}]
-        lappend vgs [expr {max($dropped, abs($select - $drop), abs($select))}]
-        lappend vds [expr {max($dropped, abs($drive - $drop), abs($drive))}]
-        lappend vgd [expr {abs($select - $drive)}]
+        lappend vgs [expr {max($dropped, abs($on - $drop), abs($on))}]
+        lappend vds [expr {max($dropped, abs($drive - $drop), abs($sink))}]
+        lappend vgd [expr {max(abs($on - $drive), abs($on - $sink))}]
     }
     return [dict create \
         bsw_driver_vgs_peak_v [rf::peak $times $vgs $start $stop] \

@@ -189,7 +189,7 @@ test envelope-post-known {the envelope script reads known levels} -body {
         [near [figure $output bsw_mean_to_vdd_v] -0.55 1e-3] \
         [near [figure $output bsw_driver_vgs_peak_v] 3.6 1e-6] \
         [near [figure $output bsw_driver_vds_peak_v] 2.7 1e-6] \
-        [near [figure $output bsw_driver_vgd_peak_v] 3.4 1e-6]
+        [near [figure $output bsw_driver_vgd_peak_v] 3.5 1e-6]
 } -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # The largest VDRV ripple of any level, whichever level holds it.
@@ -465,19 +465,20 @@ test envelope-post-switch-stuck {X held at VSS reads minus VDD against VDD} -bod
 
 # gate driver stress
 
-# 2.6 GHz band: SELB at VAUX, the drop on, the switch's gate near VSS.
-# 2.4 GHz band: SELB at VSS, the gate at the drop. Last, a drop that has
-# taken most of VAUX, which only xdrop's own terms show.
+# 2.6 GHz band: the select high, the drop on, the switch's gate and the
+# pull-down near VSS. 2.4 GHz band: the select at VSS, the gate at the drop
+# and the pull-down above it, which then sets VDS and VGD. Last, a drop that
+# has taken most of VAUX, which only xdrop's own terms show.
 test driver-stress-known {each device's VGS, VDS and VGD, the largest of the three} -body {
     set times [uneven_times 1e-9 0.5e-12 3e-12 17]
     set low [rf::driver_stress $times [constant $times 3.6] [constant $times 3.6] [constant $times 2.9] \
-        [sine $times 0.2 2.6e9 0.0] 0.0 1e-9]
+        [sine $times 0.2 2.6e9 0.0] [sine $times 0.05 2.6e9 0.0] 0.0 1e-9]
     set high [rf::driver_stress $times [constant $times 3.6] [constant $times 0.0] [constant $times 2.9] \
-        [sine $times 0.05 2.6e9 0.0 2.9] 0.0 1e-9]
+        [sine $times 0.05 2.6e9 0.0 2.9] [constant $times 3.0] 0.0 1e-9]
     set drop [rf::driver_stress $times [constant $times 3.6] [constant $times 0.5] [constant $times 0.4] \
-        [constant $times 0.45] 0.0 1e-9]
+        [constant $times 0.45] [constant $times 0.45] 0.0 1e-9]
     set results {}
-    foreach stress [list $low $high $drop] expected {{3.6 3.1 3.8} {2.9 2.95 2.95} {3.2 3.2 0.05}} {
+    foreach stress [list $low $high $drop] expected {{3.6 3.1 3.8} {2.9 3.0 3.0} {3.2 3.2 0.05}} {
         foreach name {bsw_driver_vgs_peak_v bsw_driver_vds_peak_v bsw_driver_vgd_peak_v} value $expected {
             lappend results [near [dict get $stress $name] $value 1e-3]
         }
@@ -487,8 +488,8 @@ test driver-stress-known {each device's VGS, VDS and VGD, the largest of the thr
 
 test driver-stress-lengths {a driver vector of the wrong length fails} -body {
     set times {0.0 1e-9 2e-9}
-    rf::driver_stress $times {3.6 3.6 3.6} {3.6 3.6} {2.9 2.9 2.9} {0.0 0.0 0.0} 0.0 2e-9
-} -returnCodes error -match glob -result {*selb*}
+    rf::driver_stress $times {3.6 3.6 3.6} {3.6 3.6} {2.9 2.9 2.9} {0.0 0.0 0.0} {0.0 0.0 0.0} 0.0 2e-9
+} -returnCodes error -match glob -result {*select*}
 
 test envelope-post-driver-both-orders {the driver's worst level is found in either order} -body {
     set selects {3.6 3.6 3.6 3.75 3.6 3.6 3.6 3.6 3.6}
@@ -500,29 +501,29 @@ test envelope-post-driver-both-orders {the driver's worst level is found in eith
             set drops [lreverse $drops]
         }
         set directory [scratch envelope_driver]
-        write_envelope $directory [dict create selb_v $selects bswtop_v $drops]
+        write_envelope $directory [dict create bswsel_v $selects bswtop_v $drops]
         lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
         lappend results $code [near [figure $output bsw_driver_vgs_peak_v] 3.75 1e-6] \
             [near [figure $output bsw_driver_vds_peak_v] 2.9 1e-6] \
-            [near [figure $output bsw_driver_vgd_peak_v] 3.55 1e-6]
+            [near [figure $output bsw_driver_vgd_peak_v] 3.65 1e-6]
     }
     set results
 } -result {0 1 1 1 0 1 1 1}
 
-test envelope-post-driver-missing {a level without VAUX, SELB or the drop fails with no figure} -body {
+test envelope-post-driver-missing {a level without VAUX, the select, the drop or the pull-down fails with no figure} -body {
     set results {}
-    foreach name {vaux selb bswtop} {
+    foreach name {vaux bswsel bswtop bswpull} {
         set directory [scratch envelope_driver_missing]
         write_envelope $directory [dict create omit [list v($name)]]
         lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
         lappend results $code [regexp -line {^\w+ = } $output] [string match "*vector $name is not*" $output]
     }
     set results
-} -result {1 0 1 1 0 1 1 0 1}
+} -result {1 0 1 1 0 1 1 0 1 1 0 1}
 
 test envelope-post-driver-option {--driver 0 reads no driver vector, and a garbled value fails} -body {
     set directory [scratch envelope_driver_option]
-    write_envelope $directory [dict create omit {v(vaux) v(selb) v(bswtop)}]
+    write_envelope $directory [dict create omit {v(vaux) v(bswsel) v(bswtop) v(bswpull)}]
     lassign [run_post envelope.tcl --dir $directory --det-gain 0.5 --driver 0] code output
     lassign [run_post envelope.tcl --dir $directory --det-gain 0.5 --driver yes] garbled_code garbled_output
     list $code [regexp -line {^bsw_driver_\w+ = } $output] [near [figure $output bsw_mean_v] 0.65 1e-3] \
