@@ -633,3 +633,44 @@ Detector error of 10.7% at 2.44 GHz with ss transistors and bcs passives (open)
    pull at 15 kohm (crossing runs of commit 49f112a) GSW's duty holds
    there, and the detector reads 8.48% and 8.71%, output power 13.08 and
    13.09 dBm, so both rows are met at that crossing.
+
+Band switch at the rated lengths
+--------------------------------
+
+Driver's select at VAUX plus its ripple
+   With the driver at the rated lengths and fed from SELB directly, a
+   scratch run of the band switch alone at ff_cold (drain driven from 0 to
+   2.9 V at 2.6 GHz, BAND low) read SELB up to 3.65 V. The off gate's
+   bounce couples into SELB through xdrvn's channel, and the level
+   shifter holds SELB only through its weak PMOS, so xdrvn's VGS and both
+   devices' gate to drain went past 3.63 V. A 1 pF gate capacitor or a
+   0.2 pF load on SELB still left it at 3.64 V. The driver now takes 0.8
+   of SELB from a compensated divider of repeated rhigh and cap_cmim units,
+   and the envelope benches read at most 2.97 V across any driver device
+   at ff_cold.
+
+xdrvp holding VAUX with the switch off
+   The sink hung from the switch's gate, so with BAND low no current
+   flowed through the drop, its node rose to within 0.2 V of VAUX and
+   xdrvp held 3.53 V from source to drain (the same scratch run). The sink
+   now hangs from the drop in both bands.
+
+X pulled to -0.61 V as the switch opened
+   The band-change bench at tt read X down to -0.61 V, against -0.38 V
+   with the 0.45 um switch. The gate fell in about 1.3 ns, and the rated
+   length's larger channel charge went into X, which had no low-impedance
+   path. The pull-down now reaches the gate through 4 kohm, with 1 pF on
+   the gate to hold it against X's swing, so the switch is let go over
+   about 10 ns and the charge drains through the channel. X then reads
+   -0.27 V at tt and -0.28 V at ff_cold. 6 kohm in place of 4 kohm left X
+   still moving at the end of the band-change run's 40 ns window, and
+   5 kohm read -0.28 V at ff_cold as well, so 4 kohm stays.
+
+Band-change settling read from a steady state that still moved
+   The settle measures took the mean of the last ten periods as the new
+   steady state. A test waveform that recovers with 8 ns then read 16 ns
+   of settling where the analytic answer is 20.5 ns, because the window's
+   mean had not arrived either, and a shorter run would have read a slow
+   tail as settled. The steady state must now agree with the ten periods
+   before it within a fifth of each tolerance, or the measure fails as
+   undecided.
