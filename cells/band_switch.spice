@@ -2,23 +2,20 @@
 
 .subckt band_switch DRAIN VDD SELB VAUX VSS
 
-* select divider
-* SELB swings to VAUX, and fed straight to the driver it put VAUX plus its
-* ripple across xdrvn's gate (3.65 V at ff_cold in a scratch run) and VAUX plus
-* the gate's bounce from gate to drain. The driver takes 0.8 of SELB instead,
-* which still turns xdrvn fully on and leaves xdrvp off, since its source sits
-* a threshold under VAUX. Each resistor and capacitor of the lower leg is
-* repeated from the upper one, so the ratio holds at every corner.
-xrsel1 SELB SD VSS rhigh w=1u l=68u ; 100 kohm, 7 uA from VAUX with BAND low
-xrsel2 SD sel2 VSS rhigh w=1u l=68u ; four in series, 0.8 of SELB at SD
-xrsel3 sel2 sel3 VSS rhigh w=1u l=68u
-xrsel4 sel3 sel4 VSS rhigh w=1u l=68u
-xrsel5 sel4 VSS VSS rhigh w=1u l=68u
-xcsel1 SELB SD cap_cmim w=13u l=13u ; four in parallel, 1 pF across xrsel1, so SD follows an edge at once
-xcsel2 SELB SD cap_cmim w=13u l=13u
-xcsel3 SELB SD cap_cmim w=13u l=13u
-xcsel4 SELB SD cap_cmim w=13u l=13u
-xcsel5 SD VSS cap_cmim w=10u l=10u ; 0.16 pF, with the driver's gates a quarter of the upper leg
+* select, moved onto the drop's rail
+* SELB swings to VAUX. Fed straight to the driver, it put VAUX plus its ripple
+* across xdrvn's gate and from xdrvp's gate to drain (3.65 V at ff_cold in a
+* scratch run). Two PMOS stages from the drop's rail hand the driver a select
+* that swings from VSS to a threshold under VAUX. xbuf1's drain stops at BOT,
+* a threshold over VSS, so its gate to drain stays a threshold under VAUX as
+* well. No DC path hangs from SELB, so the level shifter still powers up with
+* SELB high while VDRV is absent.
+xbuf1 SN SELB top VAUX sg13_hv_pmos w=2u l=0.5u ng=1 ; rated length, drives only xbuf2's gate
+xrsn SN BOT VSS rhigh w=1u l=200u ; 290 kohm, SN falls in about 10 ns once SELB rises
+xbot BOT BOT VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 ; rated length, holds BOT about 0.6 V over VSS
+xrbot VAUX BOT VSS rhigh w=1u l=200u ; 290 kohm, 10 uA through xbot
+xbuf2 SD SN top VAUX sg13_hv_pmos w=4u l=0.5u ng=1 ; rated length, lifts the driver's gates in about 1 ns
+xrsd SD VSS VSS rhigh w=1u l=68u ; 100 kohm, with the driver's gates about 10 ns
 
 * gate driver, VAUX domain
 * The gate stops one threshold under VAUX, so that the on switch's gate to

@@ -3,7 +3,18 @@
 
 source [file join [file dirname [info script]] figures.tcl]
 
-namespace eval envelope {}
+namespace eval envelope {
+    # the band switch's gate driver as {name drain gate source}, by the
+    # names under which the benches write its nodes
+    variable driver_devices {
+        {xbuf1 bswsn selb bswtop}
+        {xbot bswbot bswbot vss}
+        {xbuf2 bswsd bswsn bswtop}
+        {xdrop bswtop bswtop vaux}
+        {xdrvp bswg bswsd bswtop}
+        {xdrvn bswpull bswsd vss}
+    }
+}
 
 # Reads every level and returns the bench's figures, plus the output phase
 # against the drive at each level under the key phases and one row per level
@@ -105,9 +116,12 @@ proc envelope::measure {options} {
         set switch_stress [rf::worst_stress $switch_stress \
             [rf::switch_stress $times $bsw $bswg $first $stop]]
         if {$driver} {
+            set nodes [dict create bswg $bswg]
+            foreach name {vaux selb bswsn bswbot bswsd bswtop bswpull} {
+                dict set nodes $name [raw::vector $plot $name]
+            }
             set switch_stress [rf::worst_stress $switch_stress \
-                [rf::driver_stress $times [raw::vector $plot vaux] [raw::vector $plot bswsel] \
-                    [raw::vector $plot bswtop] $bswg [raw::vector $plot bswpull] $first $stop]]
+                [rf::device_stress $times $nodes $envelope::driver_devices $first $stop]]
         }
 
         # band switch state: X's mean, and its mean less VDD's, farthest out

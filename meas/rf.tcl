@@ -528,29 +528,42 @@ proc rf::worst_stress {first second} {
     return $result
 }
 
-# Band switch gate driver over [start, stop]: the largest VGS, VDS and VGD
-# magnitudes of its three devices, whose gates share select. xdrop runs from
-# VAUX to top with its gate on top, xdrvp from top to the switch's gate, and
-# xdrvn from pull, which reaches the gate through a resistor, to VSS.
-proc rf::driver_stress {times vaux select top gate pull start stop} {
-    foreach {name values} [list vaux $vaux select $select top $top gate $gate pull $pull] {
+# Largest VGS, VDS and VGD magnitudes over [start, stop] of a set of devices,
+# each given as {name drain gate source} by node. nodes holds each node's
+# waveform by name, and vss is 0 V.
+proc rf::device_stress {times nodes devices start stop} {
+    dict set nodes vss [lrepeat [llength $times] 0.0]
+    dict for {name values} $nodes {
         if {[llength $values] != [llength $times]} {
-            error "time and $name lists differ in length"
+            error "time and node $name lists differ in length"
         }
     }
-    set vgs {}
-    set vds {}
-    set vgd {}
-    foreach supply $vaux on $select drop $top drive $gate sink $pull {
-        set dropped [expr {abs($supply - $drop)}]
-        lappend vgs [expr {max($dropped, abs($on - $drop), abs($on))}]
-        lappend vds [expr {max($dropped, abs($drive - $drop), abs($sink))}]
-        lappend vgd [expr {max(abs($on - $drive), abs($on - $sink))}]
+    if {[llength $devices] == 0} {
+        error "no devices to read"
+    }
+    set worst [dict create vgs {} vds {} vgd {}]
+    foreach device $devices {
+        if {[llength $device] != 4} {
+            error "a device is {name drain gate source}: $device"
+        }
+        lassign $device name drain gate source
+        foreach node [list $drain $gate $source] {
+            if {![dict exists $nodes $node]} {
+                error "device $name: no waveform for node $node"
+            }
+        }
+        foreach {figure first second} [list vgs $gate $source vds $drain $source vgd $gate $drain] {
+            set difference [lmap a [dict get $nodes $first] b [dict get $nodes $second] {expr {abs($a - $b)}}]
+            set peak [rf::peak $times $difference $start $stop]
+            if {[dict get $worst $figure] eq "" || $peak > [dict get $worst $figure]} {
+                dict set worst $figure $peak
+            }
+        }
     }
     return [dict create \
-        bsw_driver_vgs_peak_v [rf::peak $times $vgs $start $stop] \
-        bsw_driver_vds_peak_v [rf::peak $times $vds $start $stop] \
-        bsw_driver_vgd_peak_v [rf::peak $times $vgd $start $stop]]
+        bsw_driver_vgs_peak_v [dict get $worst vgs] \
+        bsw_driver_vds_peak_v [dict get $worst vds] \
+        bsw_driver_vgd_peak_v [dict get $worst vgd]]
 }
 
 # Mean of each whole period from start until stop, as a list of

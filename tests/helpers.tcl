@@ -136,8 +136,7 @@ proc write_envelope {directory {overrides {}} {prefix env} {levels envelope_leve
             ripple [dict get $spec gate_ripple_v] rail_ripple [dict get $spec vdrv_ripple_v] \
             rise [dict get $spec gsw_rise] fall [dict get $spec gsw_fall] \
             drain_phase [dict get $spec drain_phase_deg] switch_peak [dict get $spec bsw_peak_v] \
-            switch_low [dict get $spec bsw_low_v] switch_gate [dict get $spec bsw_gate_v] \
-            select [dict get $spec bswsel_v] drop [dict get $spec bswtop_v] pull [dict get $spec bswpull_v] {
+            switch_low [dict get $spec bsw_low_v] switch_gate [dict get $spec bsw_gate_v] {
         set times [uneven_times [expr {20.8 / $frequency}] 0.5e-12 3e-12 [expr {11 + $level}]]
         set amplitude [expr {[dict get $spec amplitude_per_volt] * $supply}]
         set reading [expr {[dict get $spec detector_gain] * $amplitude * (1.0 + $excess)}]
@@ -158,10 +157,15 @@ proc write_envelope {directory {overrides {}} {prefix env} {levels envelope_leve
             v(gsw) [trapezoid $times 1.2 $period $rise $fall [dict get $spec gsw_high]] \
             v(bsw) [sine $times [expr {($switch_peak - $switch_low) / 2.0}] $frequency 0.0 [expr {($switch_peak + $switch_low) / 2.0}]] \
             v(bswg) [constant $times $switch_gate] \
-            v(vaux) [constant $times [dict get $spec vaux_v]] \
-            v(bswsel) [constant $times $select] \
-            v(bswtop) [constant $times $drop] \
-            v(bswpull) [constant $times $pull]]
+            v(vaux) [constant $times [dict get $spec vaux_v]]]
+
+        # the switch's gate driver, each node held at its level's value
+        dict for {node value} [dict get $spec driver_nodes] {
+            if {[dict exists $spec driver_levels $node]} {
+                set value [lindex [dict get $spec driver_levels $node] $level]
+            }
+            dict set vectors v($node) [constant $times $value]
+        }
         foreach name [dict get $spec omit] {
             dict unset vectors $name
         }

@@ -187,9 +187,9 @@ test envelope-post-known {the envelope script reads known levels} -body {
         [near [figure $output bsw_low_v] -0.2 0.01] \
         [near [figure $output bsw_mean_v] 0.65 1e-3] \
         [near [figure $output bsw_mean_to_vdd_v] -0.55 1e-3] \
-        [near [figure $output bsw_driver_vgs_peak_v] 3.6 1e-6] \
+        [near [figure $output bsw_driver_vgs_peak_v] 2.8 1e-6] \
         [near [figure $output bsw_driver_vds_peak_v] 2.7 1e-6] \
-        [near [figure $output bsw_driver_vgd_peak_v] 3.5 1e-6]
+        [near [figure $output bsw_driver_vgd_peak_v] 2.9 1e-6]
 } -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # The largest VDRV ripple of any level, whichever level holds it.
@@ -465,65 +465,81 @@ test envelope-post-switch-stuck {X held at VSS reads minus VDD against VDD} -bod
 
 # gate driver stress
 
-# 2.6 GHz band: the select high, the drop on, the switch's gate and the
-# pull-down near VSS. 2.4 GHz band: the select at VSS, the gate at the drop
-# and the pull-down above it, which then sets VDS and VGD. Last, a drop that
-# has taken most of VAUX, which only xdrop's own terms show.
-test driver-stress-known {each device's VGS, VDS and VGD, the largest of the three} -body {
+# Drain 1.0 V, gate 3.0 V and source 0.5 V read 2.5, 0.5 and 2.0 V, so a
+# swapped terminal shows; a gate 0.3 V under VSS reads 0.3 V.
+test device-stress-known {VGS, VDS and VGD of one device, and a node at VSS} -body {
     set times [uneven_times 1e-9 0.5e-12 3e-12 17]
-    set low [rf::driver_stress $times [constant $times 3.6] [constant $times 3.6] [constant $times 2.9] \
-        [sine $times 0.2 2.6e9 0.0] [sine $times 0.05 2.6e9 0.0] 0.0 1e-9]
-    set high [rf::driver_stress $times [constant $times 3.6] [constant $times 0.0] [constant $times 2.9] \
-        [sine $times 0.05 2.6e9 0.0 2.9] [constant $times 3.0] 0.0 1e-9]
-    set drop [rf::driver_stress $times [constant $times 3.6] [constant $times 0.5] [constant $times 0.4] \
-        [constant $times 0.45] [constant $times 0.45] 0.0 1e-9]
+    set nodes [dict create d [constant $times 1.0] g [constant $times 3.0] s [constant $times 0.5] \
+        low [constant $times -0.3]]
+    set one [rf::device_stress $times $nodes {{m1 d g s}} 0.0 1e-9]
+    set grounded [rf::device_stress $times $nodes {{m2 vss low vss}} 0.0 1e-9]
+    list [dict get $one bsw_driver_vgs_peak_v] [dict get $one bsw_driver_vds_peak_v] \
+        [dict get $one bsw_driver_vgd_peak_v] [dict get $grounded bsw_driver_vgs_peak_v]
+} -result {2.5 0.5 2.0 0.3}
+
+# m1 has the larger VGS (2.5 V) and m2 the larger VDS (a 0.2 V sine on 3.0 V)
+# and VGD (3.2 V), whichever comes first.
+test device-stress-both-orders {each figure is the worst device's in either order} -body {
+    set times [uneven_times 1e-9 0.5e-12 3e-12 17]
+    set nodes [dict create d [constant $times 1.0] g [constant $times 3.0] s [constant $times 0.5] \
+        d2 [sine $times 0.2 2.6e9 0.0 3.0] g2 [constant $times -0.2]]
     set results {}
-    foreach stress [list $low $high $drop] expected {{3.6 3.1 3.8} {2.9 3.0 3.0} {3.2 3.2 0.05}} {
-        foreach name {bsw_driver_vgs_peak_v bsw_driver_vds_peak_v bsw_driver_vgd_peak_v} value $expected {
-            lappend results [near [dict get $stress $name] $value 1e-3]
-        }
+    foreach devices {{{m1 d g s} {m2 d2 g2 vss}} {{m2 d2 g2 vss} {m1 d g s}}} {
+        set stress [rf::device_stress $times $nodes $devices 0.0 1e-9]
+        lappend results [near [dict get $stress bsw_driver_vgs_peak_v] 2.5 1e-9] \
+            [near [dict get $stress bsw_driver_vds_peak_v] 3.2 1e-3] \
+            [near [dict get $stress bsw_driver_vgd_peak_v] 3.4 1e-3]
     }
     set results
-} -result {1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
-test driver-stress-lengths {a driver vector of the wrong length fails} -body {
+test device-stress-garbled {a missing node, a short list, a bad device or none fails} -body {
     set times {0.0 1e-9 2e-9}
-    rf::driver_stress $times {3.6 3.6 3.6} {3.6 3.6} {2.9 2.9 2.9} {0.0 0.0 0.0} {0.0 0.0 0.0} 0.0 2e-9
-} -returnCodes error -match glob -result {*select*}
+    set nodes [dict create d {1.0 1.0 1.0} g {3.0 3.0 3.0} s {0.5 0.5}]
+    set results {}
+    foreach devices {{{m1 d g x}} {{m1 d g s}} {{m1 d g}} {}} {
+        lappend results [catch {rf::device_stress $times $nodes $devices 0.0 2e-9}]
+    }
+    dict set nodes s {0.5 0.5 0.5}
+    lappend results [catch {rf::device_stress $times $nodes {{m1 d g s}} 0.0 2e-9} value] $value
+} -result {1 1 1 1 0 {bsw_driver_vgs_peak_v 2.5 bsw_driver_vds_peak_v 0.5 bsw_driver_vgd_peak_v 2.0}}
 
+# Level 3's select at 3.1 V sets the worst VGS, at xdrvn, and with the
+# switch's gate at 0.2 V the worst VGD, 3.0 V from xdrvn's gate to its
+# pull-down at 0.1 V; level 6's pull-down at 3.2 V sets the worst VDS.
 test envelope-post-driver-both-orders {the driver's worst level is found in either order} -body {
-    set selects {3.6 3.6 3.6 3.75 3.6 3.6 3.6 3.6 3.6}
-    set drops {2.9 2.9 2.9 2.9 2.9 2.9 3.1 2.9 2.9}
+    set selects {2.8 2.8 2.8 3.1 2.8 2.8 2.8 2.8 2.8}
+    set pulls {0.1 0.1 0.1 0.1 0.1 0.1 3.2 0.1 0.1}
     set results {}
     foreach order {forward reverse} {
         if {$order eq "reverse"} {
             set selects [lreverse $selects]
-            set drops [lreverse $drops]
+            set pulls [lreverse $pulls]
         }
         set directory [scratch envelope_driver]
-        write_envelope $directory [dict create bswsel_v $selects bswtop_v $drops]
+        write_envelope $directory [dict create driver_levels [dict create bswsd $selects bswpull $pulls]]
         lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
-        lappend results $code [near [figure $output bsw_driver_vgs_peak_v] 3.75 1e-6] \
-            [near [figure $output bsw_driver_vds_peak_v] 2.9 1e-6] \
-            [near [figure $output bsw_driver_vgd_peak_v] 3.65 1e-6]
+        lappend results $code [near [figure $output bsw_driver_vgs_peak_v] 3.1 1e-6] \
+            [near [figure $output bsw_driver_vds_peak_v] 3.2 1e-6] \
+            [near [figure $output bsw_driver_vgd_peak_v] 3.0 1e-6]
     }
     set results
 } -result {0 1 1 1 0 1 1 1}
 
-test envelope-post-driver-missing {a level without VAUX, the select, the drop or the pull-down fails with no figure} -body {
+test envelope-post-driver-missing {a level without one of the driver's nodes fails with no figure} -body {
     set results {}
-    foreach name {vaux bswsel bswtop bswpull} {
+    foreach name {vaux selb bswsn bswbot bswsd bswtop bswpull} {
         set directory [scratch envelope_driver_missing]
         write_envelope $directory [dict create omit [list v($name)]]
         lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
-        lappend results $code [regexp -line {^\w+ = } $output] [string match "*vector $name is not*" $output]
+        lappend results [list $code [regexp -line {^\w+ = } $output] [string match "*vector $name is not*" $output]]
     }
-    set results
-} -result {1 0 1 1 0 1 1 0 1 1 0 1}
+    lsort -unique $results
+} -result {{1 0 1}}
 
 test envelope-post-driver-option {--driver 0 reads no driver vector, and a garbled value fails} -body {
     set directory [scratch envelope_driver_option]
-    write_envelope $directory [dict create omit {v(vaux) v(bswsel) v(bswtop) v(bswpull)}]
+    write_envelope $directory [dict create omit {v(vaux) v(selb) v(bswsn) v(bswbot) v(bswsd) v(bswtop) v(bswpull)}]
     lassign [run_post envelope.tcl --dir $directory --det-gain 0.5 --driver 0] code output
     lassign [run_post envelope.tcl --dir $directory --det-gain 0.5 --driver yes] garbled_code garbled_output
     list $code [regexp -line {^bsw_driver_\w+ = } $output] [near [figure $output bsw_mean_v] 0.65 1e-3] \
