@@ -11,11 +11,11 @@
 * well. No DC path hangs from SELB, so the level shifter still powers up with
 * SELB high while VDRV is absent.
 xbuf1 SN SELB top VAUX sg13_hv_pmos w=2u l=0.5u ng=1 ; rated length, drives only xbuf2's gate
-xrsn SN BOT VSS rhigh w=1u l=200u ; 290 kohm, SN falls in about 10 ns once SELB rises
+xrsn SN BOT VSS rhigh w=1u l=68u ; 100 kohm, about 20 uA with BAND high; 290 kohm added 12 ns to X's return at tt
 xbot BOT BOT VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 ; rated length, holds BOT about 0.6 V over VSS
 xrbot VAUX BOT VSS rhigh w=1u l=200u ; 290 kohm, 10 uA through xbot
 xbuf2 SD SN top VAUX sg13_hv_pmos w=4u l=0.5u ng=1 ; rated length, lifts the driver's gates in about 1 ns
-xrsd SD VSS VSS rhigh w=1u l=68u ; 100 kohm, with the driver's gates about 10 ns
+xrsd SD VSS VSS rhigh w=1u l=34u ; 50 kohm, about 50 uA with BAND low; 100 kohm delayed the switch's closing by about 10 ns at tt
 
 * gate driver, VAUX domain
 * The gate stops one threshold under VAUX, so that the on switch's gate to
