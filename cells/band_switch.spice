@@ -12,9 +12,9 @@
 * SELB high while VDRV is absent.
 xbuf1 SN SELB top VAUX sg13_hv_pmos w=2u l=0.5u ng=1 ; rated length, drives only xbuf2's gate
 xrsn SN BOT VSS rhigh w=1u l=68u ; 100 kohm, about 20 uA with BAND high; 290 kohm added 12 ns to X's return at tt
-xbot BOT BOT VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 ; rated length, holds BOT about 0.6 V over VSS
+xbot BOT BOT VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 ; rated length, holds BOT 0.8 to 0.9 V over VSS (ff_cold)
 xrbot VAUX BOT VSS rhigh w=1u l=200u ; 290 kohm, 10 uA through xbot
-xbuf2 SD SN top VAUX sg13_hv_pmos w=4u l=0.5u ng=1 ; rated length, lifts the driver's gates in about 1 ns
+xbuf2 SD SN top VAUX sg13_hv_pmos w=4u l=0.5u ng=1 ; rated length, holds SD within 0.2 V of the drop's rail against xrsd
 xrsd SD VSS VSS rhigh w=1u l=34u ; 50 kohm, about 50 uA with BAND low; 100 kohm delayed the switch's closing by about 10 ns at tt
 
 * gate driver, VAUX domain
@@ -23,7 +23,7 @@ xrsd SD VSS VSS rhigh w=1u l=34u ; 50 kohm, about 50 uA with BAND low; 100 kohm 
 * hangs from the drop in both bands, so that with the switch off xdrvp holds
 * only VAUX less the drop from source to drain (3.53 V at ff_cold with the
 * sink on the gate, scratch run).
-xdrop top top VAUX VAUX sg13_hv_pmos w=16u l=0.5u ng=2 ; rated length, about 0.7 V at the sink's 10 uA
+xdrop top top VAUX VAUX sg13_hv_pmos w=16u l=0.5u ng=2 ; rated length, 0.8 to 0.9 V with the sink and the select stages (ff_cold)
 xdrvp GATE SD top VAUX sg13_hv_pmos w=16u l=0.5u ng=2 ; rated length, twice the 8 um of L 0.45 um for the larger gate
 xdrvn PULL SD VSS VSS sg13_hv_nmos w=16u l=0.6u ng=2 ; rated length, as wide as xdrvp
 xsink top VSS VSS rhigh w=1u l=200u ; 290 kohm, pins the drop
@@ -65,7 +65,7 @@ xsw20 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
 * off-state bias
 * X sits at VDD, the drain's mean, so that with the switch off it swings
 * between about 0 and the drain's peak and its junction stays off
-xrbias X VDD VSS rhigh w=1u l=7u ; 10 kohm, X within 50 mV of VDD 25 ns after BAND falls (tt), 10 ns of it the slow turn-off
+xrbias X VDD VSS rhigh w=1u l=7u ; 10 kohm, X within 50 mV of VDD 29 ns after BAND falls (tt), 10 ns of it the slow turn-off
 
 * wire load
 xwx X VSS cparasitic c=10f

@@ -644,10 +644,27 @@ Driver's select at VAUX plus its ripple
    bounce couples into SELB through xdrvn's channel, and the level
    shifter holds SELB only through its weak PMOS, so xdrvn's VGS and both
    devices' gate to drain went past 3.63 V. A 1 pF gate capacitor or a
-   0.2 pF load on SELB still left it at 3.64 V. The driver now takes 0.8
-   of SELB from a compensated divider of repeated rhigh and cap_cmim units,
-   and the envelope benches read at most 2.97 V across any driver device
-   at ff_cold.
+   0.2 pF load on SELB still left it at 3.64 V. The driver now takes its
+   select from two PMOS stages on the drop's rail, which swing from VSS to
+   a threshold under VAUX, and the envelope bench reads at most 2.87 V
+   across any driver device at ff_cold.
+
+Band level shifter powering up high with a divider on SELB
+   The first fix took 0.8 of SELB from a compensated divider of 500 kohm.
+   With VDRV absent the level shifter's output can rise only through its
+   weak pull-up of 1.8 to 4.7 uA, which the divider's 7 uA overcame, so
+   the latch came up the wrong way and the start-up bench at tt read the
+   band select's Y at 2.28 V against 0.3 V on the 10 us VAUX ramp. The
+   PMOS stages that replaced the divider draw nothing from SELB, and the
+   same bench reads 56 mV.
+
+Band change slowed by the select stages
+   With 290 kohm and 100 kohm as the two stages' pull-downs, the
+   band-change bench at tt read X back within 50 mV of VDD 36.9 ns after
+   BAND fell, close to the 42 ns that the run can decide, and the output
+   settled in 17.3 ns. The stages' nodes charged their own and the long
+   resistors' capacitance slowly. With 100 kohm and 50 kohm, at about 50 uA
+   from VAUX with BAND low, the same bench reads 29.2 ns and 9.6 ns.
 
 xdrvp holding VAUX with the switch off
    The sink hung from the switch's gate, so with BAND low no current
