@@ -527,3 +527,74 @@ proc rf::worst_stress {first second} {
     }
     return $result
 }
+
+# Largest VGS, VDS and VGD magnitudes over [start, stop] of a set of devices,
+# each given as {name drain gate source} by node. nodes holds each node's
+# waveform by name, and vss is 0 V.
+proc rf::device_stress {times nodes devices start stop} {
+    dict set nodes vss [lrepeat [llength $times] 0.0]
+    dict for {name values} $nodes {
+        if {[llength $values] != [llength $times]} {
+            error "time and node $name lists differ in length"
+        }
+    }
+    if {[llength $devices] == 0} {
+        error "no devices to read"
+    }
+    set worst [dict create vgs {} vds {} vgd {}]
+    foreach device $devices {
+        if {[llength $device] != 4} {
+            error "a device is {name drain gate source}: $device"
+        }
+        lassign $device name drain gate source
+        foreach node [list $drain $gate $source] {
+            if {![dict exists $nodes $node]} {
+                error "device $name: no waveform for node $node"
+            }
+        }
+        foreach {figure first second} [list vgs $gate $source vds $drain $source vgd $gate $drain] {
+            set difference [lmap a [dict get $nodes $first] b [dict get $nodes $second] {expr {abs($a - $b)}}]
+            set peak [rf::peak $times $difference $start $stop]
+            if {[dict get $worst $figure] eq "" || $peak > [dict get $worst $figure]} {
+                dict set worst $figure $peak
+            }
+        }
+    }
+    return [dict create \
+        bsw_driver_vgs_peak_v [dict get $worst vgs] \
+        bsw_driver_vds_peak_v [dict get $worst vds] \
+        bsw_driver_vgd_peak_v [dict get $worst vgd]]
+}
+
+# Mean of each whole period from start until stop, as a list of
+# {centre mean}, walking the samples once as rf::sliding does.
+proc rf::period_means {times values frequency start stop} {
+    if {[llength $times] != [llength $values]} {
+        error "time and value lists differ in length"
+    }
+    if {[lindex $times 0] > $start + 1e-15 || [lindex $times end] < $stop - 1e-15} {
+        error "the window \[$start, $stop\] is outside the data \[[lindex $times 0], [lindex $times end]\]"
+    }
+    set period [expr {1.0 / $frequency}]
+    set count [expr {int(floor(($stop - $start) / $period + 1e-9))}]
+    if {$count < 1} {
+        error "the window holds no whole period"
+    }
+    set result {}
+    set index 0
+    set total [llength $times]
+    for {set window 0} {$window < $count} {incr window} {
+        set from [expr {$start + $window * $period}]
+        set to [expr {$from + $period}]
+        while {$index < $total - 1 && [lindex $times [expr {$index + 1}]] <= $from} {
+            incr index
+        }
+        set last $index
+        while {$last < $total - 1 && [lindex $times $last] < $to} {
+            incr last
+        }
+        set mean [rf::mean [lrange $times $index $last] [lrange $values $index $last] $from $to]
+        lappend result [list [expr {$from + $period / 2.0}] $mean]
+    }
+    return $result
+}

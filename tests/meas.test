@@ -184,8 +184,13 @@ test envelope-post-known {the envelope script reads known levels} -body {
         [near [figure $output bsw_peak_v] 1.5 0.01] \
         [near [figure $output bsw_dg_peak_v] 1.3 0.01] \
         [near [figure $output bsw_gd_peak_v] 0.4 0.01] \
-        [near [figure $output bsw_low_v] -0.2 0.01]
-} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+        [near [figure $output bsw_low_v] -0.2 0.01] \
+        [near [figure $output bsw_mean_v] 0.65 1e-3] \
+        [near [figure $output bsw_mean_to_vdd_v] -0.55 1e-3] \
+        [near [figure $output bsw_driver_vgs_peak_v] 2.8 1e-6] \
+        [near [figure $output bsw_driver_vds_peak_v] 2.7 1e-6] \
+        [near [figure $output bsw_driver_vgd_peak_v] 2.9 1e-6]
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # The largest VDRV ripple of any level, whichever level holds it.
 test envelope-post-rail-ripple-both-orders {the worst VDRV ripple is found in either order} -body {
@@ -418,6 +423,155 @@ test envelope-post-switch-missing {a level without bsw or bswg fails with no fig
     }
     set results
 } -result {1 0 1 1 0 1}
+
+# X's mean per level, each with a 0.9 V swing about it.
+proc switch_at_means {means} {
+    set peaks [lmap mean $means {expr {$mean + 0.9}}]
+    set lows [lmap mean $means {expr {$mean - 0.9}}]
+    return [dict create bsw_peak_v $peaks bsw_low_v $lows]
+}
+
+# Off: X at VDD plus an offset; on: X at VSS plus an offset. The farthest
+# keeps its sign, whichever end of the sweep it sits at.
+test envelope-post-switch-mean-both-orders {X's mean against VDD and VSS, farthest level in either order} -body {
+    set supplies {0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2}
+    set offsets {0.01 0.02 -0.01 -0.08 0.0 0.03 0.05 0.0 0.01}
+    set on_means {0.01 0.0 -0.04 0.02 0.01 0.0 0.0 0.03 0.0}
+    set results {}
+    foreach order {forward reverse} {
+        if {$order eq "reverse"} {
+            set offsets [lreverse $offsets]
+            set on_means [lreverse $on_means]
+        }
+        set directory [scratch envelope_switch_mean]
+        write_envelope $directory [switch_at_means [lmap supply $supplies offset $offsets {expr {$supply + $offset}}]]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output bsw_mean_to_vdd_v] -0.08 1e-3]
+        write_envelope $directory [switch_at_means $on_means]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output bsw_mean_v] -0.04 1e-3]
+    }
+    set results
+} -result {0 1 0 1 0 1 0 1}
+
+# A switch stuck on with BAND low reads X's mean at VSS, so its offset from
+# VDD is the whole of VDD at the top level.
+test envelope-post-switch-stuck {X held at VSS reads minus VDD against VDD} -body {
+    set directory [scratch envelope_switch_stuck]
+    write_envelope $directory [switch_at_means [lrepeat 9 0.0]]
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+    list $code [near [figure $output bsw_mean_to_vdd_v] -1.2 1e-3] [near [figure $output bsw_mean_v] 0.0 1e-3]
+} -result {0 1 1}
+
+# gate driver stress
+
+# Drain 1.0 V, gate 3.0 V and source 0.5 V read 2.5, 0.5 and 2.0 V, so a
+# swapped terminal shows; a gate 0.3 V under VSS reads 0.3 V.
+test device-stress-known {VGS, VDS and VGD of one device, and a node at VSS} -body {
+    set times [uneven_times 1e-9 0.5e-12 3e-12 17]
+    set nodes [dict create d [constant $times 1.0] g [constant $times 3.0] s [constant $times 0.5] \
+        low [constant $times -0.3]]
+    set one [rf::device_stress $times $nodes {{m1 d g s}} 0.0 1e-9]
+    set grounded [rf::device_stress $times $nodes {{m2 vss low vss}} 0.0 1e-9]
+    list [dict get $one bsw_driver_vgs_peak_v] [dict get $one bsw_driver_vds_peak_v] \
+        [dict get $one bsw_driver_vgd_peak_v] [dict get $grounded bsw_driver_vgs_peak_v]
+} -result {2.5 0.5 2.0 0.3}
+
+# m1 has the larger VGS (2.5 V) and m2 the larger VDS (a 0.2 V sine on 3.0 V)
+# and VGD (3.2 V), whichever comes first.
+test device-stress-both-orders {each figure is the worst device's in either order} -body {
+    set times [uneven_times 1e-9 0.5e-12 3e-12 17]
+    set nodes [dict create d [constant $times 1.0] g [constant $times 3.0] s [constant $times 0.5] \
+        d2 [sine $times 0.2 2.6e9 0.0 3.0] g2 [constant $times -0.2]]
+    set results {}
+    foreach devices {{{m1 d g s} {m2 d2 g2 vss}} {{m2 d2 g2 vss} {m1 d g s}}} {
+        set stress [rf::device_stress $times $nodes $devices 0.0 1e-9]
+        lappend results [near [dict get $stress bsw_driver_vgs_peak_v] 2.5 1e-9] \
+            [near [dict get $stress bsw_driver_vds_peak_v] 3.2 1e-3] \
+            [near [dict get $stress bsw_driver_vgd_peak_v] 3.4 1e-3]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+test device-stress-garbled {a missing node, a short list, a bad device or none fails} -body {
+    set times {0.0 1e-9 2e-9}
+    set nodes [dict create d {1.0 1.0 1.0} g {3.0 3.0 3.0} s {0.5 0.5}]
+    set results {}
+    foreach devices {{{m1 d g x}} {{m1 d g s}} {{m1 d g}} {}} {
+        lappend results [catch {rf::device_stress $times $nodes $devices 0.0 2e-9}]
+    }
+    dict set nodes s {0.5 0.5 0.5}
+    lappend results [catch {rf::device_stress $times $nodes {{m1 d g s}} 0.0 2e-9} value] $value
+} -result {1 1 1 1 0 {bsw_driver_vgs_peak_v 2.5 bsw_driver_vds_peak_v 0.5 bsw_driver_vgd_peak_v 2.0}}
+
+# Level 3's select at 3.1 V sets the worst VGS, at xdrvn, and with the
+# switch's gate at 0.2 V the worst VGD, 3.0 V from xdrvn's gate to its
+# pull-down at 0.1 V; level 6's pull-down at 3.2 V sets the worst VDS.
+test envelope-post-driver-both-orders {the driver's worst level is found in either order} -body {
+    set selects {2.8 2.8 2.8 3.1 2.8 2.8 2.8 2.8 2.8}
+    set pulls {0.1 0.1 0.1 0.1 0.1 0.1 3.2 0.1 0.1}
+    set results {}
+    foreach order {forward reverse} {
+        if {$order eq "reverse"} {
+            set selects [lreverse $selects]
+            set pulls [lreverse $pulls]
+        }
+        set directory [scratch envelope_driver]
+        write_envelope $directory [dict create driver_levels [dict create bswsd $selects bswpull $pulls]]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results $code [near [figure $output bsw_driver_vgs_peak_v] 3.1 1e-6] \
+            [near [figure $output bsw_driver_vds_peak_v] 3.2 1e-6] \
+            [near [figure $output bsw_driver_vgd_peak_v] 3.0 1e-6]
+    }
+    set results
+} -result {0 1 1 1 0 1 1 1}
+
+test envelope-post-driver-missing {a level without one of the driver's nodes fails with no figure} -body {
+    set results {}
+    foreach name {vaux selb bswsn bswbot bswsd bswtop bswpull} {
+        set directory [scratch envelope_driver_missing]
+        write_envelope $directory [dict create omit [list v($name)]]
+        lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
+        lappend results [list $code [regexp -line {^\w+ = } $output] [string match "*vector $name is not*" $output]]
+    }
+    lsort -unique $results
+} -result {{1 0 1}}
+
+test envelope-post-driver-option {--driver 0 reads no driver vector, and a garbled value fails} -body {
+    set directory [scratch envelope_driver_option]
+    write_envelope $directory [dict create omit {v(vaux) v(selb) v(bswsn) v(bswbot) v(bswsd) v(bswtop) v(bswpull)}]
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5 --driver 0] code output
+    lassign [run_post envelope.tcl --dir $directory --det-gain 0.5 --driver yes] garbled_code garbled_output
+    list $code [regexp -line {^bsw_driver_\w+ = } $output] [near [figure $output bsw_mean_v] 0.65 1e-3] \
+        $garbled_code [regexp -line {^\w+ = } $garbled_output]
+} -result {0 0 1 1 0}
+
+# period means
+
+# A ramp of 1 V/ns on an uneven grid: each period's mean is its centre's value.
+test period-means-known {each period's mean of a ramp is the ramp at its centre} -body {
+    set times [uneven_times 2e-9 0.5e-12 3e-12 18]
+    set ramp [lmap time $times {expr {1e9 * $time}}]
+    set means [rf::period_means $times $ramp 2.6e9 0.1e-9 1.9e-9]
+    set period [expr {1.0 / 2.6e9}]
+    set results [llength $means]
+    foreach window $means {
+        lassign $window centre mean
+        lappend results [near $mean [expr {1e9 * $centre}] 1e-9]
+    }
+    lsort -unique [lrange $results 1 end]
+} -result 1
+
+test period-means-count {whole periods only, from the window's start} -body {
+    set times [uneven_times 2e-9 0.5e-12 3e-12 18]
+    set means [rf::period_means $times [constant $times 0.5] 2.6e9 0.1e-9 1.9e-9]
+    list [llength $means] [format %.4e [lindex $means 0 0]]
+} -result {4 2.9231e-10}
+
+test period-means-outside {a window past the data fails} -body {
+    set times [uneven_times 2e-9 0.5e-12 3e-12 18]
+    rf::period_means $times [constant $times 0.5] 2.6e9 0.1e-9 3e-9
+} -returnCodes error -match glob -result {*outside the data*}
 
 # GSW's 50% point 18.75 ps after the drain's peak; only the last level counts,
 # even where an earlier level's drain sits higher at turn-on.
