@@ -3,7 +3,11 @@
 
 source [file join [file dirname [info script]] figures.tcl]
 
-namespace eval modulated {}
+# the bench's sweep: settling at 0.4 V, then up and back down
+namespace eval modulated {
+    variable start 20e-9
+    variable stop 220e-9
+}
 
 # AM-PM over a continuous sweep: one-period sliding DFT of output and drive.
 proc modulated::measure {options} {
@@ -28,7 +32,7 @@ proc modulated::measure {options} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     figures::run {
-        set options [figures::options $argv [list dir [figures::run_folder] start 20e-9 stop 220e-9]]
+        set options [figures::options $argv [list dir [figures::run_folder] start $modulated::start stop $modulated::stop]]
         dict for {name value} [modulated::measure $options] {
             figures::print $name $value
         }
