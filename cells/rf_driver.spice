@@ -42,14 +42,57 @@ xn5 GSW in4 VSS VSS sg13_lv_nmos w=180u l=0.13u ng=23
 
 * VDRV decoupling beside xp4/xp5
 * The last two stages draw about 5.3 pC from VDRV every period at tt (13.7 mA at
-* 2.6 GHz), most of it in the 35 ps rising edge of GSW. Thin-oxide gate
-* capacitance at 12.6 fF/um2 holds that edge to about 70 mV with 76 pF, and the
-* bond wire refills it between edges. 1 nH against 76 pF rings at 580 MHz with
-* 3.6 ohm characteristic impedance, so an equal MOS capacitor in series with
-* 5 ohm damps it. With the driver, switch pair and network alone behind 1 nH and
-* 0.2 ohm, a scratch run at tt read 24 mV peak to peak on VDRV over the last ten
-* periods of a 12 ns burst, against 34 mV for twice the undamped capacitance.
-xcdec VSS VDRV VSS VSS sg13_lv_nmos w=1200u l=5u ng=60 ; 76 pF, 20 um by 5 um fingers
-xcdamp VSS dampcap VSS VSS sg13_lv_nmos w=1200u l=5u ng=60 ; same as xcdec
-xrdamp VDRV dampcap VSS rppd w=50u l=0.7u b=0 ; 5 ohm, near the 3.6 ohm of 1 nH against 76 pF
+* 2.6 GHz), most of it in the 35 ps rising edge of GSW, and the bond wire
+* (1 nH, 0.2 ohm in the benches) refills the rail between edges.
+* The edge charge comes from MIM, not MOS. With rfmode=1 the kit's PSP model puts
+* a fixed 40 ohm of gate resistance (rgo) in series with every MOS instance
+* whatever its size, and a 5 um channel also loses most of its capacitance
+* above 2 GHz (AC runs of one 76 pF instance at tt). A cmim unit carries 55 mohm.
+* 1 nH rings against the 38 pF of MIM near 820 MHz with 5.1 ohm characteristic
+* impedance, and against all 350 pF near 270 MHz with 1.7 ohm. The MOS branch
+* damps both with about 4.5 ohm, most of it the fingers' own rgo, so the layout
+* must draw them as the kit's RF devices or put the difference in xrdamp.
+* Each rfmode instance costs about as much simulation time as two or three
+* plain ones, so the branch has ten. With 20 instances and 1.3 ohm of rppd
+* VDRV settled no sooner after the carrier's start (scratch runs of the driver,
+* switch pair and network behind the wire at ss_cold).
+xcdec1 VDRV VSS cap_cmim w=30u l=30u ; 28 units of 1.35 pF, 38 pF, for 47 mV of ripple at tt
+xcdec2 VDRV VSS cap_cmim w=30u l=30u
+xcdec3 VDRV VSS cap_cmim w=30u l=30u
+xcdec4 VDRV VSS cap_cmim w=30u l=30u
+xcdec5 VDRV VSS cap_cmim w=30u l=30u
+xcdec6 VDRV VSS cap_cmim w=30u l=30u
+xcdec7 VDRV VSS cap_cmim w=30u l=30u
+xcdec8 VDRV VSS cap_cmim w=30u l=30u
+xcdec9 VDRV VSS cap_cmim w=30u l=30u
+xcdec10 VDRV VSS cap_cmim w=30u l=30u
+xcdec11 VDRV VSS cap_cmim w=30u l=30u
+xcdec12 VDRV VSS cap_cmim w=30u l=30u
+xcdec13 VDRV VSS cap_cmim w=30u l=30u
+xcdec14 VDRV VSS cap_cmim w=30u l=30u
+xcdec15 VDRV VSS cap_cmim w=30u l=30u
+xcdec16 VDRV VSS cap_cmim w=30u l=30u
+xcdec17 VDRV VSS cap_cmim w=30u l=30u
+xcdec18 VDRV VSS cap_cmim w=30u l=30u
+xcdec19 VDRV VSS cap_cmim w=30u l=30u
+xcdec20 VDRV VSS cap_cmim w=30u l=30u
+xcdec21 VDRV VSS cap_cmim w=30u l=30u
+xcdec22 VDRV VSS cap_cmim w=30u l=30u
+xcdec23 VDRV VSS cap_cmim w=30u l=30u
+xcdec24 VDRV VSS cap_cmim w=30u l=30u
+xcdec25 VDRV VSS cap_cmim w=30u l=30u
+xcdec26 VDRV VSS cap_cmim w=30u l=30u
+xcdec27 VDRV VSS cap_cmim w=30u l=30u
+xcdec28 VDRV VSS cap_cmim w=30u l=30u
+xcdamp1 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1 ; 31 pF in 10 by 1 um fingers, under the MIM; ten give 310 pF and 4 ohm of rgo
+xcdamp2 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
+xcdamp3 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
+xcdamp4 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
+xcdamp5 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
+xcdamp6 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
+xcdamp7 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
+xcdamp8 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
+xcdamp9 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
+xcdamp10 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
+xrdamp VDRV dampcap VSS rppd w=400u l=0.5u b=0 ; 0.5 ohm, the branch's least drawn resistance
 .ends rf_driver
