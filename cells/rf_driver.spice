@@ -56,7 +56,7 @@ xn5 GSW in4 VSS VSS sg13_lv_nmos w=180u l=0.13u ng=23
 * plain ones, so the branch has ten. With 20 instances and 1.3 ohm of rppd
 * VDRV settled no sooner after the carrier's start (scratch runs of the driver,
 * switch pair and network behind the wire at ss_cold).
-xcdec1 VDRV VSS cap_cmim w=30u l=30u ; 28 units of 1.35 pF, 38 pF, for 47 mV of ripple at tt
+xcdec1 VDRV VSS cap_cmim w=30u l=30u ; 28 units of 1.35 pF, 38 pF: 49 mV of ripple at tt, 74 mV at ff_cold
 xcdec2 VDRV VSS cap_cmim w=30u l=30u
 xcdec3 VDRV VSS cap_cmim w=30u l=30u
 xcdec4 VDRV VSS cap_cmim w=30u l=30u
