@@ -49,17 +49,17 @@ set num_threads=1
 set maxstep = 2p
 save v(rfout) v(rfsrc) v(vddpin) v(vdrv) i(vsupply) i(vaux) i(vdrv) v(xdut.det) v(xdut.detref) v(xdut.drain) v(xdut.mid) v(xdut.vg) v(xdut.gsw) v(xdut.xband.x) v(xdut.xband.gate)
 
-* one operating point and 14 ns of carrier per level; the figures take the last
+* one operating point and 13 ns of carrier per level; the figures take the last
 * 10 periods, and phase_settle_deg compares them with the 10 periods before.
-* The gate loop's kick at the carrier's start settles in about 6 ns. Behind the
-* VDRV bond wire the driver's first current step rings the wire against the
-* driver's decoupling, which at ss_cold still moved the output phase by 0.6 deg
-* between 4 and 8 ns, so the levels are 14 ns (0.02 deg at ss_cold, scratch
-* runs of VDD 0.4 and 1.2 V)
+* At ss_cold the driver starts switching about 2.3 ns into a level, and its
+* current step dips VDRV behind the bond wire; GSW's phase follows VDRV's mean
+* by about a degree per millivolt until about 5 ns. With 12 ns levels the
+* earlier window starts at 4.3 ns and read 0.44 deg at ss_cold, whatever the
+* decoupling (scratch runs), and 13 ns reads under 0.05 deg at every corner.
 foreach level 0 1 2 3 4 5 6 7 8
   let supply = 0.4 + 0.1 * $level
   alter vsupply dc = $&supply
-  tran 1p 14n 0 $maxstep
+  tran 1p 13n 0 $maxstep
   let out = v(rfout)
   let drive = v(rfsrc)
   let vddpin = v(vddpin)
