@@ -7,8 +7,12 @@ xdut rfin rfout vddpin vdrv vaux 0 vtest band ch0 ch1 ch2 ch3 deten priclasse_an
 vrf rfsrc 0 pulse(-0.51 0.51 0 50p 50p 142.3p 384.615p)
 rrf rfsrc rfin 50
 
-* 20 ns settling at 0.4 V, then up and back down over 200 ns
-vsupply vsupply 0 pwl(0 0.4 20n 0.4 120n 1.2 220n 0.4)
+* 8 ns at 0.4 V, then up and back down at 20 V/us, 40 ns each way. The output
+* phase at 0.4 V is within 0.02 deg of its final value 8 ns after the carrier
+* starts at every corner (envelope bench, first level). The gate loop tracks
+* about 29 MHz at its slowest corner, and a full-scale 20 MHz envelope slews up
+* to 50 V/us, so the sweep is still slower than the signal it stands for.
+vsupply vsupply 0 pwl(0 0.4 8n 0.4 48n 1.2 88n 0.4)
 rsupply vsupply vddpin 0.5
 
 * rails
@@ -44,7 +48,7 @@ rload rfout 0 50
 .control
 set num_threads=1
 save v(rfout) v(rfsrc)
-tran 1p 220n 0 2p
+tran 1p 88n 0 2p
 let out = v(rfout)
 let drive = v(rfsrc)
 write mod.raw out drive

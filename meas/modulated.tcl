@@ -5,8 +5,8 @@ source [file join [file dirname [info script]] figures.tcl]
 
 # the bench's sweep: settling at 0.4 V, then up and back down
 namespace eval modulated {
-    variable start 20e-9
-    variable stop 220e-9
+    variable start 8e-9
+    variable stop 88e-9
 }
 
 # AM-PM over a continuous sweep: one-period sliding DFT of output and drive.

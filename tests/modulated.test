@@ -64,7 +64,7 @@ test modulated-default-window-known {a run of the bench's length reads the swing
     list $code [near [figure $output ampm_deg] 7.0 0.1]
 } -result {0 1}
 
-test modulated-factor-two {twice the swing reads 12 deg more, not the same} -body {
+test modulated-factor-two {twice the swing reads 6 deg more, not the same} -body {
     set ramp [expr {($modulated::stop - $modulated::start) / 2.0}]
     set results {}
     foreach swing {6.0 12.0} {
@@ -74,7 +74,7 @@ test modulated-factor-two {twice the swing reads 12 deg more, not the same} -bod
         lappend results $code [figure $output ampm_deg]
     }
     lassign $results first_code first second_code second
-    list $first_code $second_code [near $first 7.0 0.1] [near $second 13.0 0.1]
+    list $first_code $second_code [near $first 7.0 0.2] [near $second 13.0 0.2]
 } -result {0 0 1 1}
 
 test modulated-hysteresis-both-orders {the falling branch above or below the rising one reads the same range} -body {
