@@ -49,13 +49,13 @@ set num_threads=1
 set maxstep = 2p
 save v(rfout) v(rfsrc) v(vddpin) v(vdrv) i(vsupply) i(vaux) i(vdrv) v(xdut.det) v(xdut.detref) v(xdut.drain) v(xdut.mid) v(xdut.vg) v(xdut.gsw) v(xdut.xband.x) v(xdut.xband.gate)
 
-* 2.412 GHz into lo_<level>.raw, then 2.484 GHz into hi_<level>.raw, 14 ns per
+* 2.412 GHz into lo_<level>.raw, then 2.484 GHz into hi_<level>.raw, 13 ns per
 * level as in the 2.6 GHz bench, five levels 0.2 V apart
 foreach channel lo hi
   foreach level 0 1 2 3 4
     let supply = 0.4 + 0.2 * $level
     alter vsupply dc = $&supply
-    tran 1p 14n 0 $maxstep
+    tran 1p 13n 0 $maxstep
     let out = v(rfout)
     let drive = v(rfsrc)
     let vddpin = v(vddpin)
