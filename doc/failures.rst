@@ -522,6 +522,46 @@ Envelope levels not settled behind the VDRV bond wire (ss_cold)
    in place of 12 ns, 0.02 to 0.04 deg at ss_cold with the decoupling as
    built, for about a sixth more envelope run time.
 
+MOS decoupling that vanished in the kit's RF model (tt, ff_cold)
+   The two 76 pF thin-oxide capacitors on VDRV had 5 um channels and ran
+   without the kit's RF option. With ``rfmode=1`` on them as they were,
+   the envelope bench read 459 mV of VDRV ripple at tt and 659 mV at
+   ff_cold, against 25 and 33 mV without it, and GSW's rise took 68 ps at
+   tt (``signoff sim`` of commit 5e44b5d with only that change, extracted
+   core, other blocks schematic). An AC run of one such capacitor at tt
+   shows why: the RF model adds a fixed 40 ohm of gate resistance (rgo)
+   to every instance, whatever its size, and the 5 um channel keeps only
+   60 pF of its 77 pF at 2.5 GHz. Ten instances in parallel read 4 ohm,
+   and 1 um fingers keep their capacitance to 10 GHz. The edge charge now
+   comes from 38 pF of cmim on VDRV, and 310 pF of 1 um fingers in ten RF
+   instances damp the bond wire through their own 4 ohm and 0.5 ohm of
+   rppd. The envelope bench reads 49 mV at tt, 33 mV at ss_cold, 31 mV at
+   ss_hot and 74 mV at ff_cold (commit 4dd69e2, limit 100 mV).
+
+Twenty RF decoupling instances costing half an envelope run
+   The first version of that branch had 20 instances and 1.3 ohm of rppd.
+   The envelope bench at tt took 413 s of analysis time against 268 s
+   with two instances (scratch runs on a loaded machine), and a scratch
+   deck of the driver, switch pair and network alone took 0.42 s per
+   rfmode instance per 14 ns against 0.17 s for a plain one. Ten instances
+   damp the wire as well, because most of the branch's resistance is
+   their gate resistance, and the bench took 336 s at tt.
+
+Envelope levels of 12 ns not settled at ss_cold, whatever the decoupling
+   With the new decoupling the envelope bench at ss_cold settles within
+   the level, but a 12 ns level would read 0.44 deg of phase change
+   between its two windows (limit 0.2), taken from the 14 ns run. Scratch
+   runs of the driver, switch pair and network behind the wire read 0.34
+   to 0.78 deg at 12 ns for 16 networks (38 to 76 pF on the rail, 76 to
+   310 pF of damping behind 3 to 11 ohm), and 0.005 deg with an ideal
+   VDRV. The driver
+   starts switching about 2.3 ns into the level at ss_cold, its current
+   step dips VDRV by 12 to 20 mV, and GSW's phase follows VDRV's mean by
+   about a degree per millivolt until about 5 ns, so the earlier window of
+   a 12 ns level (from 4.3 ns) still holds the start. Only a network with
+   4 ohm in series with all of its capacitance settled in time, at 85 to
+   135 mV of ripple. The levels are 13 ns.
+
 Model and detector
 ------------------
 
