@@ -52,9 +52,10 @@ xn5 GSW in4 VSS VSS sg13_lv_nmos w=180u l=0.13u ng=23
 * impedance, and against all 350 pF near 270 MHz with 1.7 ohm. The MOS branch
 * damps both with about 4.5 ohm, most of it the fingers' own rgo, so the layout
 * must draw them as the kit's RF devices or put the difference in xrdamp.
-* Each rfmode instance costs about as much simulation time as two or three
-* plain ones, so the branch has ten. With 20 instances and 1.3 ohm of rppd
-* VDRV settled no sooner after the carrier's start (scratch runs of the driver,
+* Each rfmode instance costs about as much simulation time as nine plain
+* devices, so the branch has ten, and the envelope bench still runs about 40%
+* longer than with plain fingers. With 20 instances and 1.3 ohm of rppd VDRV
+* settled no sooner after the carrier's start (scratch runs of the driver,
 * switch pair and network behind the wire at ss_cold).
 xcdec1 VDRV VSS cap_cmim w=30u l=30u ; 28 units of 1.35 pF, 38 pF: 49 mV of ripple at tt, 74 mV at ff_cold
 xcdec2 VDRV VSS cap_cmim w=30u l=30u

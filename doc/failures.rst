@@ -538,14 +538,19 @@ MOS decoupling that vanished in the kit's RF model (tt, ff_cold)
    rppd. The envelope bench reads 49 mV at tt, 33 mV at ss_cold, 31 mV at
    ss_hot and 74 mV at ff_cold (commit 4dd69e2, limit 100 mV).
 
-Twenty RF decoupling instances costing half an envelope run
-   The first version of that branch had 20 instances and 1.3 ohm of rppd.
-   The envelope bench at tt took 413 s of analysis time against 268 s
-   with two instances (scratch runs on a loaded machine), and a scratch
-   deck of the driver, switch pair and network alone took 0.42 s per
-   rfmode instance per 14 ns against 0.17 s for a plain one. Ten instances
-   damp the wire as well, because most of the branch's resistance is
-   their gate resistance, and the bench took 336 s at tt.
+RF decoupling instances costing 40% of every envelope run (open)
+   The first version of the damping branch had 20 RF instances and 1.3
+   ohm of rppd, and the envelope bench at tt took 413 s of analysis time
+   against 268 s with the two old instances. Ten instances damp the wire
+   as well, because most of the branch's resistance is their gate
+   resistance, but they still cost about 40%: run side by side at tt with
+   13 ns levels, the bench took 344 s with them and 246 s with the old
+   plain 76 pF pair (commit b673203, scratch copies). The RF model adds
+   nothing but rgo to 1 um fingers, so one plain instance of the same
+   310 pF behind 4.5 ohm of rppd reads the same figures (AM-PM 4.9611
+   against 4.9612 deg, 48.97 against 48.90 mV of ripple) in 250 s against
+   365 s for the RF branch in the next pair of runs. The benches keep the
+   RF model on the fingers until that choice is made.
 
 Envelope levels of 12 ns not settled at ss_cold, whatever the decoupling
    With the new decoupling the envelope bench at ss_cold settles within
