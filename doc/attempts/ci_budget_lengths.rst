@@ -15,6 +15,13 @@ up to a third between like runs: the 13 ns envelope run at tt took longer
 than the 14 ns one. The number of transient time points does not depend
 on the load and is given beside them.
 
+Note that the new decoupling costs more than these lengths save. Its ten
+MOS instances in the kit's RF model made the envelope bench at tt take
+344 s of analysis time against 246 s with the old decoupling, both with
+13 ns levels and run side by side (scratch copies of commit b673203).
+One plain instance behind a drawn resistor reads the same figures in
+250 s.
+
 Envelope levels
 ---------------
 
