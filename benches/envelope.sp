@@ -55,7 +55,8 @@ save v(rfout) v(rfsrc) v(vddpin) v(vdrv) i(vsupply) i(vaux) i(vdrv) v(xdut.det) 
 * current step dips VDRV behind the bond wire; GSW's phase follows VDRV's mean
 * by about a degree per millivolt until about 5 ns. With 12 ns levels the
 * earlier window starts at 4.3 ns and read 0.44 deg at ss_cold, whatever the
-* decoupling (scratch runs), and 13 ns reads under 0.05 deg at every corner.
+* decoupling. 13 ns reads under 0.05 deg at every corner (scratch runs at tt
+* and ss_cold, and 14 ns runs cut at 13 ns for ss_hot and ff_cold).
 foreach level 0 1 2 3 4 5 6 7 8
   let supply = 0.4 + 0.1 * $level
   alter vsupply dc = $&supply
