@@ -44,19 +44,18 @@ xn5 GSW in4 VSS VSS sg13_lv_nmos w=180u l=0.13u ng=23
 * The last two stages draw about 5.3 pC from VDRV every period at tt (13.7 mA at
 * 2.6 GHz), most of it in the 35 ps rising edge of GSW, and the bond wire
 * (1 nH, 0.2 ohm in the benches) refills the rail between edges.
-* The edge charge comes from MIM, not MOS. With rfmode=1 the kit's PSP model puts
-* a fixed 40 ohm of gate resistance (rgo) in series with every MOS instance
-* whatever its size, and a 5 um channel also loses most of its capacitance
-* above 2 GHz (AC runs of one 76 pF instance at tt). A cmim unit carries 55 mohm.
+* The edge charge comes from MIM, not MOS: a 5 um thin-oxide channel keeps only
+* 60 of its 76 pF at 2.5 GHz, and a cmim unit carries 55 mohm (AC runs at tt).
 * 1 nH rings against the 38 pF of MIM near 820 MHz with 5.1 ohm characteristic
-* impedance, and against all 350 pF near 270 MHz with 1.7 ohm. The MOS branch
-* damps both with about 4.5 ohm, most of it the fingers' own rgo, so the layout
-* must draw them as the kit's RF devices or put the difference in xrdamp.
-* Each rfmode instance costs about as much simulation time as nine plain
-* devices, so the branch has ten, and the envelope bench still runs about 40%
-* longer than with plain fingers. With 20 instances and 1.3 ohm of rppd VDRV
-* settled no sooner after the carrier's start (scratch runs of the driver,
-* switch pair and network behind the wire at ss_cold).
+* impedance, and against all 350 pF near 270 MHz with 1.7 ohm, so a MOS branch
+* behind 4.5 ohm of rppd damps both.
+* The MOS branch has 1 um fingers, whose channel resistance is 25 times lower
+* than that of 5 um fingers, so its corner sits far above the
+* carrier, and it is simulated with the plain model. The kit's RF model
+* (rfmode=1) adds a fixed 40 ohm of gate resistance to every instance whatever
+* its size, which would hide the drawn damping resistor, and ten such instances
+* made each envelope run about 40% slower for the same figures (AM-PM 4.9611
+* against 4.9612 deg, ripple 48.97 against 48.90 mV, scratch runs at tt).
 xcdec1 VDRV VSS cap_cmim w=30u l=30u ; 28 units of 1.35 pF, 38 pF: 49 mV of ripple at tt, 74 mV at ff_cold
 xcdec2 VDRV VSS cap_cmim w=30u l=30u
 xcdec3 VDRV VSS cap_cmim w=30u l=30u
@@ -85,15 +84,6 @@ xcdec25 VDRV VSS cap_cmim w=30u l=30u
 xcdec26 VDRV VSS cap_cmim w=30u l=30u
 xcdec27 VDRV VSS cap_cmim w=30u l=30u
 xcdec28 VDRV VSS cap_cmim w=30u l=30u
-xcdamp1 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1 ; 31 pF in 10 by 1 um fingers, under the MIM; ten give 310 pF and 4 ohm of rgo
-xcdamp2 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
-xcdamp3 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
-xcdamp4 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
-xcdamp5 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
-xcdamp6 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
-xcdamp7 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
-xcdamp8 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
-xcdamp9 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
-xcdamp10 VSS dampcap VSS VSS sg13_lv_nmos w=2400u l=1u ng=240 rfmode=1
-xrdamp VDRV dampcap VSS rppd w=400u l=0.5u b=0 ; 0.5 ohm, the branch's least drawn resistance
+xcdamp VSS dampcap VSS VSS sg13_lv_nmos w=24000u l=1u ng=2400 ; 310 pF in 10 by 1 um fingers, under the MIM
+xrdamp VDRV dampcap VSS rppd w=50u l=0.6u b=0 ; 4.5 ohm, near the 5.1 and 1.7 ohm of the two resonances
 .ends rf_driver
