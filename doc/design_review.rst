@@ -12,7 +12,8 @@ and the planted faults were built are numbered on from finding 19, each
 shown by the run it names. Findings 25 to 32 come from a review of the
 whole design as built, read as netlists, layout script, benches and
 waveforms, each checked against a CI run or the run named. Findings 33
-to 37 came up while the second band was added.
+to 37 came up while the second band was added, and findings 38 to 44
+come from a review of the second band as built.
 
 .. list-table::
    :header-rows: 1
@@ -391,6 +392,77 @@ to 37 came up while the second band was added.
        a scratch run).
      - the crossings record: output power and detector error at
        ss_hot_bcs at both bands
+
+   * - 38
+     - CI no longer fitted a small machine: 228 CPU minutes and 42 minutes
+       of wall time on 8 cores (clean-clone CI of commit 336da09), with the
+       test decoder's static transistors in every RF run and the band-change
+       run at ff_cold alone for its last 11 minutes.
+     - major
+     - The RF benches simulate priclasse_analog with the decoder's outputs
+       held through 1 kohm. The modulated sweep is 88 ns (was 220 ns), the
+       band-change run 94 ns (was 244 ns) and the envelope levels 13 ns
+       (was 14 ns). The project's longest runs lead its own rows.
+     - the CI budget record, with the per-run table of both CI runs
+   * - 39
+     - The switch pair missed its on-resistance with wire resistance
+       (3.161 ohm at ss_hot, limit 3), and the same extraction cost 0.42 dB
+       of Pout.
+     - major
+     - Magic gives each unbroken row of contacts one node at its centre, so
+       the contacts and via stacks are drawn in three segments, M2's strips
+       carry Metal4 and Metal5 over the half next to their own bus, and the
+       VSS and DRAIN buses are 20 um. The wiring adds 0.248 ohm (was
+       0.418). The Pout loss is located in the strips and buses, about
+       1 dB per ohm of series wiring, and stays open at 0.29 dB.
+     - switch_pair: ``switch_on_resistance`` with wire resistance, and
+       ``short_vg_spine`` caught; the attempts record of the Pout loss
+   * - 40
+     - During the band change X fell to -0.385 V at tt, below the -0.3 V
+       of the envelope rows, and no row read X there.
+     - minor
+     - The switch is let go over about 10 ns through 4 kohm, so its channel
+       charge drains through the channel, and the bias resistor is 10 kohm.
+       X's lowest point is a row at ff_cold with the envelope rows' -0.3 V.
+     - bandchange: ``band_change_switch_junction`` at ff_cold
+   * - 41
+     - The Class E attempts did not vary the switch's duty cycle or cancel
+       the drain junctions' C(V).
+     - major
+     - Open, with the Class E work.
+     - envelope: ``drain_turn_on_ratio`` (pending)
+   * - 42
+     - No row saw the band switch work: a switch stuck either way, wired to
+       the wrong select or with an open gate passed every row.
+     - major
+     - X's mean is a row in each band (near VSS with BAND high, near VDD
+       with BAND low) and after each toggle in the band-change bench, and
+       X's own settling after each toggle is a row.
+     - envelope: ``envelope_switch_off``; envelope_2g4:
+       ``envelope_2g4_switch_on``; bandchange: ``band_change_switch_settle``,
+       ``band_change_switch_on``, ``band_change_switch_off``
+   * - 43
+     - The VDRV decoupling was two MOS capacitors of 5 um channel, simulated
+       as ideal 76 pF. With the kit's RF model the rail read 459 mV of
+       ripple at tt.
+     - major
+     - 38 pF of MIM on VDRV, and a damping branch of 310 pF of 1 um MOS
+       fingers behind 4.5 ohm of rppd, whose channel resistance is 25 times
+       lower. The RF model adds a fixed 40 ohm of gate resistance to every
+       instance and made each envelope run 40% slower for the same
+       figures, so the plain model is used.
+     - envelope: ``vdrv_ripple`` and ``envelope_settled``
+   * - 44
+     - The band switch's thick-oxide devices were drawn at 0.45 um, and its
+       driver held VGS = VAUX for its whole life with no row on it.
+     - major
+     - Every thick-oxide device is at the rated length (0.6 um nmos, 0.5 um
+       pmos). The switch fingers are 13.5 um for the same on-resistance, and
+       the driver takes a select from the drop's rail through two PMOS
+       stages. The driver's VGS, VDS and VGD are rows at ff_cold in both
+       bands.
+     - envelope and envelope_2g4: ``envelope_switch_driver_vgs``, ``_vds``,
+       ``_vgd`` and their 2.4 GHz twins at ff_cold
 
 Departures from the plan
 ------------------------

@@ -565,7 +565,7 @@ MOS decoupling that vanished in the kit's RF model (tt, ff_cold)
    rppd. The envelope bench reads 49 mV at tt, 33 mV at ss_cold, 31 mV at
    ss_hot and 74 mV at ff_cold (commit 4dd69e2, limit 100 mV).
 
-RF decoupling instances costing 40% of every envelope run (open)
+RF decoupling instances costing 40% of every envelope run
    The first version of the damping branch had 20 RF instances and 1.3
    ohm of rppd, and the envelope bench at tt took 413 s of analysis time
    against 268 s with the two old instances. Ten instances damp the wire
@@ -576,8 +576,10 @@ RF decoupling instances costing 40% of every envelope run (open)
    nothing but rgo to 1 um fingers, so one plain instance of the same
    310 pF behind 4.5 ohm of rppd reads the same figures (AM-PM 4.9611
    against 4.9612 deg, 48.97 against 48.90 mV of ripple) in 250 s against
-   365 s for the RF branch in the next pair of runs. The benches keep the
-   RF model on the fingers until that choice is made.
+   365 s for the RF branch in the next pair of runs. The branch is now
+   that plain instance (commit 9087557), so its damping rests on the drawn
+   rppd and not on a gate resistance that the model puts into every
+   instance whatever the layout.
 
 Envelope levels of 12 ns not settled at ss_cold, whatever the decoupling
    With the new decoupling the envelope bench at ss_cold settles within
