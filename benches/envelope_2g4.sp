@@ -48,7 +48,7 @@ rload rfout 0 50
 set num_threads=1
 set maxstep = 2p
 save v(rfout) v(rfsrc) v(vddpin) v(vdrv) i(vsupply) i(vaux) i(vdrv) v(xdut.det) v(xdut.detref) v(xdut.drain) v(xdut.mid) v(xdut.vg) v(xdut.gsw) v(xdut.xband.x) v(xdut.xband.gate)
-save v(vaux) v(xdut.bandhb) v(xdut.xband.sn) v(xdut.xband.bot) v(xdut.xband.sd) v(xdut.xband.top) v(xdut.xband.pull)
+save v(vaux) v(xdut.bandhb) v(xdut.xband.sn) v(xdut.xband.sd) v(xdut.xband.top) v(xdut.xband.pull)
 
 * 14 ns per level as in the 2.6 GHz bench, five levels 0.2 V apart
 foreach level 0 1 2 3 4
@@ -72,11 +72,10 @@ foreach level 0 1 2 3 4
   let vaux = v(vaux)
   let selb = v(xdut.bandhb)
   let bswsn = v(xdut.xband.sn)
-  let bswbot = v(xdut.xband.bot)
   let bswsd = v(xdut.xband.sd)
   let bswtop = v(xdut.xband.top)
   let bswpull = v(xdut.xband.pull)
-  write env_{$level}.raw out drive vddpin vdrv idd iaux idrv detdiff drain mid vg gsw bsw bswg vaux selb bswsn bswbot bswsd bswtop bswpull
+  write env_{$level}.raw out drive vddpin vdrv idd iaux idrv detdiff drain mid vg gsw bsw bswg vaux selb bswsn bswsd bswtop bswpull
   destroy all
 end
 rusage time

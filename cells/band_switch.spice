@@ -7,14 +7,14 @@
 * across xdrvn's gate and from xdrvp's gate to drain (3.65 V at ff_cold in a
 * scratch run). Two PMOS stages from the drop's rail hand the driver a select
 * that swings from VSS to a threshold under VAUX. xbuf1's drain stops at BOT,
-* a threshold over VSS, so its gate to drain stays a threshold under VAUX as
-* well. No DC path hangs from SELB, so the level shifter still powers up with
-* SELB high while VDRV is absent.
+* about 0.4 V, so its gate to drain stays under VAUX by as much. No DC path
+* hangs from SELB, so the level shifter still powers up with SELB high while
+* VDRV is absent.
 xbuf1 SN SELB top VAUX sg13_hv_pmos w=2u l=0.5u ng=1 ; rated length, drives only xbuf2's gate
 xrsn SN BOT VSS rhigh w=1u l=68u ; 100 kohm, about 20 uA with BAND high; 290 kohm added 12 ns to X's return at tt
-xbot BOT BOT VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 ; rated length, holds BOT 0.8 to 0.9 V over VSS (ff_cold)
-xrbot VAUX BOT VSS rhigh w=1u l=200u ; 290 kohm, 10 uA through xbot
-xbuf2 SD SN top VAUX sg13_hv_pmos w=4u l=0.5u ng=1 ; rated length, holds SD within 0.2 V of the drop's rail against xrsd
+xrbot VAUX BOT VSS rhigh w=1u l=200u ; 290 kohm over 40 kohm, BOT at 0.12 of VAUX
+xrbot2 BOT VSS VSS rhigh w=1u l=27u
+xbuf2 SD SN top VAUX sg13_hv_pmos w=16u l=0.5u ng=2 ; rated length, holds SD at the drop's rail against xrsd with 1 V of VGS at ss
 xrsd SD VSS VSS rhigh w=1u l=34u ; 50 kohm, about 50 uA with BAND low; 100 kohm delayed the switch's closing by about 10 ns at tt
 
 * gate driver, VAUX domain

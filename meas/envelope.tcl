@@ -8,7 +8,6 @@ namespace eval envelope {
     # names under which the benches write its nodes
     variable driver_devices {
         {xbuf1 bswsn selb bswtop}
-        {xbot bswbot bswbot vss}
         {xbuf2 bswsd bswsn bswtop}
         {xdrop bswtop bswtop vaux}
         {xdrvp bswg bswsd bswtop}
@@ -117,7 +116,7 @@ proc envelope::measure {options} {
             [rf::switch_stress $times $bsw $bswg $first $stop]]
         if {$driver} {
             set nodes [dict create bswg $bswg]
-            foreach name {vaux selb bswsn bswbot bswsd bswtop bswpull} {
+            foreach name {vaux selb bswsn bswsd bswtop bswpull} {
                 dict set nodes $name [raw::vector $plot $name]
             }
             set switch_stress [rf::worst_stress $switch_stress \

@@ -528,7 +528,7 @@ test envelope-post-driver-both-orders {the driver's worst level is found in eith
 
 test envelope-post-driver-missing {a level without one of the driver's nodes fails with no figure} -body {
     set results {}
-    foreach name {vaux selb bswsn bswbot bswsd bswtop bswpull} {
+    foreach name {vaux selb bswsn bswsd bswtop bswpull} {
         set directory [scratch envelope_driver_missing]
         write_envelope $directory [dict create omit [list v($name)]]
         lassign [run_post envelope.tcl --dir $directory --det-gain 0.5] code output
@@ -539,7 +539,7 @@ test envelope-post-driver-missing {a level without one of the driver's nodes fai
 
 test envelope-post-driver-option {--driver 0 reads no driver vector, and a garbled value fails} -body {
     set directory [scratch envelope_driver_option]
-    write_envelope $directory [dict create omit {v(vaux) v(selb) v(bswsn) v(bswbot) v(bswsd) v(bswtop) v(bswpull)}]
+    write_envelope $directory [dict create omit {v(vaux) v(selb) v(bswsn) v(bswsd) v(bswtop) v(bswpull)}]
     lassign [run_post envelope.tcl --dir $directory --det-gain 0.5 --driver 0] code output
     lassign [run_post envelope.tcl --dir $directory --det-gain 0.5 --driver yes] garbled_code garbled_output
     list $code [regexp -line {^bsw_driver_\w+ = } $output] [near [figure $output bsw_mean_v] 0.65 1e-3] \
