@@ -65,7 +65,7 @@ xsw20 X GATE VSS VSS sg13_hv_nmos w=13.5u l=0.6u ng=1
 * off-state bias
 * X sits at VDD, the drain's mean, so that with the switch off it swings
 * between about 0 and the drain's peak and its junction stays off
-xrbias X VDD VSS rhigh w=1u l=7u ; 10 kohm, X within 50 mV of VDD 29 ns after BAND falls (tt), 10 ns of it the slow turn-off
+xrbias X VDD VSS rhigh w=1u l=7u ; 10 kohm, X within 50 mV of VDD 28 ns after BAND falls (tt), 10 ns of it the slow turn-off
 
 * wire load
 xwx X VSS cparasitic c=10f

@@ -658,13 +658,24 @@ Band level shifter powering up high with a divider on SELB
    PMOS stages that replaced the divider draw nothing from SELB, and the
    same bench reads 56 mV.
 
+Band switch half on with BAND low at ss_hot
+   In the first select stages BOT was a diode-connected NMOS, so xbuf2's
+   gate drive was VAUX less two thresholds. At VAUX 2.97 V and ss_hot that
+   left it too weak to hold SD against its pull-down, SD sagged to about
+   1.4 V, xdrvp came half on, and the envelope bench at ss_hot read X's
+   mean at VSS with BAND low (row envelope_switch_off at -1.17 V, Pout
+   13.24 dBm against 13.34 dBm). BOT now comes from a resistor divider at
+   0.12 of VAUX and xbuf2 is 16 um wide, and the same bench reads X's mean
+   within 2 mV of VDD at ss_hot and 4 mV at ss_cold.
+
 Band change slowed by the select stages
    With 290 kohm and 100 kohm as the two stages' pull-downs, the
    band-change bench at tt read X back within 50 mV of VDD 36.9 ns after
    BAND fell, close to the 42 ns that the run can decide, and the output
    settled in 17.3 ns. The stages' nodes charged their own and the long
    resistors' capacitance slowly. With 100 kohm and 50 kohm, at about 50 uA
-   from VAUX with BAND low, the same bench reads 29.2 ns and 9.6 ns.
+   from VAUX with BAND low, the same bench reads 28.5 ns and 10.8 ns
+   (commit 9de9906).
 
 xdrvp holding VAUX with the switch off
    The sink hung from the switch's gate, so with BAND low no current

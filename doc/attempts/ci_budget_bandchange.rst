@@ -29,7 +29,7 @@ Every run below is ``signoff sim signoff/priclasse.toml bandchange
 --corner C --samples 0`` at one thread, with the switch pair and gate
 control extracted (capacitance only) and the band switch as a schematic.
 The before runs are of commit 5e44b5d, with the 0.45 um band switch, and
-ran side by side. The after runs are of commit 7b14df4, again side by
+ran side by side. The after runs are of commit 9de9906, again side by
 side. Other simulations shared the machine's eight cores throughout, so
 the wall times compare only roughly. The figures of the new rows (X's
 settling, its two steady means and its lowest point) were taken from the
@@ -40,29 +40,30 @@ Figure                              before   after    before   after
                                     tt       tt       ff_cold  ff_cold
 =================================== ======== ======== ======== ========
 run length (ns)                     244.2    94.2     244.2    94.2
-wall time (s)                       494      220      598      271
-ngspice analysis time (s)           487      213      590      265
-band_settle_ns                      2.31     9.62     1.15     0.77
-bsw_settle_ns                       29.6     29.2     23.5     23.1
-bsw_on_mean_v                       0.0002   0.0008   0.0002   0.0006
+wall time (s)                       494      228      598      257
+ngspice analysis time (s)           487      221      590      251
+band_settle_ns                      2.31     10.77    1.15     0.77
+bsw_settle_ns                       29.6     28.5     23.5     23.8
+bsw_on_mean_v                       0.0002   0.0009   0.0002   0.0006
 bsw_off_mean_v                      0.780    0.778    0.778    0.778
 drain_peak_v                        1.744    1.742    1.906    1.903
 mid_peak_v                          0.872    0.873    0.902    0.901
-bsw_peak_v                          1.509    1.426    1.584    1.511
-bsw_dg_peak_v                       1.361    1.303    1.449    1.366
-bsw_gd_peak_v                       2.581    2.482    2.924    2.842
-bsw_low_v                           -0.385   -0.266   -0.407   -0.283
+bsw_peak_v                          1.509    1.424    1.584    1.508
+bsw_dg_peak_v                       1.361    1.304    1.449    1.366
+bsw_gd_peak_v                       2.581    2.473    2.924    2.847
+bsw_low_v                           -0.385   -0.266   -0.407   -0.285
 =================================== ======== ======== ======== ========
 
 The band settle row is judged at tt, the stress rows and X's lowest point
 at ff_cold, and X's settling and steady means at both. Every row is met
-after the change. The output now takes 9.6 ns to settle at tt, against 2.3
-ns, because the band switch's driver now reaches the switch through two
-select stages and lets the switch go slowly. The tightest decision is X's
-return after the fall at tt, 29.2 ns against the 42 ns that the window can
-decide. X's steady mean with the switch off is VDD at the macro's pin,
-which sits about 20 mV under the 0.8 V source because of the supply's 0.5
-ohm. bsw_low_v at ff_cold has 17 mV of margin against its -0.3 V limit.
+after the change. The output now takes 10.8 ns to settle at tt, against
+2.3 ns, because the band switch's driver now reaches the switch through
+two select stages and lets the switch go slowly. The tightest decision is
+X's return after the fall at tt, 28.5 ns against the 42 ns that the window
+can decide. X's steady mean with the switch off is VDD at the macro's pin,
+which sits about 20 mV under the 0.8 V source because of the supply's
+0.5 ohm. bsw_low_v at ff_cold has 15 mV of margin against its -0.3 V
+limit.
 
-The run is 61% shorter and took 56% and 55% less wall time at tt and
+The run is 61% shorter and took 54% and 57% less wall time at tt and
 ff_cold. A whole CI run was not repeated for this change.
