@@ -14,7 +14,7 @@ xbuf1 SN SELB top VAUX sg13_hv_pmos w=2u l=0.5u ng=1 ; rated length, drives only
 xrsn SN BOT VSS rhigh w=1u l=68u ; 100 kohm, about 20 uA with BAND high; 290 kohm added 12 ns to X's return at tt
 xrbot VAUX BOT VSS rhigh w=1u l=200u ; 290 kohm over 40 kohm, BOT at 0.12 of VAUX
 xrbot2 BOT VSS VSS rhigh w=1u l=27u
-xbuf2 SD SN top VAUX sg13_hv_pmos w=16u l=0.5u ng=2 ; rated length, holds SD at the drop's rail against xrsd with 1 V of VGS at ss
+xbuf2 SD SN top VAUX sg13_hv_pmos w=16u l=0.5u ng=2 ; rated length, holds SD at the drop's rail against xrsd, where 4 um let it sag at ss_hot
 xrsd SD VSS VSS rhigh w=1u l=34u ; 50 kohm, about 50 uA with BAND low; 100 kohm delayed the switch's closing by about 10 ns at tt
 
 * gate driver, VAUX domain

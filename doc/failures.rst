@@ -646,8 +646,8 @@ Driver's select at VAUX plus its ripple
    devices' gate to drain went past 3.63 V. A 1 pF gate capacitor or a
    0.2 pF load on SELB still left it at 3.64 V. The driver now takes its
    select from two PMOS stages on the drop's rail, which swing from VSS to
-   a threshold under VAUX, and the envelope bench reads at most 2.87 V
-   across any driver device at ff_cold.
+   a threshold under VAUX, and the envelope bench reads at most 3.21 V
+   across any driver device at ff_cold (commit 9de9906).
 
 Band level shifter powering up high with a divider on SELB
    The first fix took 0.8 of SELB from a compensated divider of 500 kohm.
