@@ -302,7 +302,10 @@ resistance, before the xrdrop and track change above (``signoff sim`` on the cop
 reads 61.1 deg of phase margin, 28.0 MHz of tracking bandwidth, -1.55 dB of
 large-signal tracking at 20 MHz and 4.36 mV of DC error, against 59.7 deg,
 37.3 MHz, -0.21 dB and 0.34 mV with capacitance only. All four meet their
-rows (50 deg, 20 MHz, -3 dB, 20 mV). The other corners were not run with
+rows (50 deg, 20 MHz, -3 dB, 20 mV) at tt. At ss_hot, with wire
+resistance, the large-signal row fails -3 dB, and the continuous sweep on
+the whole macro fails 8 deg of AM-PM (design review, finding 45, from the
+review's runs). The project's benches have not run the other corners with
 wire resistance.
 
 The loss of an ideal Class E stage is about 1.365 Ron/R of the output

@@ -12,7 +12,7 @@ namespace eval datasheet {
     # parameter, then the rows of the configuration that it gathers
     variable parameters {
         "AM-PM, VDD 0.4 to 1.2 V"                    {ampm ampm_mismatch}
-        "AM-PM, continuous VDD sweep"                {function}
+        "AM-PM, VDD swept at 20 V/us"                {function}
         "AM-AM, deviation from the best-fit line"    {amam amam_mismatch}
         "Output power at VDD 1.2 V"                  {pout}
         "Drain efficiency at VDD 1.2 V"              {drain_eff}

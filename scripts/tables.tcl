@@ -29,11 +29,12 @@ proc table_rows {text} {
 }
 
 # What each bench simulates: the coil bench has no core, the loop bench only
-# the core, and the rest the whole top level with the core extracted.
+# the core, and the rest the whole top level with the core extracted. Every
+# bench extracts the drawn cells with capacitance only.
 proc netlist_of {bench} {
     switch -- $bench {
         coil {return "schematic"}
-        loop {return "extracted core"}
+        loop {return "extracted core, capacitance only"}
         model {return "model"}
         logic - flow {return "logic"}
         default {return "extracted core, other blocks schematic"}

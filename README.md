@@ -127,8 +127,13 @@ Figures from CI run of 2026-12-24 on a clean clone of commit 5a4b205.
 
 The Netlist column says what each row's bench simulates. The switch pair
 and the gate control are drawn, and every bench that holds them simulates
-their extracted netlists; the driver, output network, detector, level
-shifters, mux and decoder are still schematics. signoff's status says
+their netlists extracted with capacitance only; the driver, output
+network, detector, level shifters, mux and decoder are still schematics.
+With both drawn cells extracted with wire resistance, two rows fail at
+ss_hot (design review, finding 45): the gate control's large-signal
+tracking of a full-scale 20 MHz sine of VDD misses -3 dB, and the AM-PM
+of the continuous sweep (VDD ramped from 0.4 V to 1.2 V and back at
+20 V/us through 0.5 ohm) exceeds 8 deg. signoff's status says
 "on the schematic" whenever any block of the bench is a schematic, so it
 reads so for most rows, although the core in them is extracted. The margin
 is the distance from the worst figure to the nearest limit, negative where
@@ -253,9 +258,9 @@ datasheet's curves and tables from a signoff run's folders
 ## What is not done yet
 
 Every row of the specification is built and every locked row is met at
-every corner on the extracted core, with BAND low. The rows of the
-2.4 GHz band are met at every corner. What is still short stands in
-signoff/pending, which CI prints at the end of each run:
+every corner on the core extracted with capacitance only, with BAND low.
+The rows of the 2.4 GHz band are met at every corner. What is still short
+stands in signoff/pending, which CI prints at the end of each run:
 
 - the drain's voltage at the switch's turn-on, 0.94 of its peak at tt
   against the project's 0.25: closer to zero-voltage switching, AM-PM
@@ -266,6 +271,8 @@ signoff/pending, which CI prints at the end of each run:
   capacitance only. The loss is the series resistance of the switch
   pair's strips and buses, about 1 dB per ohm, and three attempts are
   recorded (doc/attempts/rc_envelope_pout.rst);
+- with the same extraction, the large-signal 20 MHz tracking and the
+  continuous sweep's AM-PM at ss_hot, named under the results table;
 - the EVM and AM-PM stretch rows (-18.1 dB against -24, out of reach with
   VDD's 0.4 V floor, doc/attempts/evm_stretch.rst, and AM-PM at up to
   5.5 deg against the stretch of 5 deg since the retuning);
