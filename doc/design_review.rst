@@ -463,7 +463,7 @@ come from a review of the second band as built.
        bands.
      - envelope and envelope_2g4: ``envelope_switch_driver_vgs``, ``_vds``,
        ``_vgd`` and their 2.4 GHz twins at ff_cold
-   * - 45
+   * - D1
      - The datasheet's loop rows said extracted core, and its sweep row was
        at 8 V/us; with wire resistance, 20 MHz tracking and the 20 V/us
        sweep fail at ss_hot.

@@ -304,7 +304,7 @@ large-signal tracking at 20 MHz and 4.36 mV of DC error, against 59.7 deg,
 37.3 MHz, -0.21 dB and 0.34 mV with capacitance only. All four meet their
 rows (50 deg, 20 MHz, -3 dB, 20 mV) at tt. At ss_hot, with wire
 resistance, the large-signal row fails -3 dB, and the continuous sweep on
-the whole macro fails 8 deg of AM-PM (design review, finding 45, from the
+the whole macro fails 8 deg of AM-PM (design review, finding D1, from the
 review's runs). The project's benches have not run the other corners with
 wire resistance.
 
