@@ -30,7 +30,8 @@ proc table_rows {text} {
 
 # What each bench simulates: the coil bench has no core, the loop bench only
 # the core, and the rest the whole top level with the core extracted. Every
-# bench extracts the drawn cells with capacitance only.
+# bench of signoff/priclasse.toml extracts the drawn cells with capacitance
+# only; wire resistance is extracted in the cells' own configurations.
 proc netlist_of {bench} {
     switch -- $bench {
         coil {return "schematic"}

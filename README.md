@@ -132,8 +132,8 @@ network, detector, level shifters, mux and decoder are still schematics.
 With both drawn cells extracted with wire resistance, two rows fail at
 ss_hot (design review, finding D1): the gate control's large-signal
 tracking of a full-scale 20 MHz sine of VDD misses -3 dB, and the AM-PM
-of the continuous sweep (VDD ramped from 0.4 V to 1.2 V and back at
-20 V/us through 0.5 ohm) exceeds 8 deg. signoff's status says
+of the continuous 20 V/us sweep (datasheet, Envelope transfer) exceeds
+8 deg. signoff's status says
 "on the schematic" whenever any block of the bench is a schematic, so it
 reads so for most rows, although the core in them is extracted. The margin
 is the distance from the worst figure to the nearest limit, negative where
